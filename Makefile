@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC := cells/xschemrc
 CORNER ?= tt
 PARAMS ?= params/sky130.tcl
 CONFIG := signoff/sram.toml
@@ -17,7 +17,7 @@ all: netlists ctrl
 netlists: $(NETLISTS)
 
 # xschem wants a writable ~/.xschem; give it one of its own, so an empty HOME serves
-build/cells/%.spice: cells/%.sch
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@mkdir -p build/cells build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \

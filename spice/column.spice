@@ -1,0 +1,28 @@
+* one bit column: 16 cells, row 15 farthest from the periphery at the bottom
+* wire loads are estimates until the column is drawn: met1 bitline about 0.15 fF/um (area, fringe and
+* the neighbour), 3 um a row, plus 10 um down to the sense amplifier
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PRE_B SAE ISO WDEN D Q VDD VSS
+x0 BL BLB WL0 VDD VSS bitcell
+x1 BL BLB WL1 VDD VSS bitcell
+x2 BL BLB WL2 VDD VSS bitcell
+x3 BL BLB WL3 VDD VSS bitcell
+x4 BL BLB WL4 VDD VSS bitcell
+x5 BL BLB WL5 VDD VSS bitcell
+x6 BL BLB WL6 VDD VSS bitcell
+x7 BL BLB WL7 VDD VSS bitcell
+x8 BL BLB WL8 VDD VSS bitcell
+x9 BL BLB WL9 VDD VSS bitcell
+x10 BL BLB WL10 VDD VSS bitcell
+x11 BL BLB WL11 VDD VSS bitcell
+x12 BL BLB WL12 VDD VSS bitcell
+x13 BL BLB WL13 VDD VSS bitcell
+x14 BL BLB WL14 VDD VSS bitcell
+x15 BL BLB WL15 VDD VSS bitcell
+xpre BL BLB PRE_B VDD precharge
+xwd D WDEN BL BLB VDD VSS write_driver
+xsa BL BLB SAE ISO SO SOB VDD VSS sense_amp
+xol SO SOB SAE Q VDD VSS out_latch
+cbl BL VSS 8.7f
+cblb BLB VSS 8.7f
+.ends column

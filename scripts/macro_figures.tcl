@@ -129,14 +129,21 @@ proc figures::macro {table columns ops vdd {width 16}} {
     }
     dict set result unsensed_reads $unsensed
 
-    set user [lindex $edges [dict get [lindex $ops 0] edge]]
-    set fail [figures::level $table $columns fail $user $vdd]
+    return [dict merge $result [figures::calibration $table $columns $vdd [lindex $edges [dict get [lindex $ops 0] edge]]]]
+}
+
+# FAIL and the two codes at time sample, and the clock edges from the release of RST_N to DONE
+# (only with FAIL low)
+proc figures::calibration {table columns vdd sample} {
+    set times [waves::column $table time]
+    set half [expr {$vdd / 2}]
+    set fail [figures::level $table $columns fail $sample $vdd]
     if {$fail eq "x"} {
-        error "figures: FAIL is neither 0 nor 1 when the user operations start"
+        error "figures: FAIL is neither 0 nor 1 at the sample"
     }
     dict set result cal_fail $fail
-    dict set result final_code [figures::word [figures::levels $table $columns code 4 $user $vdd]]
-    dict set result first_pass_code [figures::word [figures::levels $table $columns first 5 $user $vdd]]
+    dict set result final_code [figures::word [figures::levels $table $columns code 4 $sample $vdd]]
+    dict set result first_pass_code [figures::word [figures::levels $table $columns first 5 $sample $vdd]]
     set release [lindex [waves::crossings $times [figures::signal $table $columns rst_n] $half rise] 0]
     if {$release eq ""} {
         error "figures: RST_N never rises"

@@ -1,0 +1,218 @@
+# whole-macro bench: power-up, reset, calibration, then the two patterns at 125 MHz
+# usage (as a signoff command bench): tclsh benches/macro.tcl [pattern|lockup]
+#   pattern: the full run; lockup: calibration only, from a power-up state with the access
+#   latched off, a wordline up and SENSED set, which must still calibrate
+set root [pwd]
+source [file join $root scripts macro_figures.tcl]
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "macro: $name is not set (run through signoff)"
+        exit 2
+    }
+    return $::env($name)
+}
+
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "pattern"}]
+if {$mode ni {pattern lockup}} {
+    puts stderr "macro: unknown mode $mode"
+    exit 2
+}
+set dir [need SIGNOFF_DIR]
+set header [need SIGNOFF_HEADER]
+set netlist [need SIGNOFF_NETLIST]
+set vdd [need SIGNOFF_VDD]
+set library [file join $root build ctrl sram_ctrl.so]
+if {![file exists $library]} {
+    puts stderr "macro: $library is missing (make ctrl)"
+    exit 2
+}
+if {[catch {exec tclsh [file join $root scripts liberty.tcl] clk2q} clk2q]} {
+    puts stderr "macro: no clock-to-Q for this corner: $clk2q"
+    exit 2
+}
+
+# initial contents: a fixed word for each row; word 15 is read back after calibration
+proc initial_word {row} {
+    return [expr {(0x3C5A ^ ($row * 0x0F0F)) & 0xFFFF}]
+}
+
+set hold 0.5e-9
+set ramp 0.1e-9
+proc at {edge} {
+    return [expr {[pattern::edge_time $edge] + $::hold}]
+}
+
+# a pin's waveform: {time level} changes, each a ramp of 100 ps
+proc pwl {initial changes} {
+    set points [list 0 [expr {$initial * $::vdd}]]
+    set level $initial
+    foreach {time value} $changes {
+        if {$value == $level} {
+            continue
+        }
+        lappend points [format %.4e $time] [expr {$level * $::vdd}] [format %.4e [expr {$time + $::ramp}]] [expr {$value * $::vdd}]
+        set level $value
+    }
+    return "pwl([join $points { }])"
+}
+
+if {$mode eq "pattern"} {
+    set ops [pattern::operations [initial_word 15]]
+    set stop [expr {[pattern::edge_time [pattern::last_edge $ops]] + 1e-9}]
+} else {
+    set ops {}
+    set sample_edge [expr {$pattern::release_edge + $pattern::calibration_limit + 1}]
+    set stop [expr {[pattern::edge_time $sample_edge] + 1e-9}]
+}
+
+# pin schedules: an operation executed at edge x is presented after edge x-1
+set pins [dict create cen {} we {} tm {}]
+foreach bit {0 1 2 3} {
+    dict set pins a$bit {}
+    dict set pins tc$bit {}
+}
+for {set bit 0} {$bit < 16} {incr bit} {
+    dict set pins d$bit {}
+}
+foreach op $ops {
+    set time [at [expr {[dict get $op edge] - 1}]]
+    dict lappend pins cen $time 0
+    dict lappend pins we $time [expr {[dict get $op kind] eq "W"}]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict lappend pins a$bit $time [expr {([dict get $op address] >> $bit) & 1}]
+    }
+    if {[dict get $op kind] eq "W"} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            dict lappend pins d$bit $time [expr {([dict get $op value] >> $bit) & 1}]
+        }
+    }
+}
+if {[llength $ops]} {
+    dict lappend pins cen [at [dict get [lindex $ops end] edge]] 1
+}
+set initial [dict create cen 1]
+
+set deck [open [file join $dir macro.sp] w]
+puts $deck "* jasper-sram macro bench ($mode)"
+puts $deck ".include \"$header\""
+puts $deck ".include \"$netlist\""
+puts $deck ".include \"[file join $root spice jasper_sram.spice]\""
+puts $deck ".option klu"
+puts $deck ".model sram_ctrl d_cosim simulation=\"$library\" delay=$clk2q"
+puts $deck "vdd vdd 0 $vdd"
+puts $deck "vbench vbench 0 $vdd"
+set first [pattern::edge_time 0]
+puts $deck "vclk clk_src 0 pulse(0 $vdd [expr {$first - $ramp / 2}] $ramp $ramp [expr {$pattern::period / 2 - $ramp}] $pattern::period)"
+puts $deck "xdclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4"
+puts $deck "vrst rst_src 0 [pwl 0 [list [at $pattern::release_edge] 1]]"
+puts $deck "xdrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2"
+dict for {pin changes} $pins {
+    set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
+    puts $deck "v$pin ${pin}_src 0 [pwl $start $changes]"
+    puts $deck "xd$pin ${pin}_src 0 0 vbench vbench $pin sky130_fd_sc_hd__buf_2"
+}
+set outputs {}
+for {set bit 0} {$bit < 16} {incr bit} {
+    lappend outputs q$bit
+}
+lappend outputs done fail code0 code1 code2 code3 first0 first1 first2 first3 first4
+foreach pin $outputs {
+    puts $deck "xl$pin $pin 0 0 vbench vbench ${pin}_load sky130_fd_sc_hd__buf_2"
+    puts $deck "c$pin $pin 0 10f"
+}
+set data {}
+for {set bit 0} {$bit < 16} {incr bit} {
+    lappend data d$bit
+}
+puts $deck "xm clk rst_n cen we a0 a1 a2 a3 [join $data] tm tc0 tc1 tc2 tc3 [join $outputs] vdd 0 jasper_sram"
+
+# initial state: every bitcell and input latch set, the access off (or, for lockup, latched off with
+# wordline 15 up and SENSED set)
+set ic {}
+for {set row 0} {$row < 16} {incr row} {
+    for {set column 0} {$column < 16} {incr column} {
+        set bit [expr {([initial_word $row] >> $column) & 1}]
+        lappend ic "v(xm.xcore.xcol$column.x$row.q)=[expr {$bit * $vdd}]" "v(xm.xcore.xcol$column.x$row.qb)=[expr {(1 - $bit) * $vdd}]"
+    }
+}
+foreach latch {xlwe xla0 xla1 xla2 xla3 xlc0 xlc1 xlc2 xlc3} {
+    lappend ic "v(xm.xcore.$latch.x)=0"
+}
+for {set bit 0} {$bit < 16} {incr bit} {
+    lappend ic "v(xm.xcore.xld$bit.x)=0"
+}
+lappend ic "v(xm.xcore.xlcen.x)=$vdd"
+if {$mode eq "lockup"} {
+    lappend ic "v(xm.xcore.xtim.sensed)=$vdd" "v(xm.xcore.xtim.sensedb)=0" "v(xm.xcore.wl15)=$vdd"
+} else {
+    lappend ic "v(xm.xcore.xtim.sensed)=0" "v(xm.xcore.xtim.sensedb)=$vdd"
+}
+foreach entry $ic {
+    puts $deck ".ic $entry"
+}
+
+set columns [dict create clk v(clk) rst_n v(rst_n) done v(done) fail v(fail) sae v(xm.xcore.sae) \
+    bl v(xm.xcore.xcol15.bl) blb v(xm.xcore.xcol15.blb)]
+foreach pin [lrange $outputs 0 15] {
+    dict set columns $pin v($pin)
+}
+foreach pin [lrange $outputs 18 end] {
+    dict set columns $pin v($pin)
+}
+set window {}
+foreach op $ops {
+    if {[dict get $op phase] == 2} {
+        lappend window [dict get $op edge]
+    }
+}
+puts $deck ".control"
+puts $deck "save [join [dict values $columns]] i(vdd)"
+puts $deck "tran 0.5n [format %.4e $stop]"
+if {[llength $window]} {
+    set from [pattern::edge_time [tcl::mathfunc::min {*}$window]]
+    set to [pattern::edge_time [expr {[tcl::mathfunc::max {*}$window] + 1}]]
+    puts $deck "meas tran supply_avg avg i(vdd) from=[format %.4e $from] to=[format %.4e $to]"
+}
+puts $deck "set wr_singlescale"
+puts $deck "set wr_vecnames"
+puts $deck "option numdgt=7"
+puts $deck "wrdata [file join $dir waves.txt] [join [dict values $columns]]"
+puts $deck "quit"
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+
+cd $dir
+set status [catch {exec bash -c {ngspice -b macro.sp > macro.log 2>&1; code=$?; times > cpu.txt; exit $code} 2>@1} message]
+cd $root
+set log [file join $dir macro.log]
+set text [expr {[file exists $log] ? [read [set channel [open $log]]][close $channel] : ""}]
+set problems [regexp -all -inline -line {^.*(?:Error|ERROR|error:|Fatal|fatal error|Timestep too small|simulation\(s\) aborted|Unable to open|no such).*$} $text]
+if {$status || [llength $problems]} {
+    puts stderr "macro: ngspice failed ([join [lrange $problems 0 3] {; }]) $message; see $log"
+    exit 1
+}
+
+set table [waves::read [file join $dir waves.txt]]
+if {$mode eq "pattern"} {
+    set result [figures::macro $table $columns $ops $vdd]
+    if {![regexp -line {^supply_avg\s*=\s*(\S+)} $text -> supply]} {
+        puts stderr "macro: the supply current was not measured; see $log"
+        exit 1
+    }
+    dict set result idd_ma [expr {-$supply * 1e3}]
+} else {
+    set result [figures::calibration $table $columns $vdd [pattern::edge_time $sample_edge]]
+}
+set channel [open [file join $dir cpu.txt]]
+set times [split [string trim [read $channel]] \n]
+close $channel
+if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
+    puts stderr "macro: can't read the simulator's CPU time from '[lindex $times 1]'"
+    exit 1
+}
+dict set result cpu_s [format %.1f [expr {60 * $um + $us + 60 * $sm + $ss}]]
+dict for {name value} $result {
+    puts "$name = $value"
+}

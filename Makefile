@@ -32,6 +32,30 @@ cells: netlists
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# controller for d_cosim: the stock shim shifts an int, so vector bits above 31 alias;
+# build with a copy whose shifts are 64-bit, found first on ngspice's sourcepath
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts)
+CTRL_RTL := rtl/sram_ctrl.sv rtl/sram_ctrl_cosim.sv
+
+ctrl: build/ctrl/sram_ctrl.so
+
+build/ctrl/sram_ctrl.so: $(CTRL_RTL)
+	@test -f $(NGSPICE_SCRIPTS)/vlnggen || { echo "no vlnggen in $(NGSPICE_SCRIPTS)"; exit 1; }
+	rm -rf build/ctrl && mkdir -p build/ctrl/shim
+	sed 's/(1 << /((uint64_t)1 << /g' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp \
+	  > build/ctrl/shim/verilator_shim.cpp
+	@! grep -n '[^)]1 << ' build/ctrl/shim/verilator_shim.cpp
+	cp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp build/ctrl/shim/
+	cp -r $(NGSPICE_SCRIPTS)/src/ngspice build/ctrl/shim/
+	echo 'set sourcepath = ( $(CURDIR)/build/ctrl/shim $$sourcepath )' > build/ctrl/.spiceinit
+	printf '`include "%s"\n' $(notdir $(CTRL_RTL)) > build/ctrl/sram_ctrl.v
+	cd build/ctrl && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u OPT -u OPT_FAST -u OPT_SLOW \
+	  ngspice vlnggen -- --top-module sram_ctrl_cosim +incdir+$(CURDIR)/rtl -Wall -Wno-DECLFILENAME sram_ctrl.v > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@grep -q 'build/ctrl/shim/verilator_shim.cpp' build/ctrl/vlnggen.log || { cat build/ctrl/vlnggen.log; echo "patched shim not used"; exit 1; }
+	@! grep -n -e '-march=native' build/ctrl/vlnggen.log
+	@test -s $@ || { cat build/ctrl/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
 macro: all
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 

@@ -1,23 +1,23 @@
-# runs every tests/*.test in its own tclsh; exits non-zero if any test fails, is skipped or can't run
+# runs every tests/*.test with tcltest, each in its own interpreter, from the project root;
+# exits non-zero when a test fails, a file errors, or no test ran
+package require tcltest 2.5
+
 set here [file dirname [file normalize [info script]]]
-set failed 0
-set files [lsort [glob -nocomplain -directory $here *.test]]
-if {![llength $files]} {
-    puts "no tests found in $here"
+cd [file dirname $here]
+
+tcltest::configure -testdir $here -file *.test -notfile {} -tmpdir [file join $here cases] {*}$argv
+
+# keep the totals before cleanupTests clears them
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    array set ::totals [array get numTests]
+}
+
+set failed [tcltest::runAllTests]
+if {![info exists ::totals(Total)] || $::totals(Total) == 0} {
+    puts "no test ran"
     exit 1
 }
-foreach path $files {
-    set name [file tail $path]
-    catch {exec [info nameofexecutable] $path 2>@1} output
-    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total passed skipped failures]} {
-        puts "$name: did not run to its summary\n$output"
-        set failed 1
-        continue
-    }
-    puts "$name: $total tests, $passed passed, $failures failed, $skipped skipped"
-    if {$failures || $skipped || $total == 0} {
-        puts $output
-        set failed 1
-    }
-}
-exit $failed
+puts "$::totals(Passed) passed, $::totals(Failed) failed, $::totals(Skipped) skipped"
+# a skip counts as a failure unless a subset was asked for
+exit [expr {$failed || $::totals(Failed) > 0 || ($::totals(Skipped) > 0 && [llength $argv] == 0)}]

@@ -1,17 +1,17 @@
 core timing: the read path at the lowest and highest codes, the wordline closing at sense enable
 * the core alone, every pin through a kit buffer; edges at 2 + 8n ns, each operation presented 0.5 ns
-* after the edge before it: W 15 AAAA code 0, R 15 code 0, W 15 5555, R 15 code 15, R 0 code 15
+* after the edge before it: W 15 AAAA code 0, R 15 code 0, R 15 code 15, W 15 5555, R 15 code 15, R 0 code 15
 .include ../spice/sram_core.spice
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 1.95n 100p 100p 3.9n 8n)
 xdclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4
 vcen cen_src 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
-vwe we_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 10.5n {vdd} 10.6n 0 18.5n 0 18.6n {vdd} 26.5n {vdd} 26.6n 0)
-va a_src 0 pwl(0 {vdd} 34.5n {vdd} 34.6n 0)
-vc c_src 0 pwl(0 0 26.5n 0 26.6n {vdd})
-vdo do_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 18.5n {vdd} 18.6n 0)
-vde de_src 0 pwl(0 0 18.5n 0 18.6n {vdd})
+vwe we_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 10.5n {vdd} 10.6n 0 26.5n 0 26.6n {vdd} 34.5n {vdd} 34.6n 0)
+va a_src 0 pwl(0 {vdd} 42.5n {vdd} 42.6n 0)
+vc c_src 0 pwl(0 0 18.5n 0 18.6n {vdd})
+vdo do_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 26.5n {vdd} 26.6n 0)
+vde de_src 0 pwl(0 0 26.5n 0 26.6n {vdd})
 xdcen cen_src 0 0 vbench vbench cen sky130_fd_sc_hd__buf_2
 xdwe we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2
 xda0 a_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
@@ -47,26 +47,27 @@ cq15 q15 0 10f
 .ic v(xc.xcol0.x15.q)=0 v(xc.xcol0.x15.qb)={vdd} v(xc.xcol15.x15.q)=0 v(xc.xcol15.x15.qb)={vdd}
 .ic v(xc.xcol0.x0.q)=0 v(xc.xcol0.x0.qb)={vdd} v(xc.xcol15.x0.q)=0 v(xc.xcol15.x0.qb)={vdd}
 .ic v(xc.xlcen.x)={vdd} v(xc.xlwe.x)=0 v(xc.xtim.sensed)=0 v(xc.xtim.sensedb)={vdd}
-.tran 0.5n 52n
+.option klu bypass=1
+.tran 0.5n 59n
 * code 0 (cycle 2): sense enable must come before the wordline can open (PD gates WLEN)
-.meas tran t_pd_c0 when v(xc.xtim.pd)={vdd/2} rise=1 td=10n
-.meas tran t_sae_c0 when v(xc.sae)={vdd/2} rise=1 td=10n
+.meas tran t_pd_c0 when v(xc.xtim.pd)={vdd/2} rise=1 td=17n
+.meas tran t_sae_c0 when v(xc.sae)={vdd/2} rise=1 td=17n
 .meas tran head_margin_ps param='(t_pd_c0-t_sae_c0)*1e12'
-* code 15 (cycle 4, edge at 34 ns)
-.meas tran t_clk_c15 when v(clk)={vdd/2} rise=1 td=33n
-.meas tran t_sae_c15 when v(xc.sae)={vdd/2} rise=1 td=33n
-.meas tran t_wl_on when v(xc.wl15)={vdd/2} rise=1 td=33n
-.meas tran t_wl_off when v(xc.wl15)={vdd/2} fall=1 td=33n
-.meas tran t_q15 when v(q0)={vdd/2} rise=1 td=33n
+* code 15 (edge 5 at 42 ns)
+.meas tran t_clk_c15 when v(clk)={vdd/2} rise=1 td=41n
+.meas tran t_sae_c15 when v(xc.sae)={vdd/2} rise=1 td=41n
+.meas tran t_wl_on when v(xc.wl15)={vdd/2} rise=1 td=41n
+.meas tran t_wl_off when v(xc.wl15)={vdd/2} fall=1 td=41n
+.meas tran t_q15 when v(q0)={vdd/2} rise=1 td=41n
 .meas tran clk_to_sae15_ps param='(t_sae_c15-t_clk_c15)*1e12'
 .meas tran clk_to_wl_ps param='(t_wl_on-t_clk_c15)*1e12'
 .meas tran wl_close_ps param='(t_wl_off-t_sae_c15)*1e12'
 .meas tran access15_ps param='(t_q15-t_clk_c15)*1e12'
-.meas tran bl_sae find v(xc.xcol15.bl) when v(xc.sae)={vdd/2} rise=1 td=33n
-.meas tran blb_sae find v(xc.xcol15.blb) when v(xc.sae)={vdd/2} rise=1 td=33n
+.meas tran bl_sae find v(xc.xcol15.bl) when v(xc.sae)={vdd/2} rise=1 td=41n
+.meas tran blb_sae find v(xc.xcol15.blb) when v(xc.sae)={vdd/2} rise=1 td=41n
 .meas tran dv_sae15_mv param='abs(bl_sae-blb_sae)*1e3'
 * data: word 15 read as 5555 after the code-15 read, word 0 as 0000 after the last read
-.meas tran q0_word15 find v(q0) at=41.9n
-.meas tran q15_word15 find v(q15) at=41.9n
-.meas tran q0_word0 find v(q0) at=49.9n
+.meas tran q0_word15 find v(q0) at=49.9n
+.meas tran q15_word15 find v(q15) at=49.9n
+.meas tran q0_word0 find v(q0) at=57.9n
 .end

@@ -137,16 +137,22 @@ proc size::body_shift {params corner source} {
     return [expr {[dict get $corner body] * (sqrt($phi + $source) - sqrt($phi))}]
 }
 
-# read: the pass gate (saturated) against the pull-down (linear) lifts the low node by rise;
-# returns the least cell ratio that holds the rise, with the pass gate 3 sigma strong and the
-# pull-down 3 sigma weak
+# read: the pass gate (saturated) against the pull-down (linear) with the low node lifted by
+# rise; currents per square, with the two devices' Vth shifted
+proc size::read_currents {params corner rise pass_shift down_shift} {
+    set vdd [dict get $corner vdd]
+    set pass_vt [expr {[dict get $corner pass_vt] + [body_shift $params $corner $rise] + $pass_shift}]
+    set down_vt [expr {[dict get $corner pull_down_vt] + $down_shift}]
+    set pass [expr {0.5 * [dict get $corner pass_ksat] * max(0.0, $vdd - $rise - $pass_vt) ** 2}]
+    set down [expr {[dict get $corner pull_down_klin] * (($vdd - $down_vt) * $rise - $rise ** 2 / 2.0)}]
+    return [list $pass $down]
+}
+
+# least cell ratio that holds the rise, with the pass gate 3 sigma strong and the pull-down
+# 3 sigma weak
 proc size::cell_ratio {params corner rise pass_sigma down_sigma} {
     set k [dict get $params allowance_sigmas]
-    set vdd [dict get $corner vdd]
-    set pass_vt [expr {[dict get $corner pass_vt] + [body_shift $params $corner $rise] - $k * $pass_sigma}]
-    set down_vt [expr {[dict get $corner pull_down_vt] + $k * $down_sigma}]
-    set pass [expr {0.5 * [dict get $corner pass_ksat] * ($vdd - $rise - $pass_vt) ** 2}]
-    set down [expr {[dict get $corner pull_down_klin] * (($vdd - $down_vt) * $rise - $rise ** 2 / 2.0)}]
+    lassign [read_currents $params $corner $rise [expr {-$k * $pass_sigma}] [expr {$k * $down_sigma}]] pass down
     return [expr {$pass / $down}]
 }
 
@@ -171,17 +177,13 @@ proc size::pull_up_ratio {params corner pass_sigma down_sigma up_sigma} {
 }
 
 # low-node level of a read for the drawn ratio, by bisection of the current balance
-proc size::read_rise {params corner ratio vt_shift} {
-    set vdd [dict get $corner vdd]
+proc size::read_rise {params corner ratio pass_shift} {
     set low 0.0
-    set high [expr {$vdd - [dict get $corner pass_vt]}]
+    set high [expr {[dict get $corner vdd] - [dict get $corner pass_vt]}]
     for {set step 0} {$step < 60} {incr step} {
         set rise [expr {($low + $high) / 2.0}]
-        set pass_vt [expr {[dict get $corner pass_vt] + [body_shift $params $corner $rise] + $vt_shift}]
-        set pass [expr {0.5 * [dict get $corner pass_ksat] * max(0.0, $vdd - $rise - $pass_vt) ** 2}]
-        set down [expr {$ratio * [dict get $corner pull_down_klin]
-            * (($vdd - [dict get $corner pull_down_vt]) * $rise - $rise ** 2 / 2.0)}]
-        if {$pass > $down} {
+        lassign [read_currents $params $corner $rise $pass_shift 0.0] pass down
+        if {$pass > $ratio * $down} {
             set low $rise
         } else {
             set high $rise
@@ -191,11 +193,10 @@ proc size::read_rise {params corner ratio vt_shift} {
 }
 
 # read current, bitline at VDD, storing 0: the pass gate saturated above the lifted node
-proc size::read_current {params corner pass_ratio ratio vt_shift} {
-    set vdd [dict get $corner vdd]
-    set rise [read_rise $params $corner $ratio $vt_shift]
-    set pass_vt [expr {[dict get $corner pass_vt] + [body_shift $params $corner $rise] + $vt_shift}]
-    return [expr {0.5 * [dict get $corner pass_ksat] * $pass_ratio * ($vdd - $rise - $pass_vt) ** 2}]
+proc size::read_current {params corner pass_ratio ratio pass_shift} {
+    set rise [read_rise $params $corner $ratio $pass_shift]
+    lassign [read_currents $params $corner $rise $pass_shift 0.0] pass
+    return [expr {$pass * $pass_ratio}]
 }
 
 proc size::junction {params width perimeter bias} {
@@ -233,7 +234,7 @@ proc size::derive {params} {
     # pull-down: cell ratio at the worst corner; its own sigma depends on its width, so iterate
     set down_length [dict get $params pull_down_length]
     set down_width $wmin
-    for {set pass 0} {$pass < 20} {incr pass} {
+    for {set round 0} {$round < 20} {incr round} {
         set down_sigma [nfet_sigma $params $down_width $down_length]
         set ratio_needed 0.0
         dict for {name corner} $corners {
@@ -256,7 +257,7 @@ proc size::derive {params} {
     # pull-up: pull-up ratio at the worst corner; its sigma depends on its length
     set up_width [dict get $params pull_up_width]
     set up_length $lmin
-    for {set pass 0} {$pass < 20} {incr pass} {
+    for {set round 0} {$round < 20} {incr round} {
         set up_sigma [pfet_sigma $params $up_width $up_length]
         set ratio_allowed Inf
         dict for {name corner} $corners {

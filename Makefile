@@ -8,7 +8,8 @@ CELLS := bitcell precharge sense_amp write_driver out_latch wl_decoder delay_lin
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 # leaf benches run by make cells
-CELL_BENCHES :=
+CELL_BENCHES := cell_iread in_latch wl_decoder delay_line core
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists ctrl size cells macro test calsweep column model datasheet logic flow clean
 
@@ -58,6 +59,11 @@ build/ctrl/sram_ctrl.so: $(CTRL_RTL)
 
 macro: all
 	signoff sim $(CONFIG) macro --corner $(CORNER)
+
+test: all
+	tclsh tests/run.tcl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
 
 calsweep column model datasheet logic flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

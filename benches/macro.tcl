@@ -98,7 +98,7 @@ puts $deck "* jasper-sram macro bench ($mode)"
 puts $deck ".include \"$header\""
 puts $deck ".include \"$netlist\""
 puts $deck ".include \"[file join $root spice jasper_sram.spice]\""
-puts $deck ".option klu"
+puts $deck ".option klu bypass=1"
 puts $deck ".model sram_ctrl d_cosim simulation=\"$library\" delay=$clk2q"
 puts $deck "vdd vdd 0 $vdd"
 puts $deck "vbench vbench 0 $vdd"
@@ -168,7 +168,7 @@ foreach op $ops {
 }
 puts $deck ".control"
 puts $deck "save [join [dict values $columns]] i(vdd)"
-puts $deck "tran 0.5n [format %.4e $stop]"
+puts $deck "tran 0.5n [format %.4e $stop] uic"
 if {[llength $window]} {
     set from [pattern::edge_time [tcl::mathfunc::min {*}$window]]
     set to [pattern::edge_time [expr {[tcl::mathfunc::max {*}$window] + 1}]]
@@ -187,7 +187,12 @@ cd $dir
 set status [catch {exec bash -c {ngspice -b macro.sp > macro.log 2>&1; code=$?; times > cpu.txt; exit $code} 2>@1} message]
 cd $root
 set log [file join $dir macro.log]
-set text [expr {[file exists $log] ? [read [set channel [open $log]]][close $channel] : ""}]
+set text ""
+if {[file exists $log]} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+}
 set problems [regexp -all -inline -line {^.*(?:Error|ERROR|error:|Fatal|fatal error|Timestep too small|simulation\(s\) aborted|Unable to open|no such).*$} $text]
 if {$status || [llength $problems]} {
     puts stderr "macro: ngspice failed ([join [lrange $problems 0 3] {; }]) $message; see $log"

@@ -3,6 +3,10 @@ namespace eval pattern {
     variable period 8e-9
     variable first_edge 2e-9
     variable release_edge 2
+    # user operations start this many edges after the release: the controller's own budget, which
+    # its longest search (29 edges) meets; calibration_cycles is judged on its own
+    variable calibration_wait 32
+    # the specification's limit, for runs that only calibrate
     variable calibration_limit 40
 }
 
@@ -25,8 +29,8 @@ proc pattern::edge_time {edge} {
 # and read word k-1, so each read follows a write of opposite data to another word), then word 15
 proc pattern::operations {word15} {
     variable release_edge
-    variable calibration_limit
-    set edge [expr {$release_edge + $calibration_limit + 1}]
+    variable calibration_wait
+    set edge [expr {$release_edge + $calibration_wait + 1}]
     set ops {}
     lappend ops [dict create kind R address 15 value $word15 edge $edge phase 0]
     for {set k 0} {$k < 16} {incr k} {

@@ -8,7 +8,7 @@ CELLS := bitcell precharge sense_amp write_driver out_latch wl_decoder delay_lin
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 # leaf benches run by make cells
-CELL_BENCHES := cell_iread in_latch wl_decoder delay_line core
+CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists ctrl size cells macro test calsweep column model datasheet logic flow clean

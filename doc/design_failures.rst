@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. Figures name the bench and corner that
+showed them; all are from the schematic.
+
+Delay line took xschem's own symbol
+   The first netlist of ``delay_line`` had the ports ``nap nam nbp nbm z0 td``. Cause: xschem's device
+   library has a ``delay_line.sym``, found before ours on the library path. Fix: ``cells/xschemrc``
+   puts the project's cells first.
+
+Code 0 fired after the wordline opened
+   The core bench at tt gave a head margin of -269 ps: sense enable at code 0 came 269 ps after PD
+   allowed the wordline, so no code could fail and calibration could not act. Cause: the tap mux
+   (about 170 ps) and a 4/2 um sense-enable inverter into about 170 fF (200 ps) made the code-0 path
+   slower than the six-step head. Fix: 10/5 um SAE inverter, stronger PCLK and DLIN gates, head
+   lengthened to eleven steps; head margin +98 ps at tt (core bench).
+
+Wordline closed late after sense enable
+   The wordline fell 460 to 530 ps after SAE (core bench, tt). Cause: SENSED was set from the heavily
+   loaded SAE through a NOR latch, and WLEN was driven by a 2/1 um inverter into the 16 row gates.
+   Fix: a NAND latch set from SAEB and cleared while PRE_B is low, and a 3/2 um WLEN inverter; 275 ps.
+
+Controller vector bits above 31 aliased
+   ngspice's stock Verilator shim shifts an ``int``, so bit 39 of a 40-bit vector came out as bit 7.
+   The controller's vectors are 45 and 33 bits wide. Fix: ``make ctrl`` builds with a copy of the
+   shim whose shifts are 64-bit; the smoke run checks bits 44, 36 and 32.
+
+vlnggen named the library after its first source
+   A ``.sv`` source gave a file called ``.so``. Fix: the build includes the sources from a generated
+   ``sram_ctrl.v``.
+
+Verilator started every flip-flop at zero
+   With an active-low synchronised reset there was no falling edge to reset on, so until the first
+   clock edge the core was enabled with code 0. Fix: the synchronised reset and the stored core enable
+   are active high.
+
+d_cosim that cannot load its library runs on silently
+   ngspice goes on with every output at 0. Fix: the smoke run checks that outputs change, and the
+   macro bench checks that calibration finishes.
+
+The skewed corners are the other way round
+   In this kit the ``sf`` process gives a fast NMOS and a slow PMOS (pass-gate current 205 uA against
+   187 uA at tt, pull-up 23.3 uA against 28.3 uA, 25 C, 1.8 V), and ``fs`` the reverse. Read SNM is
+   therefore worst at sf_cold and write margin at fs_hot, not as the plan expected. Fix: the sizing
+   rule evaluates every corner and takes each ratio at its worst one; both rows run at all five corners.
+
+Sizing rule oxide unit
+   ``make size`` used the oxide thickness in nm where um was meant, giving C_word 22.7 fF instead of
+   55.9 fF. A hand check caught it; a test now covers it.
+
+Write-margin ramp too fast
+   A 400 ns bitline ramp read the write margin 3.6 mV low against a 4 us ramp. Fix: 1 us, within
+   0.8 mV.
+
+Shared control nets too slow from a small buffer
+   Driving PRE_B and WDEN (60 to 90 fF) from a kit buf_2 in the periphery benches gave edges of about
+   1 ns at ss_cold, so precharge was still on when the wordline rose. Fix: those benches drive the
+   nets with an x8 kit buffer, and the timing block drives them with 4/2 and 3/1.5 um inverters.
+
+First output latch too slow
+   NMOS stacks into a minimum keeper, with Q taken through an inverter, gave 250 ps at tt for a
+   falling Q. Fix: Q is the latch node, pulled down by an SAE stack and up by a NAND-gated 3 um PMOS;
+   128 ps at tt (out_latch bench).
+
+The sense amplifier's winning side dips hard
+   The winning node falls to about VDD - |Vtp| (1.04 V at ss_cold) before it recovers, so a latch path
+   gated by SO or SOB through a PMOS would conduct. Fix: the output latch reads SO and SOB through
+   inverters with a threshold near 0.45 VDD.
+
+Same-data read kick on Q
+   A read of the data Q already holds moves Q by about 95 mV while SAE is high: the stack's middle node
+   is pushed below ground during writes and shares charge with Q at SAE. Kept: it is bounded by the
+   ``out_latch_same_read`` row (150 mV), and with SAE low Q moves at most 3.2 mV.
+
+Macro run too slow
+   The first tt macro run took 26 minutes of CPU. Causes: an operating point that needed dynamic gmin
+   stepping (47 s), no device bypass, and idle cycles before the user phase. Fix: the run starts from
+   its initial conditions with no operating point, device bypass is on, and the user phase starts at
+   the controller's own 32-cycle budget.

@@ -167,6 +167,10 @@ foreach op $ops {
     }
 }
 puts $deck ".control"
+puts $deck "set num_threads=1"
+# XSPICE cuts trtol to 1 once an A device is present; the core's own benches, with no A device,
+# run at the usual 7, and the macro runs at the same
+puts $deck "set xtrtol=7"
 puts $deck "save [join [dict values $columns]] i(vdd)"
 puts $deck "tran 0.5n [format %.4e $stop] uic"
 if {[llength $window]} {

@@ -77,4 +77,15 @@ Macro run too slow
    The first tt macro run took 26 minutes of CPU. Causes: an operating point that needed dynamic gmin
    stepping (47 s), no device bypass, and idle cycles before the user phase. Fix: the run starts from
    its initial conditions with no operating point, device bypass is on, and the user phase starts at
-   the controller's own 32-cycle budget.
+   the controller's own 32-cycle budget. That gave 859 s (``signoff sim ... macro --corner tt``,
+   nominal). The rest came from XSPICE, which cuts ``trtol`` from 7 to 1 once an A device is in the
+   deck, so the macro took about twice the time steps of the core's own benches. Fix: the macro deck
+   sets ``xtrtol=7``, the value every other bench runs at; 467 s of one core at tt.
+
+Marginal codes decided within numerical tolerance
+   With ``trtol`` 1 the nominal tt macro run passed first at code 5, and with 7 at code 7 (access
+   1.21 ns against 1.44 ns, split at SAE 468 mV against 1109 mV, no errors in either). Cause: at
+   codes 5 to 7 SAE rises within about 100 ps of the wordline (core bench, tt: wordline 1058 ps and
+   code-0 SAE about 630 ps after CLK, about 70 ps a code), so with no mismatch the latch resolves on
+   a split that is still forming. Kept: the calibration's two codes of guard cover it, and the
+   sampled runs, whose offsets decide such codes, are the ones judged.

@@ -98,14 +98,15 @@ puts $deck "* jasper-sram macro bench ($mode)"
 puts $deck ".include \"$header\""
 puts $deck ".include \"$netlist\""
 puts $deck ".include \"[file join $root spice jasper_sram.spice]\""
-puts $deck ".option klu bypass=1"
+puts $deck ".option klu bypass=1 noinit"
 puts $deck ".model sram_ctrl d_cosim simulation=\"$library\" delay=$clk2q"
 puts $deck "vdd vdd 0 $vdd"
 puts $deck "vbench vbench 0 $vdd"
 set first [pattern::edge_time 0]
 puts $deck "vclk clk_src 0 pulse(0 $vdd [expr {$first - $ramp / 2}] $ramp $ramp [expr {$pattern::period / 2 - $ramp}] $pattern::period)"
 puts $deck "xdclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4"
-puts $deck "vrst rst_src 0 [pwl 0 [list [at $pattern::release_edge] 1]]"
+# reset asserted after time zero, so that the controller sees a clean falling edge
+puts $deck "vrst rst_src 0 [pwl 1 [list $pattern::reset_assert 0 [at $pattern::release_edge] 1]]"
 puts $deck "xdrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2"
 dict for {pin changes} $pins {
     set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
@@ -172,7 +173,10 @@ puts $deck "set num_threads=1"
 # run at the usual 7, and the macro runs at the same
 puts $deck "set xtrtol=7"
 puts $deck "save [join [dict values $columns]] i(vdd)"
-puts $deck "tran 0.5n [format %.4e $stop] uic"
+# the run starts from an operating point with the initial conditions held: started from the bare
+# initial conditions, the core's first few picoseconds kick CLK and RST_N past the bridge
+# threshold, and d_cosim loses output events made in a time step that is then rejected
+puts $deck "tran 0.5n [format %.4e $stop]"
 if {[llength $window]} {
     set from [pattern::edge_time [tcl::mathfunc::min {*}$window]]
     set to [pattern::edge_time [expr {[tcl::mathfunc::max {*}$window] + 1}]]

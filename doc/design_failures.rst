@@ -75,9 +75,9 @@ Same-data read kick on Q
 
 Macro run too slow
    The first tt macro run took 26 minutes of CPU. Causes: an operating point that needed dynamic gmin
-   stepping (47 s), no device bypass, and idle cycles before the user phase. Fix: the run starts from
-   its initial conditions with no operating point, device bypass is on, and the user phase starts at
-   the controller's own 32-cycle budget. That gave 859 s (``signoff sim ... macro --corner tt``,
+   stepping (47 s), no device bypass, and idle cycles before the user phase. Fix: device bypass is
+   on, and the user phase starts at the controller's own 32-cycle budget. The run was also started
+   from its bare initial conditions for a while, which the next note undoes. That gave 859 s (``signoff sim ... macro --corner tt``,
    nominal). The rest came from XSPICE, which cuts ``trtol`` from 7 to 1 once an A device is in the
    deck, so the macro took about twice the time steps of the core's own benches. Fix: the macro deck
    sets ``xtrtol=7``, the value every other bench runs at; 467 s of one core at tt.
@@ -89,3 +89,17 @@ Marginal codes decided within numerical tolerance
    code-0 SAE about 630 ps after CLK, about 70 ps a code), so with no mismatch the latch resolves on
    a split that is still forming. Kept: the calibration's two codes of guard cover it, and the
    sampled runs, whose offsets decide such codes, are the ones judged.
+
+A code bit lost at start-up
+   One sf_cold sample of the first full sign-off run calibrated with bit 3 of the code stuck at 0:
+   the core ran codes 0, 4, 6 and 7 while the controller searched 8, 12, 14 and 15, the verify
+   passed at what it took for 15, and the pattern then read 123 wrong bits at code 7 (access
+   4.61 ns). Cause: started from bare initial conditions (``uic``), the core's first picoseconds
+   kicked CLK to 0.94 V and RST_N below half supply. The controller reset on that glitch, but
+   d_cosim never passed the new code bits on, so the bridge kept 0 while the controller held 15.
+   d_cosim cannot take back output made in a time step that ngspice later rejects, and the start
+   from bare initial conditions is where steps are rejected. The other sample, and every other
+   corner, lost nothing. Fix: the
+   macro bench starts from an operating point with its initial conditions held, and asserts RST_N
+   at 1 ns on a clean edge; both sf_cold samples then read no wrong bit (access 2.04 and 2.07 ns,
+   first passing code 7 and 8, ``signoff sim ... macro --corner sf_cold --samples 2``).

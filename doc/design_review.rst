@@ -85,7 +85,8 @@ part is on the pending list (``signoff/pending``).
      - A whole-macro transient may take 40 minutes, over the CI budget.
      - serious
      - Only measured nodes saved, no forced small step, delay line idle on writes, no operating
-       point (the run starts from its initial conditions), device bypass.
+       point (the run starts from its initial conditions), device bypass, and ``trtol`` kept at 7
+       where XSPICE would cut it to 1.
      - Every macro run prints its CPU time (``cpu_s``).
    * - S1
      - WLEN is cleared only by SAE or the PCLK fall, and the latches open only with the wordline

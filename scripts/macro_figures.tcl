@@ -132,7 +132,8 @@ proc figures::macro {table columns ops vdd {width 16}} {
     return [dict merge $result [figures::calibration $table $columns $vdd [lindex $edges [dict get [lindex $ops 0] edge]]]]
 }
 
-# FAIL and the two codes at time sample, and the clock edges from the release of RST_N to DONE
+# FAIL and the two codes at time sample, and the clock edges from the release of RST_N (its first
+# rise after it is asserted) to DONE
 # (only with FAIL low)
 proc figures::calibration {table columns vdd sample} {
     set times [waves::column $table time]
@@ -144,9 +145,14 @@ proc figures::calibration {table columns vdd sample} {
     dict set result cal_fail $fail
     dict set result final_code [figures::word [figures::levels $table $columns code 4 $sample $vdd]]
     dict set result first_pass_code [figures::word [figures::levels $table $columns first 5 $sample $vdd]]
-    set release [lindex [waves::crossings $times [figures::signal $table $columns rst_n] $half rise] 0]
+    set rst_n [figures::signal $table $columns rst_n]
+    set assert [lindex [waves::crossings $times $rst_n $half fall] 0]
+    if {$assert eq ""} {
+        error "figures: RST_N is never asserted"
+    }
+    set release [lindex [waves::crossings $times $rst_n $half rise $assert] 0]
     if {$release eq ""} {
-        error "figures: RST_N never rises"
+        error "figures: RST_N is never released"
     }
     set done [lindex [waves::crossings $times [figures::signal $table $columns done] $half rise $release] 0]
     if {$done ne "" && !$fail} {

@@ -2,6 +2,7 @@
 namespace eval pattern {
     variable period 8e-9
     variable first_edge 2e-9
+    variable reset_assert 1e-9
     variable release_edge 2
     # user operations start this many edges after the release: the controller's own budget, which
     # its longest search (29 edges) meets; calibration_cycles is judged on its own

@@ -59,9 +59,13 @@ proc columns {} {
     }
     return $map
 }
+# RST_N rising from 0 V at the start, asserted at 1 ns, released at time
+proc reset {release} {
+    return [list 0 0 0.1e-9 0 0.2e-9 1.8 0.98e-9 1.8 1.02e-9 0 [expr {$release - 20e-12}] 0 [expr {$release + 20e-12}] 1.8]
+}
 # a calibrated macro: release after edge 2, done after edge 8, code 8, first pass 6
 proc base {} {
-    return [dict create clk [clock 12] rst_n [step 0 1.8 [expr {[edge 2] + 1e-9}]] \
+    return [dict create clk [clock 12] rst_n [reset [expr {[edge 2] + 1e-9}]] \
         done [step 0 1.8 [expr {[edge 8] + 0.5e-9}]] fail [level 0] \
         code0 [level 0] code1 [level 0] code2 [level 0] code3 [level 1] \
         first0 [level 0] first1 [level 1] first2 [level 1] first3 [level 0] first4 [level 0] \
@@ -162,5 +166,23 @@ test macro-9 {a code bus bit between the rails fails} -body {
     dict set signals code2 {0 0.9}
     figures::macro [table $signals 6] [columns] [ops R 5 2] $vdd 2
 } -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+test macro-10 {cycles count from the release after the assertion, not from the start-up rise} -body {
+    set signals [merge_read [base] [read_at 5 1.234e-9 0.150 1.4]]
+    dict set signals rst_n [reset [expr {[edge 4] + 1e-9}]]
+    dict get [figures::macro [table $signals 6] [columns] [ops R 5 2] $vdd 2] cal_cycles
+} -result {4}
+
+test macro-11 {a reset that is never asserted fails} -body {
+    set signals [base]
+    dict set signals rst_n [step 0 1.8 [expr {[edge 2] + 1e-9}]]
+    figures::macro [table $signals 6] [columns] [ops R 5 2] $vdd 2
+} -returnCodes error -match glob -result {*never asserted*}
+
+test macro-12 {a reset that is never released fails} -body {
+    set signals [base]
+    dict set signals rst_n {0 1.8 0.98e-9 1.8 1.02e-9 0}
+    figures::macro [table $signals 6] [columns] [ops R 5 2] $vdd 2
+} -returnCodes error -match glob -result {*never released*}
 
 cleanupTests

@@ -4,7 +4,8 @@ jasper-sram is a 256-bit synchronous 6T SRAM hard macro, 16 words of 16 bits, on
 (sky130_fd_pr 1.8 V devices) for 1.62 to 1.98 V and -40 to 85 C at 125 MHz. At reset it tunes its
 own sense-enable delay: a controller searches the 16 taps of a delay line for the shortest one
 that reads both polarities of the word farthest from the sense amplifiers, adds two codes of
-guard and holds that code. The wordline closes at sense enable.
+guard and holds that code. Sense enable also turns the wordline off, about 265 ps later at tt
+(core bench, schematic).
 
 ```
  CLK RST_N CEN WE A[3:0] D[15:0] TM TC[3:0]                 DONE FAIL CODE[3:0] FIRST[4:0]
@@ -28,11 +29,29 @@ guard and holds that code. The wordline closes at sense enable.
 
 Every figure below is from the schematic (leaf cells from xschem, levels above hand-written
 SPICE, estimated wire loads); nothing is drawn or extracted yet, and the read-path model is not
-built. Runs: "CI" is `signoff run signoff/sram.toml` (the README's test command), whose table is
-left in build/signoff/sram/; "nominal" is `signoff sim signoff/sram.toml BENCH --corner tt
---samples 0`.
+built. "CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml`
+leaves its table in build/signoff/sram/spec/; the bench named beside it made the figure.
 
-RESULTS_TABLE
+| figure | limit | result | run | source |
+|---|---|---|---|---|
+| read access, clock to valid Q | at most 4.0 ns, every corner | 2.57 ns worst (ss_cold); 1.40 to 1.42 ns at tt | CI, macro, 2 samples a corner | schematic |
+| read access at tt (stretch) | at most 2.5 ns | 1.42 ns | CI, macro | schematic |
+| bitline split at SAE, critical column | at least 100 mV, every corner | 634 mV worst (tt) | CI, macro | schematic |
+| bit errors, both patterns at 125 MHz | 0, every corner | 0 in all 10 runs | CI, macro | schematic |
+| calibration, reset release to DONE | at most 40 cycles | 25 cycles, every run | CI, macro | schematic with the controller |
+| first passing code, final code | first in 1 to 13 | 6 to 8, final 8 to 10 | CI, macro | schematic with the controller |
+| calibration from a locked-up power-up state | FAIL low | FAIL low, 25 cycles | CI, lockup (tt) | schematic with the controller |
+| supply current at 125 MHz, tt | at most 0.35 mA | 0.3512 and 0.3515 mA, **not met** | CI, macro | schematic |
+| read SNM, worst of 256 cells | at least 120 mV | 277.6 mV (sf_cold) | CI, cell_snm, 16 samples a corner | schematic |
+| write margin, worst of 256 cells | at least 300 mV | 511.5 mV (fs_hot) | CI, cell_write, 16 samples a corner | schematic |
+| sense amplifier offset, worst of 256 | at most 30 mV | 20.8 mV (ff_hot) | CI, sense_amp | schematic |
+| read swing of the bitline | none | 1.65 to 2.01 V, full swing | CI, macro | schematic |
+| CPU time of one macro run | at most 12 min of one core at tt | 518 and 568 s at tt, 419 to 628 s at all corners | CI, macro | |
+| CI wall time on 8 cores | at most 60 min | 1003 s | `.ci/run` on a clean clone | |
+
+The read-path model, the drawn and extracted column, the controller's own benches and its
+flow are not built yet, so the rows that name them (model agreement, logic bench, reset test,
+routing and slack) are not measured.
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 

@@ -16,23 +16,15 @@ proc nested {function names} {
     return $text
 }
 
-proc wordline {} {
-    return {
-        "* wordline through the row driver's kit buffer"
-        "vwl wlsrc 0 {vdd}"
-        "xwl wlsrc 0 0 vdd vdd wl sky130_fd_sc_hd__buf_2"
-        ""
-    }
+# title, supply and the wordline through the row driver's kit buffer
+proc opening {title} {
+    return [list $title "* typed out by benches/cell_decks.tcl" "vdd vdd 0 {vdd}" "" \
+        "* wordline through the row driver's kit buffer" "vwl wlsrc 0 {vdd}" \
+        "xwl wlsrc 0 0 vdd vdd wl sky130_fd_sc_hd__buf_2" ""]
 }
 
 # read butterflies
-set lines {
-    "bitcell read butterflies, 16 cells, bitlines held at vdd, wordline on"
-    "* typed out by benches/cell_decks.tcl"
-    "vdd vdd 0 {vdd}"
-    ""
-}
-lappend lines {*}[wordline]
+set lines [opening "bitcell read butterflies, 16 cells, bitlines held at vdd, wordline on"]
 lappend lines "* each cell on its own bitline pair, held at vdd through 100 ohm"
 for {set i 0} {$i < $cells} {incr i} {
     lappend lines "rbl$i vdd bl$i 100" "rblb$i vdd blb$i 100" "x$i bl$i blb$i wl vdd 0 bitcell"
@@ -60,13 +52,7 @@ lappend lines "dc vfqb 0 \$&vdd_cs 5m" "wrdata butterfly_qb.dat $q_columns" ".en
 deck cell_snm.sp $lines
 
 # write margin
-set lines {
-    "bitcell write margin, 16 cells storing 1, bitline ramped down with the wordline on"
-    "* typed out by benches/cell_decks.tcl"
-    "vdd vdd 0 {vdd}"
-    ""
-}
-lappend lines {*}[wordline]
+set lines [opening "bitcell write margin, 16 cells storing 1, bitline ramped down with the wordline on"]
 lappend lines "* bl falls from vdd to 0 in 1 us, slow against the cell, so the flip is quasi-static" \
     "vbl blsrc 0 pwl(0 {vdd} 2n {vdd} 1002n 0)" "" \
     "* each cell on its own bitline pair, driven through 100 ohm"
@@ -88,13 +74,7 @@ lappend lines ".meas tran write_margin_mv param='1000*[nested min $flips]'" \
 deck cell_write.sp $lines
 
 # read current
-set lines {
-    "bitcell read current, 16 cells storing 0, bitlines at vdd, wordline on"
-    "* typed out by benches/cell_decks.tcl"
-    "vdd vdd 0 {vdd}"
-    ""
-}
-lappend lines {*}[wordline]
+set lines [opening "bitcell read current, 16 cells storing 0, bitlines at vdd, wordline on"]
 lappend lines "* bl of each cell from its own source through 100 ohm; the source senses the cell current"
 for {set i 0} {$i < $cells} {incr i} {
     lappend lines "vbl$i blsrc$i 0 {vdd}" "rbl$i blsrc$i bl$i 100" "rblb$i vdd blb$i 100" \

@@ -1,11 +1,13 @@
-# Process constants for the bitcell sizing rule (make size). Lengths in um, capacitances in fF,
-# currents in uA, times in ns, square-law constants in uA/V^2.
+# Process constants for the bitcell sizing rule (make size). The corner lines at the end are
+# typed out by scripts/fit.tcl; the rest is typed by hand. Lengths in um, capacitances in fF,
+# currents in uA, times in ps.
 
 # array and layout
 set rows 16
 set columns 16
 set width_min 0.42
 set length_min 0.15
+set length_max 6.0
 set grid 0.01
 set contacted_diffusion 0.29
 
@@ -18,44 +20,120 @@ set nfet_geometry {0.064 0.992 0.245 0.965 0.056 0.999}
 set pfet_avt 5.856
 set allowance_sigmas 3
 
-# junction and overlap capacitance, nfet_01v8 model cards of the same models at the typical
-# corner (cjs, cjsws, cjswgs, mjs, mjswgs, pbs, pbswgs, cgdo, toxe)
-set junction_area 1.35
-set junction_sidewall 0.0367
-set junction_gate_edge 0.238
-set junction_area_grading 0.44
-set junction_area_potential 0.729
-set junction_gate_edge_grading 0.8
-set junction_gate_edge_potential 0.956
-set gate_overlap 0.245
-set oxide_thickness 4.148
+# junctions, overlaps and oxides from the nfet_01v8 and pfet_01v8 model cards of the same models
+# at tt (cjs, cjsws, cjswgs, mjs, mjsws, mjswgs, pbs, pbsws, pbswgs; overlap is cgdo + cgdl + cf;
+# toxe in nm); fit.tcl scales the junctions and overlaps to each corner
+set nfet_junction {
+    area 1.35 sidewall 0.0367 gate_edge 0.238
+    area_grading 0.44 sidewall_grading 0.0009 gate_edge_grading 0.8
+    area_potential 0.729 sidewall_potential 0.2 gate_edge_potential 0.956
+}
+set pfet_junction {
+    area 0.7408 sidewall 0.0989 gate_edge 0.239
+    area_grading 0.346 sidewall_grading 0.298 gate_edge_grading 0.927
+    area_potential 0.659 sidewall_potential 0.742 gate_edge_potential 1.434
+}
+set nfet_overlap 0.246
+set pfet_overlap 0.074
+set nfet_oxide_thickness 4.148
+set pfet_oxide_thickness 4.23
+set surface_potential 0.8
 
-# wiring and periphery, estimated until the column is drawn: a logic-rule cell of 2.5 um along
-# the bitline and 4.0 um along the wordline, lines on metal 1 and 2 between grounded neighbours
-set bitline_pitch 2.5
+# wiring, estimated until the column is drawn: 0.15 fF/um on metal (area, fringe and the
+# neighbour), 3 um a row plus 10 um down to the sense amplifier, 4 um a column plus 10 um from
+# the drivers, as in the column and core levels; one contact stack a pass-gate drain
+set bitline_pitch 3.0
+set bitline_run 10.0
 set wordline_pitch 4.0
-set wire_capacitance 0.2
-set bitline_periphery 4.0
-set wordline_periphery 2.0
+set wordline_run 10.0
+set wire_capacitance 0.15
+set contact_capacitance 0.05
+
+# column periphery on the bitline and the wordline driver (W and L of the present cells)
+set precharge_width 1.0
+set precharge_length 0.15
+set equaliser_width 0.5
+set equaliser_length 0.15
+set write_driver_width 2.0
+set write_driver_length 0.15
+set isolation_width 1.0
+set isolation_length 0.15
+set sense_nfet_width 4.0
+set sense_nfet_length 0.3
+set sense_pfet_width 2.0
+set sense_pfet_length 0.3
+set latch_nfet_width 0.5
+set latch_pfet_width 1.0
+set latch_length 0.15
+# the sense pair's nfet sits below threshold in a read, its tail floating near VDD - 0.4 V: its
+# depleted channel is counted at half the oxide capacitance (the ac check of fit.tcl finds about
+# 0.4 at tt)
+set sense_gate_fraction 0.5
+set wordline_driver_nfet_width 1.5
+set wordline_driver_pfet_width 3.0
+set wordline_driver_length 0.15
 
 # design choices of the rule
-# pass gate a little over the minimum width, which cuts the narrow-width term of its mismatch
-set pass_width 0.5
-set pass_allowance_max 0.075
+set pass_width 0.42
 set pull_down_length 0.15
+set pull_down_allowance_max 0.075
 set pull_up_width 0.42
 set read_rise_fraction 0.1
 set write_level 0.30
-set read_split 0.16
-set read_time 0.25
+set bitline_drop 0.1
+set code_split_aim 0.065
+set code_split_min 0.045
+set code_split_max 0.100
 
-# Square-law constants fitted to the same models at the first-cut geometries (pass gate 0.5/0.25,
-# pull-down 1.0/0.15, pull-up 0.42/0.4): vt by extrapolation at peak transconductance with
-# 50 mV on the drain, klin from the current at Vgs = VDD and 50 mV, ksat from the current at
-# Vgs = Vds = VDD, body factor from vt at 0.3 V source-body bias with 2phiF = 0.8 V.
-set surface_potential 0.8
-corner tt      {vdd 1.80 pass_vt 0.645 pass_klin 166 pass_ksat 140 body 0.387 pull_down_vt 0.746 pull_down_klin 174 pull_up_vt 0.867 pull_up_ksat 61.9}
-corner ss_cold {vdd 1.62 pass_vt 0.733 pass_klin 216 pass_ksat 180 body 0.387 pull_down_vt 0.822 pull_down_klin 221 pull_up_vt 1.004 pull_up_ksat 71.8}
-corner ff_hot  {vdd 1.98 pass_vt 0.570 pass_klin 138 pass_ksat 119 body 0.381 pull_down_vt 0.698 pull_down_klin 150 pull_up_vt 0.737 pull_up_ksat 56.4}
-corner sf_cold {vdd 1.62 pass_vt 0.629 pass_klin 238 pass_ksat 189 body 0.386 pull_down_vt 0.731 pull_down_klin 243 pull_up_vt 1.071 pull_up_ksat 79.8}
-corner fs_hot  {vdd 1.62 pass_vt 0.673 pass_klin 140 pass_ksat 132 body 0.382 pull_down_vt 0.770 pull_down_klin 150 pull_up_vt 0.676 pull_up_ksat 55.9}
+# delay-line tap step, ps: tap_step_ps of `signoff sim signoff/sram.toml delay_line --corner C`
+# at each corner, on the schematic at commit 5a7797d
+tap_step tt 69.904
+tap_step ss_cold 110.71
+tap_step ff_hot 46.981
+tap_step sf_cold 92.567
+tap_step fs_hot 85.244
+
+# corner constants typed out by tclsh scripts/fit.tcl (make size-fit) from the dc sweeps of
+# benches/fit_fet.sp at each corner of signoff/sram.limits.toml: vt and body in V, the
+# vt_length and threshold_length terms in V um (divided by L), vsat in km/s, ecrit in V/um,
+# mobility in cm2/Vs, length offset in um
+corner tt {
+    vdd 1.8000
+    nfet_vt 0.4788 nfet_vt_length 0.0082 nfet_body 0.4426 nfet_vsat 85.4 nfet_ecrit 8.3721
+    nfet_vt_linear 0.4928 nfet_vt_linear_length -0.0177 nfet_mobility 233.0 nfet_length_offset 0.0988
+    nfet_threshold 0.5681 nfet_threshold_length 0.0269
+    pfet_vt 0.9468 pfet_vt_length -0.0433 pfet_vsat 34.1 pfet_ecrit 7.3775
+    nfet_junction_scale 1.0000 pfet_junction_scale 1.0000 overlap_scale 1.0000
+}
+corner ss_cold {
+    vdd 1.6200
+    nfet_vt 0.6033 nfet_vt_length 0.0239 nfet_body 0.4204 nfet_vsat 89.3 nfet_ecrit 6.0212
+    nfet_vt_linear 0.6355 nfet_vt_linear_length 0.0185 nfet_mobility 337.8 nfet_length_offset 0.0883
+    nfet_threshold 0.6423 nfet_threshold_length 0.0333
+    pfet_vt 1.0287 pfet_vt_length -0.0152 pfet_vsat 36.3 pfet_ecrit 7.0218
+    nfet_junction_scale 1.1481 pfet_junction_scale 1.0625 overlap_scale 0.9647
+}
+corner ff_hot {
+    vdd 1.9800
+    nfet_vt 0.3562 nfet_vt_length -0.0152 nfet_body 0.4758 nfet_vsat 81.5 nfet_ecrit 10.2591
+    nfet_vt_linear 0.3416 nfet_vt_linear_length -0.0901 nfet_mobility 180.8 nfet_length_offset 0.1325
+    nfet_threshold 0.5041 nfet_threshold_length 0.0237
+    pfet_vt 0.8866 pfet_vt_length -0.1013 pfet_vsat 28.4 pfet_ecrit 6.5697
+    nfet_junction_scale 0.8370 pfet_junction_scale 0.9299 overlap_scale 1.0370
+}
+corner sf_cold {
+    vdd 1.6200
+    nfet_vt 0.5501 nfet_vt_length -0.0012 nfet_body 0.4166 nfet_vsat 89.0 nfet_ecrit 5.2392
+    nfet_vt_linear 0.5807 nfet_vt_linear_length -0.0253 nfet_mobility 381.0 nfet_length_offset 0.1159
+    nfet_threshold 0.5835 nfet_threshold_length 0.0163
+    pfet_vt 1.0800 pfet_vt_length -0.0120 pfet_vsat 32.5 pfet_ecrit 5.5522
+    nfet_junction_scale 0.7704 pfet_junction_scale 1.0908 overlap_scale 1.0000
+}
+corner fs_hot {
+    vdd 1.6200
+    nfet_vt 0.4903 nfet_vt_length 0.0268 nfet_body 0.4297 nfet_vsat 121.7 nfet_ecrit 15.1790
+    nfet_vt_linear 0.5137 nfet_vt_linear_length 0.0279 nfet_mobility 178.4 nfet_length_offset 0.0392
+    nfet_threshold 0.5652 nfet_threshold_length 0.0372
+    pfet_vt 0.8812 pfet_vt_length -0.1009 pfet_vsat 19.8 pfet_ecrit 4.3528
+    nfet_junction_scale 1.2148 pfet_junction_scale 0.9016 overlap_scale 1.0000
+}

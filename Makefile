@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists ctrl size cells macro test calsweep column model datasheet logic flow clean
+.PHONY: all netlists ctrl size size-fit size-check cells macro test calsweep column model datasheet logic flow clean
 
 all: netlists ctrl
 
@@ -26,7 +26,15 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@test -s $@
 
 size:
-	tclsh scripts/size.tcl $(PARAMS)
+	tclsh scripts/size.tcl $(PARAMS) cells/bitcell.sch
+
+# device constants of the rule: dc sweeps at every corner, typed into the parameter file
+size-fit:
+	tclsh scripts/fit.tcl $(PARAMS)
+
+# the rule's read current and C_bit against ngspice at tt and ss_cold
+size-check: netlists
+	tclsh scripts/fit.tcl check $(PARAMS)
 
 cells: netlists
 	@for bench in $(CELL_BENCHES); do \

@@ -1,0 +1,178 @@
+# forced-code sweep of the core: word 15 read at every code 0..15 as AAAA and as 5555, each read after
+# a write of the other word, at 125 MHz; prints the calibration that it implies and writes the
+# per-read table to sweep.csv in the run folder
+# usage (as a signoff command bench): tclsh benches/sweep.tcl
+set root [pwd]
+source [file join $root scripts sweep_figures.tcl]
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "sweep: $name is not set (run through signoff)"
+        exit 2
+    }
+    return $::env($name)
+}
+
+set dir [need SIGNOFF_DIR]
+set header [need SIGNOFF_HEADER]
+set netlist [need SIGNOFF_NETLIST]
+set vdd [need SIGNOFF_VDD]
+set corner [need SIGNOFF_CORNER]
+set process [need SIGNOFF_PROCESS]
+set temp [need SIGNOFF_TEMP]
+
+set hold 0.5e-9
+set ramp 0.1e-9
+set ops [sweep::operations]
+set last [sweep::last_edge $ops]
+set planned {}
+for {set edge 0} {$edge <= $last} {incr edge} {
+    lappend planned [sweep::edge_time $edge]
+}
+set stop [expr {[sweep::edge_time $last] + 0.5e-9}]
+
+# a pin's waveform: {time level} changes, each a ramp of 100 ps
+proc pwl {initial changes} {
+    set points [list 0 [expr {$initial * $::vdd}]]
+    set level $initial
+    foreach {time value} $changes {
+        if {$value == $level} {
+            continue
+        }
+        lappend points [format %.4e $time] [expr {$level * $::vdd}] [format %.4e [expr {$time + $::ramp}]] [expr {$value * $::vdd}]
+        set level $value
+    }
+    return "pwl([join $points { }])"
+}
+
+# pin schedules: an operation executed at edge x is presented after edge x-1; the code with it
+set pins [dict create cen {} we {} de {} do {} c0 {} c1 {} c2 {} c3 {}]
+foreach op $ops {
+    set time [expr {[sweep::edge_time [expr {[dict get $op edge] - 1}]] + $hold}]
+    dict lappend pins cen $time 0
+    dict lappend pins we $time [expr {[dict get $op kind] eq "W"}]
+    foreach bit {0 1 2 3} {
+        dict lappend pins c$bit $time [expr {([dict get $op code] >> $bit) & 1}]
+    }
+    if {[dict get $op kind] eq "W"} {
+        dict lappend pins de $time [expr {[dict get $op value] & 1}]
+        dict lappend pins do $time [expr {([dict get $op value] >> 1) & 1}]
+    }
+}
+dict lappend pins cen [expr {[sweep::edge_time [expr {$last - 1}]] + $hold}] 1
+set initial [dict create cen 1]
+
+set deck [open [file join $dir sweep.sp] w]
+puts $deck "* jasper-sram core, forced-code sweep of word 15 ($corner, $vdd V, $temp C)"
+puts $deck ".include \"$header\""
+puts $deck ".include \"$netlist\""
+puts $deck ".include \"[file join $root spice sram_core.spice]\""
+puts $deck ".option klu bypass=1"
+puts $deck "vdd vdd 0 $vdd"
+puts $deck "vbench vbench 0 $vdd"
+puts $deck "vclk clk_src 0 pulse(0 $vdd [expr {$sweep::first_edge - $ramp / 2}] $ramp $ramp [expr {$sweep::period / 2 - $ramp}] $sweep::period)"
+puts $deck "xdclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4"
+dict for {pin changes} $pins {
+    set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
+    puts $deck "v$pin ${pin}_src 0 [pwl $start $changes]"
+}
+puts $deck "xdcen cen_src 0 0 vbench vbench cen sky130_fd_sc_hd__buf_2"
+puts $deck "xdwe we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2"
+# word 15 throughout
+puts $deck "va a_src 0 $vdd"
+foreach bit {0 1 2 3} {
+    puts $deck "xda$bit a_src 0 0 vbench vbench a$bit sky130_fd_sc_hd__buf_2"
+    puts $deck "xdc$bit c${bit}_src 0 0 vbench vbench c$bit sky130_fd_sc_hd__buf_2"
+}
+set data {}
+set outputs {}
+for {set bit 0} {$bit < 16} {incr bit} {
+    puts $deck "xdd$bit [expr {$bit % 2 ? "do" : "de"}]_src 0 0 vbench vbench d$bit sky130_fd_sc_hd__buf_2"
+    lappend data d$bit
+    lappend outputs q$bit
+}
+puts $deck "xc clk cen we a0 a1 a2 a3 [join $data] c0 c1 c2 c3 [join $outputs] vdd 0 sram_core"
+foreach pin $outputs {
+    puts $deck "xl$pin $pin 0 0 vbench vbench ${pin}_load sky130_fd_sc_hd__buf_2"
+    puts $deck "c$pin $pin 0 10f"
+}
+
+# initial state: every bitcell (word 15 holds 5555, the others a checkerboard), every input latch,
+# the access off
+for {set row 0} {$row < 16} {incr row} {
+    set word [expr {$row == 15 ? 0x5555 : ($row % 2 ? 0x5555 : 0xAAAA)}]
+    for {set column 0} {$column < 16} {incr column} {
+        set bit [expr {($word >> $column) & 1}]
+        puts $deck ".ic v(xc.xcol$column.x$row.q)=[expr {$bit * $vdd}] v(xc.xcol$column.x$row.qb)=[expr {(1 - $bit) * $vdd}]"
+    }
+}
+foreach latch {xlwe xlc0 xlc1 xlc2 xlc3} {
+    puts $deck ".ic v(xc.$latch.x)=0"
+}
+foreach latch {xla0 xla1 xla2 xla3} {
+    puts $deck ".ic v(xc.$latch.x)=$vdd"
+}
+for {set bit 0} {$bit < 16} {incr bit} {
+    puts $deck ".ic v(xc.xld$bit.x)=0"
+}
+puts $deck ".ic v(xc.xlcen.x)=$vdd v(xc.xtim.sensed)=0 v(xc.xtim.sensedb)=$vdd"
+
+set columns [dict create clk v(clk) sae v(xc.sae) wl v(xc.wl15) bl v(xc.xcol15.bl) blb v(xc.xcol15.blb) \
+    so v(xc.xcol15.so) sob v(xc.xcol15.sob)]
+foreach pin $outputs {
+    dict set columns $pin v($pin)
+}
+puts $deck ".control"
+puts $deck "set num_threads=1"
+puts $deck "save [join [dict values $columns]]"
+puts $deck "tran 0.5n [format %.4e $stop]"
+puts $deck "set wr_singlescale"
+puts $deck "set wr_vecnames"
+puts $deck "option numdgt=7"
+puts $deck "wrdata [file join $dir waves.txt] [join [dict values $columns]]"
+puts $deck "quit"
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+
+cd $dir
+file delete -force waves.txt cpu.txt
+set status [catch {exec bash -c {ngspice -b sweep.sp > sweep.log 2>&1; code=$?; times > cpu.txt; exit $code} 2>@1} message]
+cd $root
+set log [file join $dir sweep.log]
+set text ""
+if {[file exists $log]} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+}
+set problems [regexp -all -inline -line {^.*(?:Error|ERROR|error:|Fatal|fatal error|Timestep too small|simulation\(s\) aborted|Unable to open|no such).*$} $text]
+if {$status || [llength $problems]} {
+    puts stderr "sweep: ngspice failed ([join [lrange $problems 0 3] {; }]) $message; see $log"
+    exit 1
+}
+
+if {[catch {
+    set table [waves::read [file join $dir waves.txt]]
+    set reads [sweep::reads $table $columns $ops $vdd $planned]
+    set result [sweep::calibration $reads]
+} problem]} {
+    puts stderr "sweep: $problem"
+    exit 1
+}
+set channel [open [file join $dir sweep.csv] w]
+puts $channel "# benches/sweep.tcl: corner $corner, process $process, $vdd V, $temp C"
+puts $channel [join [sweep::csv_lines $reads] \n]
+close $channel
+
+set channel [open [file join $dir cpu.txt]]
+set times [split [string trim [read $channel]] \n]
+close $channel
+if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
+    puts stderr "sweep: can't read the simulator's CPU time from '[lindex $times 1]'"
+    exit 1
+}
+dict set result cpu_s [format %.1f [expr {60 * $um + $us + 60 * $sm + $ss}]]
+dict for {name value} $result {
+    puts "$name = [expr {[string is integer -strict $value] ? $value : [format %.6g $value]}]"
+}

@@ -65,7 +65,15 @@ test: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
-calsweep column model datasheet logic flow:
+# forced-code sweep (resolution bench) at every corner and at both supply and temperature extremes of
+# each process, JOBS ngspice runs at a time; SWEEP_CORNERS=tt,ss_cold limits it to some corners.
+# Writes doc/records/calsweep*.csv and the shmoo doc/records/calsweep.png, drawn by ImageMagick (magick)
+JOBS ?= 2
+SWEEP_CORNERS ?=
+calsweep: all
+	tclsh scripts/calsweep.tcl -j $(JOBS) $(if $(SWEEP_CORNERS),-corners $(SWEEP_CORNERS))
+
+column model datasheet logic flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,9 +1,11 @@
 # whole-macro bench: power-up, reset, calibration, then the two patterns at 125 MHz
-# usage (as a signoff command bench): tclsh benches/macro.tcl [pattern|lockup]
+# usage (as a signoff command bench): tclsh benches/macro.tcl [pattern|lockup|drift CODE]
 #   pattern: the full run; lockup: calibration only, from a power-up state with the access
-#   latched off, a wordline up and SENSED set, which must still calibrate
+#   latched off, a wordline up and SENSED set, which must still calibrate; drift: test mode with
+#   the code forced to CODE and no calibration, word 15 written and read as AAAA and as 5555
 set root [pwd]
 source [file join $root scripts macro_figures.tcl]
+source [file join $root scripts sweep_figures.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -14,9 +16,17 @@ proc need {name} {
 }
 
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "pattern"}]
-if {$mode ni {pattern lockup}} {
+if {$mode ni {pattern lockup drift}} {
     puts stderr "macro: unknown mode $mode"
     exit 2
+}
+set forced ""
+if {$mode eq "drift"} {
+    set forced [lindex $argv 1]
+    if {![string is integer -strict $forced] || $forced < 0 || $forced > 15} {
+        puts stderr "macro: drift takes a code 0..15, not '$forced'"
+        exit 2
+    }
 }
 set dir [need SIGNOFF_DIR]
 set header [need SIGNOFF_HEADER]
@@ -60,6 +70,18 @@ proc pwl {initial changes} {
 if {$mode eq "pattern"} {
     set ops [pattern::operations [initial_word 15]]
     set stop [expr {[pattern::edge_time [pattern::last_edge $ops]] + 1e-9}]
+} elseif {$mode eq "drift"} {
+    # TM is sampled at the release and the controller is done three edges later; the user's
+    # operations start two edges after that
+    set edge [expr {$pattern::release_edge + 5}]
+    set ops {}
+    foreach value {0xAAAA 0x5555} {
+        set value [expr {$value}]
+        lappend ops [dict create kind W address 15 value $value edge $edge phase 0]
+        lappend ops [dict create kind R address 15 value $value edge [incr edge] phase 0]
+        incr edge
+    }
+    set stop [expr {[pattern::edge_time [pattern::last_edge $ops]] + 1e-9}]
 } else {
     set ops {}
     set sample_edge [expr {$pattern::release_edge + $pattern::calibration_limit + 1}]
@@ -92,6 +114,12 @@ if {[llength $ops]} {
     dict lappend pins cen [at [dict get [lindex $ops end] edge]] 1
 }
 set initial [dict create cen 1]
+if {$mode eq "drift"} {
+    dict set initial tm 1
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set initial tc$bit [expr {($forced >> $bit) & 1}]
+    }
+}
 
 set deck [open [file join $dir macro.sp] w]
 puts $deck "* jasper-sram macro bench ($mode)"
@@ -155,6 +183,11 @@ foreach entry $ic {
 
 set columns [dict create clk v(clk) rst_n v(rst_n) done v(done) fail v(fail) sae v(xm.xcore.sae) \
     bl v(xm.xcore.xcol15.bl) blb v(xm.xcore.xcol15.blb)]
+if {$mode eq "drift"} {
+    dict set columns wl v(xm.xcore.wl15)
+    dict set columns so v(xm.xcore.xcol15.so)
+    dict set columns sob v(xm.xcore.xcol15.sob)
+}
 foreach pin [lrange $outputs 0 15] {
     dict set columns $pin v($pin)
 }
@@ -215,6 +248,17 @@ if {$mode eq "pattern"} {
         exit 1
     }
     dict set result idd_ma [expr {-$supply * 1e3}]
+} elseif {$mode eq "drift"} {
+    if {[catch {
+        set planned {}
+        for {set edge 0} {$edge <= [pattern::last_edge $ops]} {incr edge} {
+            lappend planned [pattern::edge_time $edge]
+        }
+        set result [sweep::forced $table $columns $ops $vdd $planned $forced]
+    } problem]} {
+        puts stderr "macro: $problem"
+        exit 1
+    }
 } else {
     set result [figures::calibration $table $columns $vdd [pattern::edge_time $sample_edge]]
 }

@@ -1,0 +1,106 @@
+# Forced-code sweep records
+
+`make calsweep` runs the `resolution` bench (benches/sweep.tcl) once at each point of the sweep and
+gathers the results here. Every file is generated, and its first line names the command, the points
+it covers, the date and the commit that was simulated.
+
+| file | content |
+|---|---|
+| calsweep.csv | every read of every point: a line a code and word |
+| calsweep_points.csv | the calibration and its guard at each point, or the reason that its run failed |
+| calsweep_drift.csv | the supply and temperature drift pairs, the worst one marked |
+| calsweep.png | shmoo: code against point, pass or fail, the least split, the calibrated code framed |
+
+## Running it
+
+    make calsweep                          every point, 2 runs at a time
+    make calsweep JOBS=4                   4 runs at a time
+    make calsweep SWEEP_CORNERS=tt         the points of some corners only
+    tclsh scripts/calsweep.tcl -gather     gather the runs left in build/calsweep again
+
+Each point is one ngspice run on one core: `signoff sim signoff/sram.toml resolution --corner C
+--at vdd=V --at temp=T --samples 0`, so the devices are nominal (no mismatch) and the blocks are the
+schematics, or the extracted layout where `signoff/sram.toml` gives one. A run that fails is recorded
+as failed in calsweep_points.csv and grey in the shmoo, and makes the command exit non-zero after
+the records are written.
+
+## Points
+
+Every corner of `signoff/sram.limits.toml` as it stands, and each process at the low extreme (least
+supply and temperature of the corners: 1.62 V, -40 C) and the high one (largest: 1.98 V, 85 C). A
+point that equals a corner is run once, which gives 12 points:
+
+| process | corner run | as it stands | low extreme | high extreme |
+|---|---|---|---|---|
+| tt | tt | 1.8 V, 25 C | 1.62 V, -40 C | 1.98 V, 85 C |
+| ss | ss_cold | 1.62 V, -40 C (low) | = corner | 1.98 V, 85 C |
+| ff | ff_hot | 1.98 V, 85 C (high) | 1.62 V, -40 C | = corner |
+| sf | sf_cold | 1.62 V, -40 C (low) | = corner | 1.98 V, 85 C |
+| fs | fs_hot | 1.62 V, 85 C | 1.62 V, -40 C | 1.98 V, 85 C |
+
+## The sweep and its figures
+
+The core alone runs at 125 MHz with every pin driven through a kit buffer and each Q loaded by a kit
+buffer input and 10 fF. At each code 0 to 15 the bench writes word 15 with AAAA, reads it, writes
+5555 and reads it, the code forced at the core's code pins. Each read follows a write of the other
+word, so a right read moves every Q bit.
+
+| column | meaning |
+|---|---|
+| clk_wl_ps | CLK 50% to WL15 50% rise; empty when the wordline does not rise |
+| clk_sae_ps | CLK 50% to SAE 50% rise |
+| sae_minus_wl_ps | SAE 50% rise less WL15 50% rise, negative when SAE comes first |
+| dv_bl_mv, dv_so_mv | BL - BLB and SO - SOB of column 15 at SAE 50%, signed so that the data's direction is positive |
+| swing_mv | supply less the lowest bitline of column 15 while CLK is high |
+| access_ns | CLK 50% to the last Q bit that moves crossing 50% |
+| wl_close_ps | SAE 50% rise to WL15 50% fall |
+| errors, pass | Q bits wrong 0.1 ns before the next edge; pass when none is |
+
+The calibrated code is found as sram_ctrl finds it: its binary search over the codes (lo = 0,
+hi = 16, the middle code tried until they meet) gives the first passing code, and the calibrated
+code is min(first + 2, 15), verified. The search, not the lowest passing code, sets the first pass:
+with nominal devices the sense amplifier can resolve to the right data on a residue well under
+1 mV at codes where SAE fires before the wordline rises, and the search does not visit those codes.
+calsweep_points.csv gives, at each point, the first passing code, the calibrated code, the split at
+each (dv_first_mv, dv_cal_mv), the guard that the two codes add (guard_mv = dv_cal_mv - dv_first_mv),
+the split that one code adds at the calibrated code (code_split_mv, least of the two words, and
+code_split_max_mv), SAE at the code below the first pass less the wordline's rise
+(sae_minus_wl_below_ps), the read swing, the wordline's closing and the access at the calibrated
+code, and its errors. The resolution bench prints the same figures, and also lowest_pass_code,
+passes_below_first and fails_above_first.
+
+## Drift after calibration
+
+At each process, the code calibrated at one extreme is looked up at the other extreme in the record,
+both ways: its pass or fail there, its errors, and its least split over both words. The worst pair
+is the first of: a pair that could not be formed or measured (no passing code where it was
+calibrated, or no split at the other extreme), then a failing pair, then the pair with the least
+split.
+
+The `drift` bench (benches/drift.tcl) reads the worst pair from calsweep_drift.csv and runs the whole
+macro in test mode (TM = 1, TC = that code, no calibration) at that process and extreme: word 15
+written and read as AAAA and as 5555, printing errors and the least split at SAE (dv_mv). Its rows
+in `signoff/sram.toml` (drift_errors, drift_split) name the corner and the extreme through `at`;
+the bench fails when the record's worst pair stands elsewhere, so a new record that moves the worst
+pair also moves these rows.
+
+## Present record
+
+Made by `make calsweep SWEEP_CORNERS=tt` at commit 39a5ded: the three tt points only (3 of 12),
+schematic, nominal devices, on the read path of the first cut. Wall time 762 s for 3 runs at 2 a time.
+
+| point | first pass | calibrated | dv_first_mv | dv_cal_mv | code_split_mv | read_swing_mv | wl_close_ps | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 7 | 9 | 318.4 | 1084.7 | 181.2 | 1828.3 | 313.7 | 381.4 |
+| tt, 1.62 V, -40 C | 8 | 10 | 1034.3 | 1583.1 | 204.3 | 1651.0 | 404.0 | 433.8 |
+| tt, 1.98 V, 85 C | 6 | 8 | 47.0 | 792.9 | 350.8 | 1977.8 | 282.1 | 376.2 |
+
+| calibrated at | code | read at | result | least split |
+|---|---|---|---|---|
+| 1.98 V, 85 C | 8 | 1.62 V, -40 C | pass, 0 errors | 1034.3 mV |
+| 1.62 V, -40 C | 10 | 1.98 V, 85 C | pass, 0 errors | 1388.2 mV |
+
+Both tt pairs pass, so the worst is the one with the smaller split: tt calibrated at 1.98 V and
+85 C (code 8), read at 1.62 V and -40 C. The drift rows stand there. The drift bench on that pair
+(`signoff sim signoff/sram.toml drift` at commit 39a5ded, schematic) printed errors = 0 and
+dv_mv = 1038.1 in 176.4 s of CPU time.

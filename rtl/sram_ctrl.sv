@@ -1,28 +1,27 @@
-// sense-enable calibration and port mux ("jasper-sram architecture", "Calibration (sram_ctrl)").
+// sense-enable calibration ("jasper-sram architecture", "Calibration (sram_ctrl)").
 // e0 is the first edge past the reset synchroniser. e0: read word 15 at code 15 (save).
 // step s at e(1+4s)..e(4+4s): w 0xaaaa, r, w 0x5555, r, all to word 15. a read issued at e is
 // compared at e+2, so a step passes or fails at the edge that issues the next step's first read,
 // and the code changes there: the next step's first write still carries the old code (writes
 // work at any code). the search stops when lo = hi (4 or 5 steps); the verify is one more step
 // at min(first + 2, 15); then the restore write, then done.
+// the port mux sits outside (kit mux cells selected by done), and so does the clock gate that
+// clk_en drives: after done, outside test mode, this block gets no clock edge until a reset.
 module sram_ctrl (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        cen_n,
-    input  logic        we,
-    input  logic [3:0]  a,
-    input  logic [15:0] d,
     input  logic        tm,
     input  logic [3:0]  tcode,
     input  logic [15:0] q,
-    output logic        core_cen_n,
-    output logic        core_we,
-    output logic [3:0]  core_a,
-    output logic [15:0] core_d,
+    output logic        cal_cen_n,
+    output logic        cal_we,
+    output logic [3:0]  cal_a,
+    output logic [15:0] cal_d,
     output logic [3:0]  core_code,
     output logic        done,
     output logic        fail,
-    output logic [4:0]  first
+    output logic [4:0]  first,
+    output logic        clk_en
 );
 
   localparam logic [15:0] PAT_A = 16'hAAAA;
@@ -204,14 +203,19 @@ module sram_ctrl (
     end
   end
 
-  // after done the user drives the core; the core latches it itself
-  assign core_cen_n = done_q ? cen_n : !en_q;
-  assign core_we    = done_q ? we    : we_q;
-  assign core_a     = done_q ? a     : WORD;
-  assign core_d     = done_q ? d     : d_q;
+  // calibration side of the port; the core latches it itself
+  assign cal_cen_n  = !en_q;
+  assign cal_we     = we_q;
+  assign cal_a      = WORD;
+  assign cal_d      = d_q;
   assign core_code  = code;
   assign done       = done_q;
   assign fail       = fail_q;
   assign first      = first_q;
+
+  // clock gate enable: high from the asynchronous reset until done, and held in test mode,
+  // where the code follows tcode at every edge. both flops change at one edge, while the gate's
+  // latch is closed
+  assign clk_en     = !done_q || tm_q;
 
 endmodule

@@ -1,40 +1,37 @@
 // sram_ctrl for d_cosim: one input and one output vector, since vlnggen reorders ports.
-// d_cosim takes an instance's node list msb first: node 0 of [ ... ] is bit 44 of vin, and
-// node 0 of the output list is bit 32 of vout (seen in an ngspice run).
+// d_cosim takes an instance's node list msb first: node 0 of [ ... ] is bit 22 of vin, and
+// node 0 of the output list is bit 33 of vout (seen in an ngspice run).
 //
 //   vin  bits  | signal        vout bits | signal
-//   44         | clk           32        | core_cen_n
-//   43         | rst_n         31        | core_we
-//   42         | cen_n         30:27     | core_a[3:0]
-//   41         | we            26:11     | core_d[15:0]
-//   40:37      | a[3:0]        10:7      | core_code[3:0]
-//   36:21      | d[15:0]       6         | done
-//   20         | tm            5         | fail
-//   19:16      | tcode[3:0]    4:0       | first[4:0]
-//   15:0       | q[15:0]
+//   22         | clk           33        | cal_cen_n
+//   21         | rst_n         32        | cal_we
+//   20         | tm            31:28     | cal_a[3:0]
+//   19:16      | tcode[3:0]    27:12     | cal_d[15:0]
+//   15:0       | q[15:0]       11:8      | core_code[3:0]
+//              |               7         | done
+//              |               6         | fail
+//              |               5:1       | first[4:0]
+//              |               0         | clk_en
 module sram_ctrl_cosim (
-    input  logic [44:0] vin,
-    output logic [32:0] vout
+    input  logic [22:0] vin,
+    output logic [33:0] vout
 );
 
   sram_ctrl u_ctrl (
-      .clk       (vin[44]),
-      .rst_n     (vin[43]),
-      .cen_n     (vin[42]),
-      .we        (vin[41]),
-      .a         (vin[40:37]),
-      .d         (vin[36:21]),
+      .clk       (vin[22]),
+      .rst_n     (vin[21]),
       .tm        (vin[20]),
       .tcode     (vin[19:16]),
       .q         (vin[15:0]),
-      .core_cen_n(vout[32]),
-      .core_we   (vout[31]),
-      .core_a    (vout[30:27]),
-      .core_d    (vout[26:11]),
-      .core_code (vout[10:7]),
-      .done      (vout[6]),
-      .fail      (vout[5]),
-      .first     (vout[4:0])
+      .cal_cen_n (vout[33]),
+      .cal_we    (vout[32]),
+      .cal_a     (vout[31:28]),
+      .cal_d     (vout[27:12]),
+      .core_code (vout[11:8]),
+      .done      (vout[7]),
+      .fail      (vout[6]),
+      .first     (vout[5:1]),
+      .clk_en    (vout[0])
   );
 
 endmodule

@@ -9,7 +9,7 @@ set out [file join $root build ctrl-tests]
 file mkdir $out
 
 set rtl [list rtl/sram_ctrl.sv]
-set bench [list tests/ctrl/core_model.sv tests/ctrl/tb_sram_ctrl.sv]
+set bench [list tests/ctrl/core_model.sv tests/ctrl/clock_gate_model.sv tests/ctrl/tb_sram_ctrl.sv]
 
 # run a command; its output, or an error with the output when it exits non-zero
 proc run {args} {
@@ -87,21 +87,47 @@ test ctrl-3.1 {make ctrl builds the d_cosim library with an empty HOME} -body {
         [regexp -- {-march=native} $text] [regexp {c\+\+.*shim/verilator_shim.cpp} $text]
 } -match glob -result {[1-9]* 0 1}
 
-# no core: reset acts before the first edge; calibration fails after 4 steps; the restore
-# writes q; then the user's pins pass through
-test ctrl-3.2 {d_cosim loads the library in ngspice and it runs} {
-    set f [figures [run ngspice -b benches/ctrl_smoke.sp]]
+# the smoke deck's figures, rounded to 0.1
+proc smoke {deck names} {
+    set f [figures [run ngspice -b $deck]]
     set got {}
-    foreach n {reset_code reset_cen_n done_edges restore_d restore_we fail first code user_a user_d user_we user_cen_n
-               cen_lo cen_hi we_lo we_hi} {
+    foreach n $names {
         if {![dict exists $f $n]} {
             lappend got $n missing
         } else {
             lappend got $n [expr {round([dict get $f $n] * 10) / 10.0}]
         }
     }
-    set got
-} {reset_code 15.0 reset_cen_n 1.8 done_edges 22.0 restore_d 49155.0 restore_we 1.8 fail 1.8 first 16.0 code 15.0 user_a 5.0\
-user_d 32769.0 user_we 1.8 user_cen_n 0.0 cen_lo 0.0 cen_hi 1.8 we_lo 0.0 we_hi 1.8}
+    return $got
+}
+
+# no core: reset acts before the first edge; calibration fails after 4 steps; the restore
+# writes q; then the port idles and the clock gate enable falls; a reset opens it again
+test ctrl-3.2 {d_cosim loads the library in ngspice and it runs} {
+    smoke benches/ctrl_smoke.sp {reset_code reset_cen_n reset_clk_en cal_clk_en done_edges restore_d restore_we
+        fail first code idle_a idle_d idle_we idle_cen_n cen_lo cen_hi we_lo we_hi done_clk_en again_clk_en
+        again_done}
+} {reset_code 15.0 reset_cen_n 1.8 reset_clk_en 1.8 cal_clk_en 1.8 done_edges 22.0 restore_d 49155.0 restore_we 1.8\
+fail 1.8 first 16.0 code 15.0 idle_a 15.0 idle_d 49155.0 idle_we 0.0 idle_cen_n 1.8 cen_lo 0.0 cen_hi 1.8 we_lo 0.0\
+we_hi 1.8 done_clk_en 0.0 again_clk_en 1.8 again_done 0.0}
+
+# the smoke deck with TM high at the release, written to tests/cases by this test: done at the
+# third edge with code 6 from tcode, no access, and the clock gate enable stays high throughout
+test ctrl-3.3 {test mode keeps the clock gate enable high in ngspice} -body {
+    set channel [open benches/ctrl_smoke.sp]
+    set text [read $channel]
+    close $channel
+    # the third node of the input list is tm
+    if {![regsub {(\nactrl \[ x_clk x_rst_n )x_lo } $text {\1x_hi } text]} {
+        error "no tm node in benches/ctrl_smoke.sp"
+    }
+    set deck [file join $root tests cases ctrl_smoke_tm.sp]
+    file mkdir [file dirname $deck]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    smoke $deck {reset_clk_en cal_clk_en done_edges fail first code cen_lo done_clk_en again_clk_en again_done}
+} -result {reset_clk_en 1.8 cal_clk_en 1.8 done_edges 3.0 fail 0.0 first 16.0 code 6.0 cen_lo 1.8 done_clk_en 1.8\
+again_clk_en 1.8 again_done 0.0}
 
 cleanupTests

@@ -17,11 +17,22 @@ module tb_sram_ctrl;
   logic [3:0]  core_a, core_code;
   logic [15:0] core_d;
   logic [4:0]  first;
+  logic        cal_cen_n, cal_we, clk_en, gclk;
+  logic [3:0]  cal_a;
+  logic [15:0] cal_d;
+
+  clock_gate_model gate (.clk, .gate(clk_en), .gclk);
 
   sram_ctrl dut (
-      .clk, .rst_n, .cen_n, .we, .a, .d, .tm, .tcode, .q,
-      .core_cen_n, .core_we, .core_a, .core_d, .core_code, .done, .fail, .first
+      .clk(gclk), .rst_n, .tm, .tcode, .q,
+      .cal_cen_n, .cal_we, .cal_a, .cal_d, .core_code, .done, .fail, .first, .clk_en
   );
+
+  // the macro's kit muxes: the user's pins once done
+  assign core_cen_n = done ? cen_n : cal_cen_n;
+  assign core_we    = done ? we : cal_we;
+  assign core_a     = done ? a : cal_a;
+  assign core_d     = done ? d : cal_d;
 
   core_model core (
       .clk, .cen_n(core_cen_n), .we(core_we), .a(core_a), .d(core_d), .code(core_code), .q
@@ -36,6 +47,7 @@ module tb_sram_ctrl;
   int    edges = 0;       // rising edges since the first that sees rst_n high
   int    done_edge = -1;  // that count at the edge after which done is first high
   int    ops_in_reset = 0;
+  int    gated_edges = 0;  // rising edges of the controller's gated clock
 
   task automatic check(input bit ok, input string msg);
     checks = checks + 1;
@@ -45,24 +57,26 @@ module tb_sram_ctrl;
     end
   endtask
 
+  always @(posedge gclk) gated_edges = gated_edges + 1;
+
   always @(posedge clk) begin
     if (rst_n === 1'b1) edges = edges + 1;
     else if (core_cen_n !== 1'b1) ops_in_reset = ops_in_reset + 1;
     #1;
     if (rst_n === 1'b1 && done === 1'b1 && done_edge < 0) done_edge = edges;
     if (rst_n === 1'b1)
-      check(^{core_cen_n, core_we, core_a, core_code, done, fail, first} !== 1'bx,
+      check(^{core_cen_n, core_we, core_a, core_code, done, fail, first, clk_en} !== 1'bx,
             $sformatf("x on an output at %0t", $realtime));
   end
 
-  // during reset: code 15, core idle, status clear
+  // during reset: code 15, core idle, status clear, clock gate open
   always @(negedge clk or negedge rst_n) begin
     #0.1;
     if (rst_n === 1'b0)
       check(core_cen_n === 1'b1 && core_code === 4'd15 && done === 1'b0 && fail === 1'b0 &&
-            first === 5'd16,
-            $sformatf("in reset: cen_n %b code %0d done %b fail %b first %0d at %0t",
-                      core_cen_n, core_code, done, fail, first, $realtime));
+            first === 5'd16 && clk_en === 1'b1,
+            $sformatf("in reset: cen_n %b code %0d done %b fail %b first %0d clk_en %b at %0t",
+                      core_cen_n, core_code, done, fail, first, clk_en, $realtime));
   end
 
   function automatic logic [15:0] init_word(input int i);
@@ -111,17 +125,21 @@ module tb_sram_ctrl;
     end
   endtask
 
-  // enter reset mid-cycle, hold for n edges
+  // enter reset mid-cycle, hold for n edges; the clock gate opens at once and stays open
   task automatic enter_reset(input int n);
-    int n0;
+    int n0, g0;
     @(negedge clk);
     #1 rst_n = 1'b0;
     #0.2;
-    check(core_cen_n === 1'b1 && core_code === 4'd15 && done === 1'b0,
+    check(core_cen_n === 1'b1 && core_code === 4'd15 && done === 1'b0 && clk_en === 1'b1,
           "reset does not act at once");
     n0 = core.nops;
+    g0 = gated_edges;
     repeat (n) @(posedge clk);
+    #0.1;
     check(core.nops == n0, "core ran an op during reset");
+    check(gated_edges - g0 == n, $sformatf("%0d gated clock edges in %0d edges of reset",
+                                           gated_edges - g0, n));
   endtask
 
   // leave reset between edges; user pins try a write to word 3 during calibration
@@ -218,15 +236,20 @@ module tb_sram_ctrl;
     check(core.mem[15] === saved, $sformatf("word 15 %h after calibration, expected %h",
                                             core.mem[15], saved));
     check(core.mem[3] === init_word(3), "a user write got through during calibration");
+    check(clk_en === 1'b0, "clock gate still enabled after done");
     check_sequence(saved);
     $display("case %-28s first %2d code %2d fail %b done at edge %0d", name, first, core_code,
              fail, done_edge);
   endtask
 
-  // user writes every word then reads it back, checking q and the code the core used
-  task automatic user_traffic(input logic [3:0] code_exp);
+  // user writes every word then reads it back, checking q and the code the core used; the
+  // controller's clock is stopped unless in test mode
+  task automatic user_traffic(input logic [3:0] code_exp, input bit clocked);
     logic [15:0] got;
+    int g0, e0;
     core.nops = 0;
+    g0 = gated_edges;
+    e0 = edges;
     for (int i = 0; i < 16; i++) begin
       @(negedge clk);
       cen_n = 1'b0;
@@ -252,9 +275,14 @@ module tb_sram_ctrl;
       check(core.log_code[i] == code_exp, "user op at a code other than the calibrated one");
     check(core_code === code_exp, "code moved during user traffic");
     check(done === 1'b1, "done fell during user traffic");
+    check(clk_en === clocked, $sformatf("clk_en %b during user traffic", clk_en));
+    check(gated_edges - g0 == (clocked ? edges - e0 : 0),
+          $sformatf("%0d gated clock edges in %0d edges of user traffic", gated_edges - g0,
+                    edges - e0));
   endtask
 
   int de, de2, normal_edge;
+  int resets_after_done = 0;
   logic [15:0] w;
 
   initial begin
@@ -287,10 +315,10 @@ module tb_sram_ctrl;
     // user access after done, at the calibrated code
     calibrate("user traffic", 6, 31, 0, 16'h0100, 16'hbeef, de);
     cur = "user traffic";
-    user_traffic(4'd8);
+    user_traffic(4'd8, 1'b0);
     calibrate("user traffic after fail", 5, 7, 0, 16'h0100, 16'hbeef, de);
     cur = "user traffic after fail";
-    user_traffic(4'd15);
+    user_traffic(4'd15, 1'b0);
 
     // reset at every edge of a calibration (and after it), then a full calibration
     for (int k = 0; k <= 32; k++) begin
@@ -302,6 +330,12 @@ module tb_sram_ctrl;
       leave_reset();
       repeat (k) @(posedge clk);
       user_idle();
+      #0.5;
+      // past done the gate is closed, and the reset must open it
+      if (done === 1'b1) begin
+        resets_after_done = resets_after_done + 1;
+        check(clk_en === 1'b0, "clock gate open after done");
+      end
       enter_reset(2);
       check(fail === 1'b0 && first === 5'd16, "status not cleared by reset");
       w = core.mem[15];
@@ -315,7 +349,10 @@ module tb_sram_ctrl;
       check(core.mem[15] === w, "word 15 changed by the second calibration");
       check_sequence(w);
     end
-    $display("reset at each of edges 0..32, then a full calibration");
+    check(resets_after_done == 33 - normal_edge,
+          $sformatf("%0d resets after done", resets_after_done));
+    $display("reset at each of edges 0..32, then a full calibration; %0d resets after done",
+             resets_after_done);
 
     // tm at reset: done at once, code = registered tcode, no calibration
     cur = "tm at reset";
@@ -329,6 +366,7 @@ module tb_sram_ctrl;
     wait_done(60);
     check(done_edge == 3, $sformatf("tm: done at edge %0d, expected 3", done_edge));
     check(fail === 1'b0 && first === 5'd16 && core_code === 4'd9, "tm: status or code");
+    check(clk_en === 1'b1, "tm: clock gate closed after done");
     check(core.nops == 0, $sformatf("tm: %0d core ops without user access", core.nops));
     @(negedge clk) tcode = 4'd4;
     @(posedge clk) #0.1;
@@ -341,7 +379,7 @@ module tb_sram_ctrl;
     @(posedge clk) #0.1;
     check(core_code === 4'd11, "tm dropped: code no longer follows tcode");
     check(core.mem[15] === 16'h1357, "tm: word 15 touched");
-    user_traffic(4'd11);
+    user_traffic(4'd11, 1'b1);
     $display("case %-28s done at edge 3, code follows tcode, tm changes ignored", "tm at reset");
 
     // tm raised during calibration and after it: ignored
@@ -363,6 +401,7 @@ module tb_sram_ctrl;
     repeat (3) @(posedge clk);
     #0.1;
     check(core_code === 4'd6, "tm after done changed the code");
+    check(clk_en === 1'b0, "tm raised after release opened the clock gate");
     tm = 1'b0;
 
     // tm dropped during reset, before release: calibrates

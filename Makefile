@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists ctrl size cells macro test calsweep column model datasheet logic flow clean
+.PHONY: all netlists ctrl size cells macro supply-split test calsweep column model datasheet logic flow clean
 
 all: netlists ctrl
 
@@ -59,6 +59,14 @@ build/ctrl/sram_ctrl.so: $(CTRL_RTL)
 
 macro: all
 	signoff sim $(CONFIG) macro --corner $(CORNER)
+
+# charge a cycle by block group, one supply each: the macro bench, then its copy on split
+# supplies, on the supply current row's samples (four macro runs, outside CI); a table for
+# each sample goes to build/supply_split_$(CORNER)_sample_N.md
+supply-split: all
+	@rm -f build/supply_split_$(CORNER)*.md
+	signoff sim benches/supply_split.toml supply_split --corner $(CORNER) --out build/supply-split-$(CORNER)
+	@cat build/supply_split_$(CORNER)*.md
 
 test: all
 	tclsh tests/run.tcl

@@ -46,8 +46,8 @@ cq0 q0 0 10f
 cq15 q15 0 10f
 .ic v(xc.xcol0.x15.q)=0 v(xc.xcol0.x15.qb)={vdd} v(xc.xcol15.x15.q)=0 v(xc.xcol15.x15.qb)={vdd}
 .ic v(xc.xcol0.x0.q)=0 v(xc.xcol0.x0.qb)={vdd} v(xc.xcol15.x0.q)=0 v(xc.xcol15.x0.qb)={vdd}
-.ic v(xc.xlcen.x)={vdd} v(xc.xlwe.x)=0 v(xc.xtim.sensed)=0 v(xc.xtim.sensedb)={vdd}
-.option klu bypass=1
+.ic v(xc.xlcen.x)={vdd} v(xc.xlwe.x)=0
+.option klu bypass=1 reltol=1e-4
 .tran 0.5n 59n
 * code 0 (cycle 2): sense enable must come before the wordline can open (PD gates WLEN)
 .meas tran t_pd_c0 when v(xc.xtim.pd)={vdd/2} rise=1 td=17n

@@ -1,7 +1,7 @@
 # whole-macro bench: power-up, reset, calibration, then the two patterns at 125 MHz
 # usage (as a signoff command bench): tclsh benches/macro.tcl [pattern|lockup|drift CODE]
 #   pattern: the full run; lockup: calibration only, from a power-up state with the access
-#   latched off, a wordline up and SENSED set, which must still calibrate; drift: test mode with
+#   latched off and a wordline up, which must still calibrate; drift: test mode with
 #   the code forced to CODE and no calibration, word 15 written and read as AAAA and as 5555
 set root [pwd]
 source [file join $root scripts macro_figures.tcl]
@@ -126,7 +126,7 @@ puts $deck "* jasper-sram macro bench ($mode)"
 puts $deck ".include \"$header\""
 puts $deck ".include \"$netlist\""
 puts $deck ".include \"[file join $root spice jasper_sram.spice]\""
-puts $deck ".option klu bypass=1 noinit"
+puts $deck ".option klu bypass=1 noinit reltol=1e-4"
 puts $deck ".model sram_ctrl d_cosim simulation=\"$library\" delay=$clk2q"
 puts $deck "vdd vdd 0 $vdd"
 puts $deck "vbench vbench 0 $vdd"
@@ -157,7 +157,7 @@ for {set bit 0} {$bit < 16} {incr bit} {
 puts $deck "xm clk rst_n cen we a0 a1 a2 a3 [join $data] tm tc0 tc1 tc2 tc3 [join $outputs] vdd 0 jasper_sram"
 
 # initial state: every bitcell and input latch set, the access off (or, for lockup, latched off with
-# wordline 15 up and SENSED set)
+# wordline 15 up)
 set ic {}
 for {set row 0} {$row < 16} {incr row} {
     for {set column 0} {$column < 16} {incr column} {
@@ -173,9 +173,7 @@ for {set bit 0} {$bit < 16} {incr bit} {
 }
 lappend ic "v(xm.xcore.xlcen.x)=$vdd"
 if {$mode eq "lockup"} {
-    lappend ic "v(xm.xcore.xtim.sensed)=$vdd" "v(xm.xcore.xtim.sensedb)=0" "v(xm.xcore.wl15)=$vdd"
-} else {
-    lappend ic "v(xm.xcore.xtim.sensed)=0" "v(xm.xcore.xtim.sensedb)=$vdd"
+    lappend ic "v(xm.xcore.wl15)=$vdd"
 }
 foreach entry $ic {
     puts $deck ".ic $entry"

@@ -67,7 +67,7 @@ puts $deck "* jasper-sram core, forced-code sweep of word 15 ($corner, $vdd V, $
 puts $deck ".include \"$header\""
 puts $deck ".include \"$netlist\""
 puts $deck ".include \"[file join $root spice sram_core.spice]\""
-puts $deck ".option klu bypass=1"
+puts $deck ".option klu bypass=1 reltol=1e-4"
 puts $deck "vdd vdd 0 $vdd"
 puts $deck "vbench vbench 0 $vdd"
 puts $deck "vclk clk_src 0 pulse(0 $vdd [expr {$sweep::first_edge - $ramp / 2}] $ramp $ramp [expr {$sweep::period / 2 - $ramp}] $sweep::period)"
@@ -115,7 +115,7 @@ foreach latch {xla0 xla1 xla2 xla3} {
 for {set bit 0} {$bit < 16} {incr bit} {
     puts $deck ".ic v(xc.xld$bit.x)=0"
 }
-puts $deck ".ic v(xc.xlcen.x)=$vdd v(xc.xtim.sensed)=0 v(xc.xtim.sensedb)=$vdd"
+puts $deck ".ic v(xc.xlcen.x)=$vdd"
 
 set columns [dict create clk v(clk) sae v(xc.sae) wl v(xc.wl15) bl v(xc.xcol15.bl) blb v(xc.xcol15.blb) \
     so v(xc.xcol15.so) sob v(xc.xcol15.sob)]

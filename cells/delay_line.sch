@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {sense-enable delay line: 16 non-inverting steps, OUT = tap(code); code is latched, so the selects are static} -100 -620 0 0 0.3 0.3 {}
-T {steps ~58 ps at tt, ~98 ps at ss_cold, ~41 ps at ff_hot (two minimum inverters each)} -100 -570 0 0 0.2 0.2 {}
+T {steps about 50 ps at tt (dl_tap); each tap drives the next tap and one buffer inverter into the mux, and a dummy
+17th tap loads the last, so every step sees the same load (a pass gate hung on the tap made every 4th step 22 ps long)} -100 -570 0 0 0.2 0.2 {}
 T {two-level pass-gate mux: one-hot selects from the code, an inverter after each level} 400 -120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -700 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -400 -670 0 0 {name=p2 lab=C0}
@@ -122,112 +123,112 @@ C {devices/lab_pin.sym} 80 370 0 1 {name=l86 lab=R3B}
 C {devices/lab_pin.sym} 0 200 0 0 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 0 400 0 0 {name=l88 lab=VSS}
 C {tgate.sym} 400 0 0 0 {name=xm0}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l89 lab=T0}
+C {devices/lab_pin.sym} 340 0 0 0 {name=l89 lab=TI0}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l90 lab=G0}
 C {devices/lab_pin.sym} 380 -50 0 0 {name=l91 lab=S0}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l92 lab=S0B}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l94 lab=VSS}
 C {tgate.sym} 550 0 0 0 {name=xm1}
-C {devices/lab_pin.sym} 490 0 0 0 {name=l95 lab=T1}
+C {devices/lab_pin.sym} 490 0 0 0 {name=l95 lab=TI1}
 C {devices/lab_pin.sym} 610 0 0 1 {name=l96 lab=G0}
 C {devices/lab_pin.sym} 530 -50 0 0 {name=l97 lab=S1}
 C {devices/lab_pin.sym} 530 50 0 0 {name=l98 lab=S1B}
 C {devices/lab_pin.sym} 570 -50 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 570 50 0 1 {name=l100 lab=VSS}
 C {tgate.sym} 700 0 0 0 {name=xm2}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l101 lab=T2}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l101 lab=TI2}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l102 lab=G0}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l103 lab=S2}
 C {devices/lab_pin.sym} 680 50 0 0 {name=l104 lab=S2B}
 C {devices/lab_pin.sym} 720 -50 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 720 50 0 1 {name=l106 lab=VSS}
 C {tgate.sym} 850 0 0 0 {name=xm3}
-C {devices/lab_pin.sym} 790 0 0 0 {name=l107 lab=T3}
+C {devices/lab_pin.sym} 790 0 0 0 {name=l107 lab=TI3}
 C {devices/lab_pin.sym} 910 0 0 1 {name=l108 lab=G0}
 C {devices/lab_pin.sym} 830 -50 0 0 {name=l109 lab=S3}
 C {devices/lab_pin.sym} 830 50 0 0 {name=l110 lab=S3B}
 C {devices/lab_pin.sym} 870 -50 0 1 {name=l111 lab=VDD}
 C {devices/lab_pin.sym} 870 50 0 1 {name=l112 lab=VSS}
 C {tgate.sym} 400 200 0 0 {name=xm4}
-C {devices/lab_pin.sym} 340 200 0 0 {name=l113 lab=T4}
+C {devices/lab_pin.sym} 340 200 0 0 {name=l113 lab=TI4}
 C {devices/lab_pin.sym} 460 200 0 1 {name=l114 lab=G1}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l115 lab=S0}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l116 lab=S0B}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l118 lab=VSS}
 C {tgate.sym} 550 200 0 0 {name=xm5}
-C {devices/lab_pin.sym} 490 200 0 0 {name=l119 lab=T5}
+C {devices/lab_pin.sym} 490 200 0 0 {name=l119 lab=TI5}
 C {devices/lab_pin.sym} 610 200 0 1 {name=l120 lab=G1}
 C {devices/lab_pin.sym} 530 150 0 0 {name=l121 lab=S1}
 C {devices/lab_pin.sym} 530 250 0 0 {name=l122 lab=S1B}
 C {devices/lab_pin.sym} 570 150 0 1 {name=l123 lab=VDD}
 C {devices/lab_pin.sym} 570 250 0 1 {name=l124 lab=VSS}
 C {tgate.sym} 700 200 0 0 {name=xm6}
-C {devices/lab_pin.sym} 640 200 0 0 {name=l125 lab=T6}
+C {devices/lab_pin.sym} 640 200 0 0 {name=l125 lab=TI6}
 C {devices/lab_pin.sym} 760 200 0 1 {name=l126 lab=G1}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l127 lab=S2}
 C {devices/lab_pin.sym} 680 250 0 0 {name=l128 lab=S2B}
 C {devices/lab_pin.sym} 720 150 0 1 {name=l129 lab=VDD}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l130 lab=VSS}
 C {tgate.sym} 850 200 0 0 {name=xm7}
-C {devices/lab_pin.sym} 790 200 0 0 {name=l131 lab=T7}
+C {devices/lab_pin.sym} 790 200 0 0 {name=l131 lab=TI7}
 C {devices/lab_pin.sym} 910 200 0 1 {name=l132 lab=G1}
 C {devices/lab_pin.sym} 830 150 0 0 {name=l133 lab=S3}
 C {devices/lab_pin.sym} 830 250 0 0 {name=l134 lab=S3B}
 C {devices/lab_pin.sym} 870 150 0 1 {name=l135 lab=VDD}
 C {devices/lab_pin.sym} 870 250 0 1 {name=l136 lab=VSS}
 C {tgate.sym} 400 400 0 0 {name=xm8}
-C {devices/lab_pin.sym} 340 400 0 0 {name=l137 lab=T8}
+C {devices/lab_pin.sym} 340 400 0 0 {name=l137 lab=TI8}
 C {devices/lab_pin.sym} 460 400 0 1 {name=l138 lab=G2}
 C {devices/lab_pin.sym} 380 350 0 0 {name=l139 lab=S0}
 C {devices/lab_pin.sym} 380 450 0 0 {name=l140 lab=S0B}
 C {devices/lab_pin.sym} 420 350 0 1 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l142 lab=VSS}
 C {tgate.sym} 550 400 0 0 {name=xm9}
-C {devices/lab_pin.sym} 490 400 0 0 {name=l143 lab=T9}
+C {devices/lab_pin.sym} 490 400 0 0 {name=l143 lab=TI9}
 C {devices/lab_pin.sym} 610 400 0 1 {name=l144 lab=G2}
 C {devices/lab_pin.sym} 530 350 0 0 {name=l145 lab=S1}
 C {devices/lab_pin.sym} 530 450 0 0 {name=l146 lab=S1B}
 C {devices/lab_pin.sym} 570 350 0 1 {name=l147 lab=VDD}
 C {devices/lab_pin.sym} 570 450 0 1 {name=l148 lab=VSS}
 C {tgate.sym} 700 400 0 0 {name=xm10}
-C {devices/lab_pin.sym} 640 400 0 0 {name=l149 lab=T10}
+C {devices/lab_pin.sym} 640 400 0 0 {name=l149 lab=TI10}
 C {devices/lab_pin.sym} 760 400 0 1 {name=l150 lab=G2}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l151 lab=S2}
 C {devices/lab_pin.sym} 680 450 0 0 {name=l152 lab=S2B}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l153 lab=VDD}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l154 lab=VSS}
 C {tgate.sym} 850 400 0 0 {name=xm11}
-C {devices/lab_pin.sym} 790 400 0 0 {name=l155 lab=T11}
+C {devices/lab_pin.sym} 790 400 0 0 {name=l155 lab=TI11}
 C {devices/lab_pin.sym} 910 400 0 1 {name=l156 lab=G2}
 C {devices/lab_pin.sym} 830 350 0 0 {name=l157 lab=S3}
 C {devices/lab_pin.sym} 830 450 0 0 {name=l158 lab=S3B}
 C {devices/lab_pin.sym} 870 350 0 1 {name=l159 lab=VDD}
 C {devices/lab_pin.sym} 870 450 0 1 {name=l160 lab=VSS}
 C {tgate.sym} 400 600 0 0 {name=xm12}
-C {devices/lab_pin.sym} 340 600 0 0 {name=l161 lab=T12}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l161 lab=TI12}
 C {devices/lab_pin.sym} 460 600 0 1 {name=l162 lab=G3}
 C {devices/lab_pin.sym} 380 550 0 0 {name=l163 lab=S0}
 C {devices/lab_pin.sym} 380 650 0 0 {name=l164 lab=S0B}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l165 lab=VDD}
 C {devices/lab_pin.sym} 420 650 0 1 {name=l166 lab=VSS}
 C {tgate.sym} 550 600 0 0 {name=xm13}
-C {devices/lab_pin.sym} 490 600 0 0 {name=l167 lab=T13}
+C {devices/lab_pin.sym} 490 600 0 0 {name=l167 lab=TI13}
 C {devices/lab_pin.sym} 610 600 0 1 {name=l168 lab=G3}
 C {devices/lab_pin.sym} 530 550 0 0 {name=l169 lab=S1}
 C {devices/lab_pin.sym} 530 650 0 0 {name=l170 lab=S1B}
 C {devices/lab_pin.sym} 570 550 0 1 {name=l171 lab=VDD}
 C {devices/lab_pin.sym} 570 650 0 1 {name=l172 lab=VSS}
 C {tgate.sym} 700 600 0 0 {name=xm14}
-C {devices/lab_pin.sym} 640 600 0 0 {name=l173 lab=T14}
+C {devices/lab_pin.sym} 640 600 0 0 {name=l173 lab=TI14}
 C {devices/lab_pin.sym} 760 600 0 1 {name=l174 lab=G3}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l175 lab=S2}
 C {devices/lab_pin.sym} 680 650 0 0 {name=l176 lab=S2B}
 C {devices/lab_pin.sym} 720 550 0 1 {name=l177 lab=VDD}
 C {devices/lab_pin.sym} 720 650 0 1 {name=l178 lab=VSS}
 C {tgate.sym} 850 600 0 0 {name=xm15}
-C {devices/lab_pin.sym} 790 600 0 0 {name=l179 lab=T15}
+C {devices/lab_pin.sym} 790 600 0 0 {name=l179 lab=TI15}
 C {devices/lab_pin.sym} 910 600 0 1 {name=l180 lab=G3}
 C {devices/lab_pin.sym} 830 550 0 0 {name=l181 lab=S3}
 C {devices/lab_pin.sym} 830 650 0 0 {name=l182 lab=S3B}
@@ -309,16 +310,228 @@ C {devices/lab_pin.sym} 1280 550 0 0 {name=l237 lab=R3}
 C {devices/lab_pin.sym} 1280 650 0 0 {name=l238 lab=R3B}
 C {devices/lab_pin.sym} 1320 550 0 1 {name=l239 lab=VDD}
 C {devices/lab_pin.sym} 1320 650 0 1 {name=l240 lab=VSS}
-T {output: 2x inverter into the sense-enable gate} 1440 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=MPO W=1.28 L=0.15 nf=1 mult=1
-ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {output: H -> OUTB (2/1, light: it also closes the wordline in timing) -> OUT (4/2, into the sense-enable NAND)} 1440 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=MPO W=2.0 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -90 0 1 {name=l241 lab=VDD}
 C {devices/lab_pin.sym} 1480 -60 0 0 {name=l242 lab=H}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l243 lab=OUT}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l243 lab=OUTB}
 C {devices/lab_pin.sym} 1520 -60 0 1 {name=l244 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 60 0 0 {name=MNO W=0.64 L=0.15 nf=1 mult=1
-ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l245 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 60 0 0 {name=MNO W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l245 lab=OUTB}
 C {devices/lab_pin.sym} 1480 60 0 0 {name=l246 lab=H}
 C {devices/lab_pin.sym} 1520 90 0 1 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 1520 60 0 1 {name=l248 lab=VSS}
+T {tap buffers: minimum inverters, isolate each step from the mux pass gates} 0 -1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -960 0 0 {name=MPB0 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -990 0 1 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} -20 -960 0 0 {name=l301 lab=T0}
+C {devices/lab_pin.sym} 20 -930 0 1 {name=l302 lab=TI0}
+C {devices/lab_pin.sym} 20 -960 0 1 {name=l303 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -840 0 0 {name=MNB0 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -870 0 1 {name=l304 lab=TI0}
+C {devices/lab_pin.sym} -20 -840 0 0 {name=l305 lab=T0}
+C {devices/lab_pin.sym} 20 -810 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 20 -840 0 1 {name=l307 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 150 -960 0 0 {name=MPB1 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 -990 0 1 {name=l308 lab=VDD}
+C {devices/lab_pin.sym} 130 -960 0 0 {name=l309 lab=T1}
+C {devices/lab_pin.sym} 170 -930 0 1 {name=l310 lab=TI1}
+C {devices/lab_pin.sym} 170 -960 0 1 {name=l311 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -840 0 0 {name=MNB1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 -870 0 1 {name=l312 lab=TI1}
+C {devices/lab_pin.sym} 130 -840 0 0 {name=l313 lab=T1}
+C {devices/lab_pin.sym} 170 -810 0 1 {name=l314 lab=VSS}
+C {devices/lab_pin.sym} 170 -840 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -960 0 0 {name=MPB2 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -990 0 1 {name=l316 lab=VDD}
+C {devices/lab_pin.sym} 280 -960 0 0 {name=l317 lab=T2}
+C {devices/lab_pin.sym} 320 -930 0 1 {name=l318 lab=TI2}
+C {devices/lab_pin.sym} 320 -960 0 1 {name=l319 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -840 0 0 {name=MNB2 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -870 0 1 {name=l320 lab=TI2}
+C {devices/lab_pin.sym} 280 -840 0 0 {name=l321 lab=T2}
+C {devices/lab_pin.sym} 320 -810 0 1 {name=l322 lab=VSS}
+C {devices/lab_pin.sym} 320 -840 0 1 {name=l323 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -960 0 0 {name=MPB3 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -990 0 1 {name=l324 lab=VDD}
+C {devices/lab_pin.sym} 430 -960 0 0 {name=l325 lab=T3}
+C {devices/lab_pin.sym} 470 -930 0 1 {name=l326 lab=TI3}
+C {devices/lab_pin.sym} 470 -960 0 1 {name=l327 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -840 0 0 {name=MNB3 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -870 0 1 {name=l328 lab=TI3}
+C {devices/lab_pin.sym} 430 -840 0 0 {name=l329 lab=T3}
+C {devices/lab_pin.sym} 470 -810 0 1 {name=l330 lab=VSS}
+C {devices/lab_pin.sym} 470 -840 0 1 {name=l331 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -960 0 0 {name=MPB4 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -990 0 1 {name=l332 lab=VDD}
+C {devices/lab_pin.sym} 580 -960 0 0 {name=l333 lab=T4}
+C {devices/lab_pin.sym} 620 -930 0 1 {name=l334 lab=TI4}
+C {devices/lab_pin.sym} 620 -960 0 1 {name=l335 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -840 0 0 {name=MNB4 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -870 0 1 {name=l336 lab=TI4}
+C {devices/lab_pin.sym} 580 -840 0 0 {name=l337 lab=T4}
+C {devices/lab_pin.sym} 620 -810 0 1 {name=l338 lab=VSS}
+C {devices/lab_pin.sym} 620 -840 0 1 {name=l339 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 750 -960 0 0 {name=MPB5 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 -990 0 1 {name=l340 lab=VDD}
+C {devices/lab_pin.sym} 730 -960 0 0 {name=l341 lab=T5}
+C {devices/lab_pin.sym} 770 -930 0 1 {name=l342 lab=TI5}
+C {devices/lab_pin.sym} 770 -960 0 1 {name=l343 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -840 0 0 {name=MNB5 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 770 -870 0 1 {name=l344 lab=TI5}
+C {devices/lab_pin.sym} 730 -840 0 0 {name=l345 lab=T5}
+C {devices/lab_pin.sym} 770 -810 0 1 {name=l346 lab=VSS}
+C {devices/lab_pin.sym} 770 -840 0 1 {name=l347 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -960 0 0 {name=MPB6 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -990 0 1 {name=l348 lab=VDD}
+C {devices/lab_pin.sym} 880 -960 0 0 {name=l349 lab=T6}
+C {devices/lab_pin.sym} 920 -930 0 1 {name=l350 lab=TI6}
+C {devices/lab_pin.sym} 920 -960 0 1 {name=l351 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -840 0 0 {name=MNB6 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -870 0 1 {name=l352 lab=TI6}
+C {devices/lab_pin.sym} 880 -840 0 0 {name=l353 lab=T6}
+C {devices/lab_pin.sym} 920 -810 0 1 {name=l354 lab=VSS}
+C {devices/lab_pin.sym} 920 -840 0 1 {name=l355 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 -960 0 0 {name=MPB7 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 -990 0 1 {name=l356 lab=VDD}
+C {devices/lab_pin.sym} 1030 -960 0 0 {name=l357 lab=T7}
+C {devices/lab_pin.sym} 1070 -930 0 1 {name=l358 lab=TI7}
+C {devices/lab_pin.sym} 1070 -960 0 1 {name=l359 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -840 0 0 {name=MNB7 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1070 -870 0 1 {name=l360 lab=TI7}
+C {devices/lab_pin.sym} 1030 -840 0 0 {name=l361 lab=T7}
+C {devices/lab_pin.sym} 1070 -810 0 1 {name=l362 lab=VSS}
+C {devices/lab_pin.sym} 1070 -840 0 1 {name=l363 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -960 0 0 {name=MPB8 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -990 0 1 {name=l364 lab=VDD}
+C {devices/lab_pin.sym} 1180 -960 0 0 {name=l365 lab=T8}
+C {devices/lab_pin.sym} 1220 -930 0 1 {name=l366 lab=TI8}
+C {devices/lab_pin.sym} 1220 -960 0 1 {name=l367 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -840 0 0 {name=MNB8 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -870 0 1 {name=l368 lab=TI8}
+C {devices/lab_pin.sym} 1180 -840 0 0 {name=l369 lab=T8}
+C {devices/lab_pin.sym} 1220 -810 0 1 {name=l370 lab=VSS}
+C {devices/lab_pin.sym} 1220 -840 0 1 {name=l371 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -960 0 0 {name=MPB9 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -990 0 1 {name=l372 lab=VDD}
+C {devices/lab_pin.sym} 1330 -960 0 0 {name=l373 lab=T9}
+C {devices/lab_pin.sym} 1370 -930 0 1 {name=l374 lab=TI9}
+C {devices/lab_pin.sym} 1370 -960 0 1 {name=l375 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -840 0 0 {name=MNB9 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -870 0 1 {name=l376 lab=TI9}
+C {devices/lab_pin.sym} 1330 -840 0 0 {name=l377 lab=T9}
+C {devices/lab_pin.sym} 1370 -810 0 1 {name=l378 lab=VSS}
+C {devices/lab_pin.sym} 1370 -840 0 1 {name=l379 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -960 0 0 {name=MPB10 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -990 0 1 {name=l380 lab=VDD}
+C {devices/lab_pin.sym} 1480 -960 0 0 {name=l381 lab=T10}
+C {devices/lab_pin.sym} 1520 -930 0 1 {name=l382 lab=TI10}
+C {devices/lab_pin.sym} 1520 -960 0 1 {name=l383 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -840 0 0 {name=MNB10 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -870 0 1 {name=l384 lab=TI10}
+C {devices/lab_pin.sym} 1480 -840 0 0 {name=l385 lab=T10}
+C {devices/lab_pin.sym} 1520 -810 0 1 {name=l386 lab=VSS}
+C {devices/lab_pin.sym} 1520 -840 0 1 {name=l387 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 -960 0 0 {name=MPB11 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1670 -990 0 1 {name=l388 lab=VDD}
+C {devices/lab_pin.sym} 1630 -960 0 0 {name=l389 lab=T11}
+C {devices/lab_pin.sym} 1670 -930 0 1 {name=l390 lab=TI11}
+C {devices/lab_pin.sym} 1670 -960 0 1 {name=l391 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 -840 0 0 {name=MNB11 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1670 -870 0 1 {name=l392 lab=TI11}
+C {devices/lab_pin.sym} 1630 -840 0 0 {name=l393 lab=T11}
+C {devices/lab_pin.sym} 1670 -810 0 1 {name=l394 lab=VSS}
+C {devices/lab_pin.sym} 1670 -840 0 1 {name=l395 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -960 0 0 {name=MPB12 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -990 0 1 {name=l396 lab=VDD}
+C {devices/lab_pin.sym} 1780 -960 0 0 {name=l397 lab=T12}
+C {devices/lab_pin.sym} 1820 -930 0 1 {name=l398 lab=TI12}
+C {devices/lab_pin.sym} 1820 -960 0 1 {name=l399 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -840 0 0 {name=MNB12 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -870 0 1 {name=l400 lab=TI12}
+C {devices/lab_pin.sym} 1780 -840 0 0 {name=l401 lab=T12}
+C {devices/lab_pin.sym} 1820 -810 0 1 {name=l402 lab=VSS}
+C {devices/lab_pin.sym} 1820 -840 0 1 {name=l403 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 -960 0 0 {name=MPB13 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1970 -990 0 1 {name=l404 lab=VDD}
+C {devices/lab_pin.sym} 1930 -960 0 0 {name=l405 lab=T13}
+C {devices/lab_pin.sym} 1970 -930 0 1 {name=l406 lab=TI13}
+C {devices/lab_pin.sym} 1970 -960 0 1 {name=l407 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 -840 0 0 {name=MNB13 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1970 -870 0 1 {name=l408 lab=TI13}
+C {devices/lab_pin.sym} 1930 -840 0 0 {name=l409 lab=T13}
+C {devices/lab_pin.sym} 1970 -810 0 1 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 1970 -840 0 1 {name=l411 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -960 0 0 {name=MPB14 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -990 0 1 {name=l412 lab=VDD}
+C {devices/lab_pin.sym} 2080 -960 0 0 {name=l413 lab=T14}
+C {devices/lab_pin.sym} 2120 -930 0 1 {name=l414 lab=TI14}
+C {devices/lab_pin.sym} 2120 -960 0 1 {name=l415 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -840 0 0 {name=MNB14 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -870 0 1 {name=l416 lab=TI14}
+C {devices/lab_pin.sym} 2080 -840 0 0 {name=l417 lab=T14}
+C {devices/lab_pin.sym} 2120 -810 0 1 {name=l418 lab=VSS}
+C {devices/lab_pin.sym} 2120 -840 0 1 {name=l419 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2250 -960 0 0 {name=MPB15 W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -990 0 1 {name=l420 lab=VDD}
+C {devices/lab_pin.sym} 2230 -960 0 0 {name=l421 lab=T15}
+C {devices/lab_pin.sym} 2270 -930 0 1 {name=l422 lab=TI15}
+C {devices/lab_pin.sym} 2270 -960 0 1 {name=l423 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 -840 0 0 {name=MNB15 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -870 0 1 {name=l424 lab=TI15}
+C {devices/lab_pin.sym} 2230 -840 0 0 {name=l425 lab=T15}
+C {devices/lab_pin.sym} 2270 -810 0 1 {name=l426 lab=VSS}
+C {devices/lab_pin.sym} 2270 -840 0 1 {name=l427 lab=VSS}
+C {dl_tap.sym} 2400 -400 0 0 {name=xt16}
+C {devices/lab_pin.sym} 2340 -400 0 0 {name=l428 lab=T15}
+C {devices/lab_pin.sym} 2460 -400 0 1 {name=l429 lab=TD}
+C {devices/lab_pin.sym} 2400 -450 0 0 {name=l430 lab=VDD}
+C {devices/lab_pin.sym} 2400 -350 0 0 {name=l431 lab=VSS}
+T {dummy step: the last tap sees the same load as the others} 2340 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -60 0 0 {name=MPT W=4.0 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -90 0 1 {name=l432 lab=VDD}
+C {devices/lab_pin.sym} 1680 -60 0 0 {name=l433 lab=OUTB}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l434 lab=OUT}
+C {devices/lab_pin.sym} 1720 -60 0 1 {name=l435 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 60 0 0 {name=MNT W=2.0 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 30 0 1 {name=l436 lab=OUT}
+C {devices/lab_pin.sym} 1680 60 0 0 {name=l437 lab=OUTB}
+C {devices/lab_pin.sym} 1720 90 0 1 {name=l438 lab=VSS}
+C {devices/lab_pin.sym} 1720 60 0 1 {name=l439 lab=VSS}
+C {devices/opin.sym} -250 -730 0 0 {name=p9 lab=OUTB}

@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=l21 lab=SOB}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l22 lab=SO}
 C {devices/lab_pin.sym} 120 90 0 1 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNT W=4 L=0.15 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNT W=2.0 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=SAE}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l27 lab=VSS}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {core timing: PCLK = CLK and not CEN_L; WLEN = PCLK and PD and not SENSED; SAE = TAP and DLIN; ISO = SAE or WDEN} -200 -560 0 0 0.3 0.3 {}
-T {ACC_OFF = not (PCLK or WLANY or WDEN) releases precharge (PRE_B low), opens the input latches (with CLK low) and clears SENSED} -200 -510 0 0 0.3 0.3 {}
-T {nothing here holds state while PCLK is low: WLEN needs PCLK, and SENSED clears once the access is off} -200 -460 0 0 0.3 0.3 {}
+T {core timing: PCLK = CLK and not CEN_L; WLENB = not (PCLK and PD and TAPB); SAE = TAP and DLIN; ISO = SAE or WDEN} -200 -560 0 0 0.3 0.3 {}
+T {ACC_OFF = not (PCLK or WLANY or WDEN) releases precharge (PRE_B low) and opens the input latches (with CLK low)} -200 -510 0 0 0.3 0.3 {}
+T {nothing here holds state: the wordline needs PCLK and the head, and the selected tap ends it (TAPB falls as SAE rises)} -200 -460 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -500 -640 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -500 -610 0 0 {name=p2 lab=CEN_L}
 C {devices/ipin.sym} -500 -580 0 0 {name=p3 lab=WE_L}
@@ -15,7 +15,7 @@ C {devices/ipin.sym} -500 -520 0 0 {name=p5 lab=WLANY}
 C {devices/opin.sym} -350 -640 0 0 {name=p6 lab=LEN}
 C {devices/opin.sym} -350 -610 0 0 {name=p7 lab=LENB}
 C {devices/opin.sym} -350 -580 0 0 {name=p8 lab=PRE_B}
-C {devices/opin.sym} -350 -550 0 0 {name=p9 lab=WLEN}
+C {devices/opin.sym} -350 -550 0 0 {name=p9 lab=WLENB}
 C {devices/opin.sym} -350 -520 0 0 {name=p10 lab=DLIN}
 C {devices/opin.sym} -350 -490 0 0 {name=p11 lab=SAE}
 C {devices/opin.sym} -350 -460 0 0 {name=p12 lab=ISO}
@@ -109,64 +109,65 @@ C {devices/lab_pin.sym} 1720 70 0 1 {name=l53 lab=DLIN}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l54 lab=PCLKB}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l56 lab=VSS}
-T {SAE: TAP arrives last, so it has the stack device nearest the output; 10/5 um inverter into ~170 fF (16 tails of 3 um, 16 output latches)} 0 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPSA W=2.0 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {SAE: TAP arrives last, so it has the stack device nearest the output; NAND 5/5 um and a 16/8 um inverter into ~150 fF
+(16 tails of 2 um, 16 output latches): SAE must rise within a few ps of the tap, as one code is about 50 ps} 0 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPSA W=5.0 L=0.15 nf=1 mult=1
+ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l58 lab=TAP}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l59 lab=SAEB}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MPSB W=2.0 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=MPSB W=5.0 L=0.15 nf=1 mult=1
+ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 570 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l62 lab=DLIN}
 C {devices/lab_pin.sym} 120 630 0 1 {name=l63 lab=SAEB}
 C {devices/lab_pin.sym} 120 600 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNSA W=2.0 L=0.15 nf=1 mult=1
-ad=0.58 as=0.42 pd=4.58 ps=4.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNSA W=5.0 L=0.15 nf=1 mult=1
+ad=1.45 as=1.05 pd=10.58 ps=10.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l65 lab=SAEB}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l66 lab=TAP}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l67 lab=SAM}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSB W=2.0 L=0.15 nf=1 mult=1
-ad=0.42 as=0.58 pd=4.42 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MNSB W=5.0 L=0.15 nf=1 mult=1
+ad=1.05 as=1.45 pd=10.42 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l69 lab=SAM}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l70 lab=DLIN}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPSE W=10.0 L=0.15 nf=1 mult=1
-ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPSE W=16.0 L=0.15 nf=1 mult=1
+ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l74 lab=SAEB}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l75 lab=SAE}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNSE W=5.0 L=0.15 nf=1 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNSE W=8.0 L=0.15 nf=1 mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l77 lab=SAE}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l78 lab=SAEB}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l80 lab=VSS}
-T {ISO: taken from SAEB so isolation opens as the latch fires; 3 um pull-ups into 32 isolation gates} 800 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPIA W=3.0 L=0.15 nf=1 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ISO: taken from SAEB so isolation opens as the latch fires; 6/4 um, so the 32 isolation gates close before the latch has moved} 800 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPIA W=6.0 L=0.15 nf=1 mult=1
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l82 lab=SAEB}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l83 lab=ISO}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPIB W=3.0 L=0.15 nf=1 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPIB W=6.0 L=0.15 nf=1 mult=1
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l86 lab=WDENB}
 C {devices/lab_pin.sym} 920 630 0 1 {name=l87 lab=ISO}
 C {devices/lab_pin.sym} 920 600 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNIA W=2.0 L=0.15 nf=1 mult=1
-ad=0.58 as=0.42 pd=4.58 ps=4.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNIA W=4.0 L=0.15 nf=1 mult=1
+ad=1.16 as=0.84 pd=8.58 ps=8.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l89 lab=ISO}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=SAEB}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l91 lab=ISM}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MNIB W=2.0 L=0.15 nf=1 mult=1
-ad=0.42 as=0.58 pd=4.42 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MNIB W=4.0 L=0.15 nf=1 mult=1
+ad=0.84 as=1.16 pd=8.42 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l93 lab=ISM}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l94 lab=WDENB}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l95 lab=VSS}
@@ -208,56 +209,9 @@ C {devices/lab_pin.sym} 1620 770 0 1 {name=l117 lab=WDEN}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l118 lab=WDENB}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l120 lab=VSS}
-T {SENSED: set by SAEB (ahead of the loaded SAE), cleared while PRE_B is low; it closes the wordline at sense enable} 0 1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MPLA W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l122 lab=SAEB}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l123 lab=SENSED}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1300 0 0 {name=MPLB W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 1270 0 1 {name=l125 lab=VDD}
-C {devices/lab_pin.sym} 80 1300 0 0 {name=l126 lab=SENSEDB}
-C {devices/lab_pin.sym} 120 1330 0 1 {name=l127 lab=SENSED}
-C {devices/lab_pin.sym} 120 1300 0 1 {name=l128 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNLA W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.1764 pd=2.26 ps=2.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l129 lab=SENSED}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l130 lab=SAEB}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l131 lab=SNM1}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNLB W=0.84 L=0.15 nf=1 mult=1
-ad=0.1764 as=0.2436 pd=2.1 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l133 lab=SNM1}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l134 lab=SENSEDB}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1300 0 0 {name=MPMA W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1270 0 1 {name=l137 lab=VDD}
-C {devices/lab_pin.sym} 380 1300 0 0 {name=l138 lab=SENSED}
-C {devices/lab_pin.sym} 420 1330 0 1 {name=l139 lab=SENSEDB}
-C {devices/lab_pin.sym} 420 1300 0 1 {name=l140 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1300 0 0 {name=MPMB W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l141 lab=VDD}
-C {devices/lab_pin.sym} 480 1300 0 0 {name=l142 lab=PRE_B}
-C {devices/lab_pin.sym} 520 1330 0 1 {name=l143 lab=SENSEDB}
-C {devices/lab_pin.sym} 520 1300 0 1 {name=l144 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MNMA W=1.0 L=0.15 nf=1 mult=1
-ad=0.29 as=0.21 pd=2.58 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l145 lab=SENSEDB}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l146 lab=SENSED}
-C {devices/lab_pin.sym} 420 1530 0 1 {name=l147 lab=SNM2}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l148 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MNMB W=1.0 L=0.15 nf=1 mult=1
-ad=0.21 as=0.29 pd=2.42 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l149 lab=SNM2}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l150 lab=PRE_B}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 420 1600 0 1 {name=l152 lab=VSS}
-T {WLEN: PD holds the wordline off for a fixed head, so the low codes fire first; the PCLK fall ends it at once} 800 1120 0 0 0.2 0.2 {}
+T {WLENB (active low, into the decoder's predecode NORs): PD holds the wordline off for the head; TAPB, the selected tap
+one inverter ahead of SAE, closes it at sense enable (6 um pull-up: the wordline must fall within 120 ps of SAE);
+2 um pull-down stack, PD nearest the output as it arrives last; the PCLK fall ends a write} 800 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MPEA W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1270 0 1 {name=l153 lab=VDD}
@@ -270,43 +224,32 @@ C {devices/lab_pin.sym} 920 1270 0 1 {name=l157 lab=VDD}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l158 lab=PCLK}
 C {devices/lab_pin.sym} 920 1330 0 1 {name=l159 lab=WLENB}
 C {devices/lab_pin.sym} 920 1300 0 1 {name=l160 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MPEC W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=MPEC W=6.0 L=0.15 nf=1 mult=1
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1270 0 1 {name=l161 lab=VDD}
-C {devices/lab_pin.sym} 980 1300 0 0 {name=l162 lab=SENSEDB}
+C {devices/lab_pin.sym} 980 1300 0 0 {name=l162 lab=TAPB}
 C {devices/lab_pin.sym} 1020 1330 0 1 {name=l163 lab=WLENB}
 C {devices/lab_pin.sym} 1020 1300 0 1 {name=l164 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNEA W=1.0 L=0.15 nf=1 mult=1
-ad=0.29 as=0.21 pd=2.58 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MNEA W=2.0 L=0.15 nf=1 mult=1
+ad=0.58 as=0.42 pd=4.58 ps=4.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l165 lab=WLENB}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l166 lab=PD}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l167 lab=WLM1}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MNEB W=1.0 L=0.15 nf=1 mult=1
-ad=0.21 as=0.21 pd=2.42 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MNEB W=2.0 L=0.15 nf=1 mult=1
+ad=0.42 as=0.42 pd=4.42 ps=4.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1570 0 1 {name=l169 lab=WLM1}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l170 lab=PCLK}
 C {devices/lab_pin.sym} 820 1630 0 1 {name=l171 lab=WLM2}
 C {devices/lab_pin.sym} 820 1600 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1700 0 0 {name=MNEC W=1.0 L=0.15 nf=1 mult=1
-ad=0.21 as=0.29 pd=2.42 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1700 0 0 {name=MNEC W=2.0 L=0.15 nf=1 mult=1
+ad=0.42 as=0.58 pd=4.42 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1670 0 1 {name=l173 lab=WLM2}
-C {devices/lab_pin.sym} 780 1700 0 0 {name=l174 lab=SENSEDB}
+C {devices/lab_pin.sym} 780 1700 0 0 {name=l174 lab=TAPB}
 C {devices/lab_pin.sym} 820 1730 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 820 1700 0 1 {name=l176 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=MPEN W=3.0 L=0.15 nf=1 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 0 1 {name=l177 lab=VDD}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l178 lab=WLENB}
-C {devices/lab_pin.sym} 1220 1330 0 1 {name=l179 lab=WLEN}
-C {devices/lab_pin.sym} 1220 1300 0 1 {name=l180 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MNEN W=2.0 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1470 0 1 {name=l181 lab=WLEN}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l182 lab=WLENB}
-C {devices/lab_pin.sym} 1220 1530 0 1 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 1220 1500 0 1 {name=l184 lab=VSS}
-T {head: the delay line's own step, eleven times, so it tracks the taps over corners; code 0 fires first} 1560 1320 0 0 0.2 0.2 {}
+T {head: the delay line's own step, six times, so it tracks the taps over corners; the wordline rises about
+one step ahead of code 0, so code 0 fails on every cell} 1560 1320 0 0 0.2 0.2 {}
 C {dl_tap.sym} 1600 1400 0 0 {name=xh0}
 C {devices/lab_pin.sym} 1540 1400 0 0 {name=l185 lab=PCLK}
 C {devices/lab_pin.sym} 1660 1400 0 1 {name=l186 lab=PD1}
@@ -334,34 +277,9 @@ C {devices/lab_pin.sym} 2200 1350 0 0 {name=l203 lab=VDD}
 C {devices/lab_pin.sym} 2200 1450 0 0 {name=l204 lab=VSS}
 C {dl_tap.sym} 2350 1400 0 0 {name=xh5}
 C {devices/lab_pin.sym} 2290 1400 0 0 {name=l205 lab=PD5}
-C {devices/lab_pin.sym} 2410 1400 0 1 {name=l206 lab=PD6}
+C {devices/lab_pin.sym} 2410 1400 0 1 {name=l206 lab=PD}
 C {devices/lab_pin.sym} 2350 1350 0 0 {name=l207 lab=VDD}
 C {devices/lab_pin.sym} 2350 1450 0 0 {name=l208 lab=VSS}
-C {dl_tap.sym} 1600 1600 0 0 {name=xh6}
-C {devices/lab_pin.sym} 1540 1600 0 0 {name=l273 lab=PD6}
-C {devices/lab_pin.sym} 1660 1600 0 1 {name=l274 lab=PD7}
-C {devices/lab_pin.sym} 1600 1550 0 0 {name=l275 lab=VDD}
-C {devices/lab_pin.sym} 1600 1650 0 0 {name=l276 lab=VSS}
-C {dl_tap.sym} 1750 1600 0 0 {name=xh7}
-C {devices/lab_pin.sym} 1690 1600 0 0 {name=l277 lab=PD7}
-C {devices/lab_pin.sym} 1810 1600 0 1 {name=l278 lab=PD8}
-C {devices/lab_pin.sym} 1750 1550 0 0 {name=l279 lab=VDD}
-C {devices/lab_pin.sym} 1750 1650 0 0 {name=l280 lab=VSS}
-C {dl_tap.sym} 1900 1600 0 0 {name=xh8}
-C {devices/lab_pin.sym} 1840 1600 0 0 {name=l281 lab=PD8}
-C {devices/lab_pin.sym} 1960 1600 0 1 {name=l282 lab=PD9}
-C {devices/lab_pin.sym} 1900 1550 0 0 {name=l283 lab=VDD}
-C {devices/lab_pin.sym} 1900 1650 0 0 {name=l284 lab=VSS}
-C {dl_tap.sym} 2050 1600 0 0 {name=xh9}
-C {devices/lab_pin.sym} 1990 1600 0 0 {name=l285 lab=PD9}
-C {devices/lab_pin.sym} 2110 1600 0 1 {name=l286 lab=PD10}
-C {devices/lab_pin.sym} 2050 1550 0 0 {name=l287 lab=VDD}
-C {devices/lab_pin.sym} 2050 1650 0 0 {name=l288 lab=VSS}
-C {dl_tap.sym} 2200 1600 0 0 {name=xh10}
-C {devices/lab_pin.sym} 2140 1600 0 0 {name=l289 lab=PD10}
-C {devices/lab_pin.sym} 2260 1600 0 1 {name=l290 lab=PD}
-C {devices/lab_pin.sym} 2200 1550 0 0 {name=l291 lab=VDD}
-C {devices/lab_pin.sym} 2200 1650 0 0 {name=l292 lab=VSS}
 T {ACC_OFF: no PCLK, no wordline, no write drive} 0 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPAA W=1.5 L=0.15 nf=1 mult=1
 ad=0.435 as=0.315 pd=3.58 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -461,3 +379,4 @@ C {devices/lab_pin.sym} 1620 2170 0 1 {name=l269 lab=LEN}
 C {devices/lab_pin.sym} 1580 2200 0 0 {name=l270 lab=LENB}
 C {devices/lab_pin.sym} 1620 2230 0 1 {name=l271 lab=VSS}
 C {devices/lab_pin.sym} 1620 2200 0 1 {name=l272 lab=VSS}
+C {devices/ipin.sym} -500 -490 0 0 {name=p16 lab=TAPB}

@@ -15,7 +15,7 @@ B 5 -102.5 -62.5 -97.5 -57.5 {name=A0 dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=A1 dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=A2 dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=A3 dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=WLEN dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=WLENB dir=in}
 B 5 97.5 -182.5 102.5 -177.5 {name=WL0 dir=out}
 B 5 97.5 -162.5 102.5 -157.5 {name=WL1 dir=out}
 B 5 97.5 -142.5 102.5 -137.5 {name=WL2 dir=out}

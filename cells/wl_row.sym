@@ -13,13 +13,11 @@ L 4 -40 -30 -40 30 {}
 L 4 40 -30 40 30 {}
 L 4 -60 -20 -40 -20 {}
 L 4 -60 0 -40 0 {}
-L 4 -60 20 -40 20 {}
 L 4 40 0 60 0 {}
 L 4 0 -50 0 -30 {}
 L 4 0 30 0 50 {}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=P dir=in}
 B 5 -62.5 -2.5 -57.5 2.5 {name=Q dir=in}
-B 5 -62.5 17.5 -57.5 22.5 {name=EN dir=in}
 B 5 57.5 -2.5 62.5 2.5 {name=WL dir=out}
 B 5 -2.5 -52.5 2.5 -47.5 {name=VDD dir=inout}
 B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}

@@ -69,8 +69,8 @@ set latch_length 0.15
 # depleted channel is counted at half the oxide capacitance (the ac check of fit.tcl finds about
 # 0.4 at tt)
 set sense_gate_fraction 0.5
-set wordline_driver_nfet_width 1.5
-set wordline_driver_pfet_width 3.0
+set wordline_driver_nfet_width 10.0
+set wordline_driver_pfet_width 12.0
 set wordline_driver_length 0.15
 
 # design choices of the rule
@@ -86,12 +86,12 @@ set code_split_min 0.045
 set code_split_max 0.100
 
 # delay-line tap step, ps: tap_step_ps of `signoff sim signoff/sram.toml delay_line --corner C`
-# at each corner, on the schematic at commit 5a7797d
-tap_step tt 69.904
-tap_step ss_cold 110.71
-tap_step ff_hot 46.981
-tap_step sf_cold 92.567
-tap_step fs_hot 85.244
+# at each corner, on the schematic (dl_tap: N1 0.64, P1 1.0, N2 0.64, lvt P2 1.5/0.35)
+tap_step tt 64.465
+tap_step ss_cold 81.188
+tap_step ff_hot 53.292
+tap_step sf_cold 69.555
+tap_step fs_hot 86.514
 
 # corner constants typed out by tclsh scripts/fit.tcl (make size-fit) from the dc sweeps of
 # benches/fit_fet.sp at each corner of signoff/sram.limits.toml: vt and body in V, the

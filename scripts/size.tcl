@@ -717,6 +717,8 @@ proc size::main {argv} {
         puts ""
         if {[llength $differences]} {
             puts "schematic $schematic differs from the rule: [join $differences {; }]"
+            check $params $result
+            error "size: the bitcell must carry the rule's sizes"
         } else {
             puts "schematic $schematic carries the rule's sizes"
         }

@@ -6,9 +6,9 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * control
-xtim CLK CEN_L WE_L TAP WLANY LEN LENB PRE_B WLEN DLIN SAE ISO WDEN VDD VSS timing
-xdl DLIN CL0 CL1 CL2 CL3 TAP VDD VSS delay_line
-xdec AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
+xtim CLK CEN_L WE_L TAP TAPB WLANY LEN LENB PRE_B WLENB DLIN SAE ISO WDEN VDD VSS timing
+xdl DLIN CL0 CL1 CL2 CL3 TAP TAPB VDD VSS delay_line
+xdec AL0 AL1 AL2 AL3 WLENB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLANY VDD VSS wl_decoder
 
 * input latches

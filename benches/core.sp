@@ -49,10 +49,10 @@ cq15 q15 0 10f
 .ic v(xc.xlcen.x)={vdd} v(xc.xlwe.x)=0
 .option klu bypass=1 reltol=1e-4
 .tran 0.5n 59n
-* code 0 (cycle 2): sense enable must come before the wordline can open (PD gates WLEN)
-.meas tran t_pd_c0 when v(xc.xtim.pd)={vdd/2} rise=1 td=17n
+* code 0 (cycle 2): sense enable must come before the wordline is half up, so code 0 fails
+.meas tran t_wl_c0 when v(xc.wl15)={vdd/2} rise=1 td=17n
 .meas tran t_sae_c0 when v(xc.sae)={vdd/2} rise=1 td=17n
-.meas tran head_margin_ps param='(t_pd_c0-t_sae_c0)*1e12'
+.meas tran head_margin_ps param='(t_wl_c0-t_sae_c0)*1e12'
 * code 15 (edge 5 at 42 ns)
 .meas tran t_clk_c15 when v(clk)={vdd/2} rise=1 td=41n
 .meas tran t_sae_c15 when v(xc.sae)={vdd/2} rise=1 td=41n

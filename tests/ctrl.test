@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root tests write_case.tcl]
 set out [file join $root build ctrl-tests]
 file mkdir $out
 
@@ -121,11 +122,8 @@ test ctrl-3.3 {test mode keeps the clock gate enable high in ngspice} -body {
     if {![regsub {(\nactrl \[ x_clk x_rst_n )x_lo } $text {\1x_hi } text]} {
         error "no tm node in benches/ctrl_smoke.sp"
     }
-    set deck [file join $root tests cases ctrl_smoke_tm.sp]
-    file mkdir [file dirname $deck]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    # the generator line is the deck's title, so the bench's title becomes a comment
+    set deck [write_case ctrl_smoke_tm.sp "* $text"]
     smoke $deck {reset_clk_en cal_clk_en done_edges fail first code cen_lo done_clk_en again_clk_en again_done}
 } -result {reset_clk_en 1.8 cal_clk_en 1.8 done_edges 3.0 fail 0.0 first 16.0 code 6.0 cen_lo 1.8 done_clk_en 1.8\
 again_clk_en 1.8 again_done 0.0}

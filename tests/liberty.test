@@ -5,15 +5,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts liberty.tcl]
 set cases [file join $root tests cases]
-file mkdir $cases
-
-proc write_case {name text} {
-    set path [file join $::cases $name]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    return $path
-}
+source [file join $root tests write_case.tcl]
 
 proc near {a b tol} {
     expr {abs($a - $b) <= $tol}
@@ -108,23 +100,16 @@ set small [write_case small.lib "library (small) {$lib_head
 }
 "]
 
-proc slurp {path} {
-    set f [open $path]
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # the same c1 in picoseconds and femtofarads
 set small_ps [write_case small_ps.lib [string map {
     {"1ns"} {"1ps"} {(1.0, "pf")} {(1.0, "ff")}
     {"0.1, 0.3"} {"100, 300"} {"0.001, 0.011"} {"1, 11"}
     {"0.20, 0.40"} {"200, 400"} {"0.30, 0.70"} {"300, 700"}
-    {"0.10, 0.12"} {"100, 120"} {"0.16, 0.20"} {"160, 200"}} [slurp $small]]]
+    {"0.10, 0.12"} {"100, 120"} {"0.16, 0.20"} {"160, 200"}} [case_text $small]]]
 
 # garbled copies of c1
 proc garble {name from to} {
-    set t [slurp $::small]
+    set t [case_text $::small]
     set i [string first $from $t]
     if {$i < 0} {
         error "garble: $from not in small.lib"

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts fit.tcl]
+source [file join $root tests write_case.tcl]
 
 # a made-up process with round numbers and no mismatch to speak of, so every figure is a few
 # lines of hand arithmetic (see each test): oxide 3.45306 nm gives 10.000 fF/um2, gradings of 0
@@ -75,15 +76,6 @@ corner tt {
     nfet_threshold 0.4 nfet_threshold_length 0 pfet_vt 0.3 pfet_vt_length 0 pfet_vsat 50 pfet_ecrit 2.0
     nfet_junction_scale 1 pfet_junction_scale 1 overlap_scale 1
 }
-}
-
-proc write_case {name text} {
-    file mkdir $::cases
-    set path [file join $::cases $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
 }
 
 proc run_script {script args} {

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root scripts snm.tcl]
+source [file join $root tests write_case.tcl]
 
 # ideal inverters: a step at the threshold from vdd to a low level, and a linear one of gain 2
 proc step {vdd threshold low x} {
@@ -13,17 +14,16 @@ proc linear {vdd x} {
     expr {min($vdd, max(0.0, $vdd - 2.0 * ($x - $vdd / 4.0)))}
 }
 
-# one run folder as the deck writes it: q forced (qb columns) and qb forced (q columns)
+# one run folder (a folder of tests/cases) as the deck writes it: q forced (qb columns) and qb
+# forced (q columns)
 proc write_folder {folder cells {step_size 0.1} {vdd 1.8}} {
-    file mkdir $folder
     set count [expr {int(round($vdd / $step_size))}]
     foreach {file node} {butterfly_q.dat qb butterfly_qb.dat q} {
-        set channel [open [file join $folder $file] w]
         set header [list v-sweep]
         foreach {name shapes} $cells {
             lappend header "v($name.$node)"
         }
-        puts $channel [join $header " "]
+        set text "[join $header " "]\n"
         for {set i 0} {$i <= $count} {incr i} {
             set x [expr {$i * $step_size}]
             set row [list [format %.6e $x]]
@@ -32,9 +32,9 @@ proc write_folder {folder cells {step_size 0.1} {vdd 1.8}} {
                 set shape [lindex $shapes [expr {$node eq "qb" ? 0 : 1}]]
                 lappend row [format %.9e [{*}$shape $x]]
             }
-            puts $channel [join $row " "]
+            append text "[join $row " "]\n"
         }
-        close $channel
+        write_case [file tail $folder]/$file $text
     }
 }
 

@@ -47,12 +47,16 @@ cq15 q15 0 10f
 .ic v(xc.xcol0.x15.q)=0 v(xc.xcol0.x15.qb)={vdd} v(xc.xcol15.x15.q)=0 v(xc.xcol15.x15.qb)={vdd}
 .ic v(xc.xcol0.x0.q)=0 v(xc.xcol0.x0.qb)={vdd} v(xc.xcol15.x0.q)=0 v(xc.xcol15.x0.qb)={vdd}
 .ic v(xc.xlcen.x)={vdd} v(xc.xlwe.x)=0
-.option klu bypass=1 reltol=1e-4
+.option klu bypass=1 reltol=3e-4
+* reltol 3e-4: at the default 1e-3 sense enable at code 15 comes 145 ps late at tt (core bench);
+* 3e-4 is within 11 ps of 1e-4 at 0.6 of its CPU time
 .tran 0.5n 59n
-* code 0 (cycle 2): sense enable must come before the wordline is half up, so code 0 fails
-.meas tran t_wl_c0 when v(xc.wl15)={vdd/2} rise=1 td=17n
-.meas tran t_sae_c0 when v(xc.sae)={vdd/2} rise=1 td=17n
-.meas tran head_margin_ps param='(t_wl_c0-t_sae_c0)*1e12'
+* code 0 (cycle 2): the selected tap ends the wordline (TAPB) before the head has let it rise, so
+* code 0 reads no split: the wordline's highest point and the split at SAE in that cycle
+.meas tran wl_peak_c0 max v(xc.wl15) from=18n to=22n
+.meas tran bl_sae_c0 find v(xc.xcol15.bl) when v(xc.sae)={vdd/2} rise=1 td=17n
+.meas tran blb_sae_c0 find v(xc.xcol15.blb) when v(xc.sae)={vdd/2} rise=1 td=17n
+.meas tran dv_sae_c0_mv param='abs(bl_sae_c0-blb_sae_c0)*1e3'
 * code 15 (edge 5 at 42 ns)
 .meas tran t_clk_c15 when v(clk)={vdd/2} rise=1 td=41n
 .meas tran t_sae_c15 when v(xc.sae)={vdd/2} rise=1 td=41n

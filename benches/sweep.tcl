@@ -67,7 +67,7 @@ puts $deck "* jasper-sram core, forced-code sweep of word 15 ($corner, $vdd V, $
 puts $deck ".include \"$header\""
 puts $deck ".include \"$netlist\""
 puts $deck ".include \"[file join $root spice sram_core.spice]\""
-puts $deck ".option klu bypass=1 reltol=1e-4"
+puts $deck ".option klu bypass=1 reltol=3e-4"
 puts $deck "vdd vdd 0 $vdd"
 puts $deck "vbench vbench 0 $vdd"
 puts $deck "vclk clk_src 0 pulse(0 $vdd [expr {$sweep::first_edge - $ramp / 2}] $ramp $ramp [expr {$sweep::period / 2 - $ramp}] $sweep::period)"

@@ -3,14 +3,15 @@ wordline decoder: driver delay into a full row, and WLANY after the wordline fal
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 va a_src 0 {vdd}
-ven en_src 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
+* the wordline enable is active low (WLENB from the timing block)
+ven en_src 0 pulse({vdd} 0 1n 100p 100p 3.9n 8n)
 xda0 a_src 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2
 xda1 a_src 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2
 xda2 a_src 0 0 vbench vbench a2 sky130_fd_sc_hd__buf_2
 xda3 a_src 0 0 vbench vbench a3 sky130_fd_sc_hd__buf_2
-xden en_src 0 0 vbench vbench wlen sky130_fd_sc_hd__buf_4
-cwlen wlen 0 10f
-xdut a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlany vdd 0 wl_decoder
+xden en_src 0 0 vbench vbench wlenb sky130_fd_sc_hd__buf_4
+cwlenb wlenb 0 10f
+xdut a0 a1 a2 a3 wlenb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlany vdd 0 wl_decoder
 xn wlany 0 0 vbench vbench n sky130_fd_sc_hd__inv_1
 xc0 bl bl wl15 vdd 0 bitcell
 xc1 bl bl wl15 vdd 0 bitcell
@@ -46,8 +47,8 @@ cw12 wl12 0 11f
 cw13 wl13 0 11f
 cw14 wl14 0 11f
 .tran 50p 8n
-.meas tran t_rise trig v(wlen) val={vdd/2} rise=1 targ v(wl15) val={vdd/2} rise=1
-.meas tran t_fall trig v(wlen) val={vdd/2} fall=1 targ v(wl15) val={vdd/2} fall=1
+.meas tran t_rise trig v(wlenb) val={vdd/2} fall=1 targ v(wl15) val={vdd/2} rise=1
+.meas tran t_fall trig v(wlenb) val={vdd/2} rise=1 targ v(wl15) val={vdd/2} fall=1
 .meas tran t_any trig v(wl15) val={vdd/2} fall=1 targ v(wlany) val={vdd/2} fall=1
 .meas tran t_slew trig v(wl15) val={0.1*vdd} rise=1 targ v(wl15) val={0.9*vdd} rise=1
 .meas tran wl_rise_ps param='t_rise*1e12'

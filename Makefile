@@ -81,9 +81,10 @@ test: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
-# forced-code sweep (resolution bench) at every corner and at both supply and temperature extremes of
-# each process, JOBS ngspice runs at a time; SWEEP_CORNERS=tt,ss_cold limits it to some corners.
-# Writes doc/records/calsweep*.csv and the shmoo doc/records/calsweep.png, drawn by ImageMagick (magick)
+# forced-code sweep (sweep bench, every code 0..15) at every corner and at both supply and temperature
+# extremes of each process, JOBS ngspice runs at a time; SWEEP_CORNERS=tt,ss_cold limits it to some
+# corners. Writes doc/records/calsweep*.csv and the shmoo doc/records/calsweep.png, drawn by
+# ImageMagick (magick); the resolution bench reads its codes from calsweep_points.csv
 JOBS ?= 2
 SWEEP_CORNERS ?=
 calsweep: all

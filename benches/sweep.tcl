@@ -1,9 +1,26 @@
 # forced-code sweep of the core: word 15 read at every code 0..15 as AAAA and as 5555, each read after
 # a write of the other word, at 125 MHz; prints the calibration that it implies and writes the
-# per-read table to sweep.csv in the run folder
+# per-read table to sweep.csv in the run folder.
+# short: the same reads at the codes from two below to three above the first pass that the record
+# (calsweep_points.csv of make calsweep) gives for this run's process, supply and temperature, and
+# the calibration found within them; fails where the record or the window can't give it.
 # usage (as a signoff command bench): tclsh benches/sweep.tcl
+#                                     tclsh benches/sweep.tcl short [RECORD]
+#   RECORD: default doc/records/calsweep_points.csv
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
+
+set short 0
+set record [file join $root doc records calsweep_points.csv]
+if {[llength $argv] && [lindex $argv 0] eq "short" && [llength $argv] <= 2} {
+    set short 1
+    if {[llength $argv] == 2} {
+        set record [lindex $argv 1]
+    }
+} elseif {[llength $argv]} {
+    puts stderr "sweep: usage: tclsh benches/sweep.tcl \[short \[RECORD\]\]"
+    exit 2
+}
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -21,9 +38,21 @@ set corner [need SIGNOFF_CORNER]
 set process [need SIGNOFF_PROCESS]
 set temp [need SIGNOFF_TEMP]
 
+set chosen {}
+if {$short} {
+    if {[catch {
+        set window [sweep::window [sweep::recorded_first $record $process $vdd $temp]]
+    } problem]} {
+        puts stderr $problem
+        exit 1
+    }
+    lassign $window low high
+    set chosen [sweep::span $low $high]
+}
+
 set hold 0.5e-9
 set ramp 0.1e-9
-set ops [sweep::operations]
+set ops [sweep::operations $chosen]
 set last [sweep::last_edge $ops]
 set planned {}
 for {set edge 0} {$edge <= $last} {incr edge} {
@@ -63,7 +92,7 @@ dict lappend pins cen [expr {[sweep::edge_time [expr {$last - 1}]] + $hold}] 1
 set initial [dict create cen 1]
 
 set deck [open [file join $dir sweep.sp] w]
-puts $deck "* jasper-sram core, forced-code sweep of word 15 ($corner, $vdd V, $temp C)"
+puts $deck "* jasper-sram core, forced-code sweep of word 15 ($corner, $vdd V, $temp C)[expr {$short ? ", codes $low to $high" : ""}]"
 puts $deck ".include \"$header\""
 puts $deck ".include \"$netlist\""
 puts $deck ".include \"[file join $root spice sram_core.spice]\""
@@ -155,13 +184,17 @@ if {$status || [llength $problems]} {
 if {[catch {
     set table [waves::read [file join $dir waves.txt]]
     set reads [sweep::reads $table $columns $ops $vdd $planned]
-    set result [sweep::calibration $reads]
+    if {$short} {
+        set result [sweep::windowed $reads $low $high]
+    } else {
+        set result [sweep::calibration $reads]
+    }
 } problem]} {
     puts stderr "sweep: $problem"
     exit 1
 }
 set channel [open [file join $dir sweep.csv] w]
-puts $channel "# benches/sweep.tcl: corner $corner, process $process, $vdd V, $temp C"
+puts $channel "# benches/sweep.tcl: corner $corner, process $process, $vdd V, $temp C[expr {$short ? ", codes $low to $high (short, first pass from $record)" : ""}]"
 puts $channel [join [sweep::csv_lines $reads] \n]
 close $channel
 
@@ -173,6 +206,18 @@ if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm
     exit 1
 }
 dict set result cpu_s [format %.1f [expr {60 * $um + $us + 60 * $sm + $ss}]]
+if {$short} {
+    # the figures that stand for the whole sweep; those that count codes (passing_codes,
+    # lowest_pass_code, passes_below_first, fails_above_first) would count the window only
+    set shown [dict create]
+    foreach name {window_low window_high first_pass_code cal_code cal_fail dv_first_mv dv_cal_mv code_split_mv
+            code_split_max_mv dv_so_cal_mv sae_minus_wl_below_ps read_swing_mv wl_close_ps access_ns errors cpu_s} {
+        if {[dict exists $result $name]} {
+            dict set shown $name [dict get $result $name]
+        }
+    }
+    set result $shown
+}
 dict for {name value} $result {
     puts "$name = [expr {[string is integer -strict $value] ? $value : [format %.6g $value]}]"
 }

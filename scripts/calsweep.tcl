@@ -1,8 +1,8 @@
-# make calsweep: the resolution bench (benches/sweep.tcl) at every corner of the locked limits and at
-# both extremes of supply and temperature of each process, nominal devices, JOBS runs at a time;
-# gathers the per-code tables into doc/records/calsweep.csv, the guard of each point into
-# calsweep_points.csv, the supply and temperature drift into calsweep_drift.csv, and draws the
-# shmoo calsweep.png with ImageMagick
+# make calsweep: the sweep bench (benches/sweep.tcl, every code 0..15) at every corner of the locked
+# limits and at both extremes of supply and temperature of each process, nominal devices, JOBS runs
+# at a time; gathers the per-code tables into doc/records/calsweep.csv, the guard of each point into
+# calsweep_points.csv (which the short resolution bench reads its window from), the supply and
+# temperature drift into calsweep_drift.csv, and draws the shmoo calsweep.png with ImageMagick
 # usage: tclsh scripts/calsweep.tcl [-j JOBS] [-corners tt,ss_cold] [-records doc/records] [-gather]
 #   -gather: no runs; gather the run folders that an earlier call left in build/calsweep
 set root [pwd]
@@ -81,7 +81,7 @@ proc launch {} {
         set point [lindex $queue 0]
         set queue [lrange $queue 1 end]
         set label [label $point]
-        set command [list signoff sim $config resolution --corner [dict get $point corner] \
+        set command [list signoff sim $config sweep --corner [dict get $point corner] \
             --at vdd=[dict get $point vdd] --at temp=[dict get $point temp] --samples 0 -j 1 \
             --out [file join $work $label]]
         puts "calsweep: start $label"
@@ -126,7 +126,7 @@ proc judge {label point failed output} {
     if {$failed} {
         dict set point status "run failed: [lindex [split [string trim $output] \n] end]"
     } else {
-        set found [glob -nocomplain -directory [file join $work $label spec resolution] */sweep.csv]
+        set found [glob -nocomplain -directory [file join $work $label spec sweep] */sweep.csv]
         if {[llength $found] != 1} {
             dict set point status "run failed: [llength $found] sweep tables in its run folder"
         } elseif {[catch {dict set point reads [sweep::csv_read [lindex $found 0]]} problem]} {
@@ -187,7 +187,7 @@ if {$gather} {
 }
 set stamp "[clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit"
 set covered "[llength $points] of $all points"
-set source "make calsweep (scripts/calsweep.tcl, benches/sweep.tcl through signoff sim resolution --samples 0)"
+set source "make calsweep (scripts/calsweep.tcl, benches/sweep.tcl through signoff sim sweep --samples 0)"
 file mkdir $records
 
 # a figure of a dict, or - where it is absent

@@ -12,6 +12,11 @@ namespace eval sweep {
     # sram_ctrl: the calibrated code is the first passing code plus two, at most 15
     variable guard 2
     variable words {0xAAAA 0x5555}
+    # the short sweep reads the codes from this many below the recorded first pass to this many
+    # above it: room for the first pass to move down by one with mismatch (the code below it must
+    # be read and fail), and up by one with its two codes of guard
+    variable window_below 2
+    variable window_above 3
     # the per-read table, in order
     variable fields {code word clk_wl_ps clk_sae_ps sae_minus_wl_ps dv_bl_mv dv_so_mv swing_mv access_ns wl_close_ps errors pass}
 }
@@ -22,15 +27,19 @@ proc sweep::edge_time {edge} {
     return [expr {$first_edge + $edge * $period}]
 }
 
-# at each code from 0 up: W 15 AAAA, R 15, W 15 5555, R 15, from edge 1, so that every read follows
-# a write of the other word and moves Q on every bit when the read before it was right
-proc sweep::operations {} {
+# at each code from 0 up (or at each of the codes given, in their order): W 15 AAAA, R 15, W 15 5555,
+# R 15, from edge 1, so that every read follows a write of the other word and moves Q on every bit
+# when the read before it was right
+proc sweep::operations {{chosen {}}} {
     variable word
     variable codes
     variable words
+    if {![llength $chosen]} {
+        set chosen [sweep::span 0 [expr {$codes - 1}]]
+    }
     set ops {}
     set edge 0
-    for {set code 0} {$code < $codes} {incr code} {
+    foreach code $chosen {
         foreach value $words {
             set value [expr {$value}]
             lappend ops [dict create kind W address $word value $value code $code edge [incr edge]]
@@ -38,6 +47,15 @@ proc sweep::operations {} {
         }
     }
     return $ops
+}
+
+# the codes low..high
+proc sweep::span {low high} {
+    set list {}
+    for {set code $low} {$code <= $high} {incr code} {
+        lappend list $code
+    }
+    return $list
 }
 
 # the last edge that the ops need: the one after the last operation, where its data is sampled
@@ -220,12 +238,16 @@ proc sweep::put {resultName name value} {
 
 # sram_ctrl's search over the codes that pass (a list of codes): lo = 0, hi = 16, the middle code
 # tried until lo = hi, then the verify at min(first + 2, 15). A dict first (16 when no code passes),
-# and cal and verified when some code does.
-proc sweep::search {passing} {
+# and cal and verified when some code does. With low and high, the same search over the codes
+# low..high only (lo = low, hi = high + 1): first is high + 1 when none of them passes.
+proc sweep::search {passing {low 0} {high ""}} {
     variable codes
     variable guard
-    set lo 0
-    set hi $codes
+    if {$high eq ""} {
+        set high [expr {$codes - 1}]
+    }
+    set lo $low
+    set hi [expr {$high + 1}]
     while {$lo != $hi} {
         set middle [expr {($lo + $hi) >> 1}]
         if {$middle in $passing} {
@@ -235,7 +257,7 @@ proc sweep::search {passing} {
         }
     }
     set result [dict create first $lo]
-    if {$lo < $codes} {
+    if {$lo <= $high} {
         set cal [expr {min($lo + $guard, $codes - 1)}]
         dict set result cal $cal
         dict set result verified [expr {$cal in $passing}]
@@ -244,12 +266,16 @@ proc sweep::search {passing} {
 }
 
 # the calibration that the reads imply, found as sram_ctrl finds it (sweep::search), and its figures;
-# a figure that can't be measured is left out
-proc sweep::calibration {reads} {
+# a figure that can't be measured is left out. With low and high, only the codes low..high are
+# looked at (each must have its reads), and a calibrated code above high fails.
+proc sweep::calibration {reads {low 0} {high ""}} {
     variable codes
+    if {$high eq ""} {
+        set high [expr {$codes - 1}]
+    }
     set result [dict create]
     set passing {}
-    for {set code 0} {$code < $codes} {incr code} {
+    for {set code $low} {$code <= $high} {incr code} {
         set byCode($code) [sweep::at_code $reads $code]
         if {[sweep::passes $byCode($code)]} {
             lappend passing $code
@@ -259,19 +285,22 @@ proc sweep::calibration {reads} {
     if {[llength $passing]} {
         dict set result lowest_pass_code [lindex $passing 0]
     }
-    set found [sweep::search $passing]
+    set found [sweep::search $passing $low $high]
     if {![dict exists $found cal]} {
         dict set result cal_fail 1
         return $result
     }
     set first [dict get $found first]
     set cal [dict get $found cal]
+    if {$cal > $high} {
+        error "sweep: the calibrated code $cal lies above the codes read, $low..$high"
+    }
     dict set result cal_fail [expr {![dict get $found verified]}]
     dict set result first_pass_code $first
     dict set result cal_code $cal
     set above 0
     set below 0
-    for {set code 0} {$code < $codes} {incr code} {
+    for {set code $low} {$code <= $high} {incr code} {
         if {$code > $first && $code ni $passing} {
             incr above
         }
@@ -285,7 +314,7 @@ proc sweep::calibration {reads} {
     sweep::put result dv_first_mv [sweep::worst $byCode($first) dv_bl_mv min]
     sweep::put result dv_cal_mv [sweep::worst $byCode($cal) dv_bl_mv min]
     sweep::put result dv_so_cal_mv [sweep::worst $byCode($cal) dv_so_mv min]
-    if {$cal > 0} {
+    if {$cal > $low} {
         set steps {}
         foreach read $byCode($cal) {
             set other [sweep::of_word $byCode([expr {$cal - 1}]) [dict get $read word]]
@@ -300,7 +329,7 @@ proc sweep::calibration {reads} {
             dict set result code_split_max_mv [tcl::mathfunc::max {*}$steps]
         }
     }
-    if {$first > 0} {
+    if {$first > $low} {
         # SAE at the code below the first pass less the wordline's rise in the same read; where the
         # wordline never rose there, its rise in the first pass's read of the same word (the
         # wordline does not depend on the code)
@@ -328,6 +357,130 @@ proc sweep::calibration {reads} {
         incr errors [dict get $read errors]
     }
     dict set result errors $errors
+    return $result
+}
+
+# the short sweep's codes around a recorded first pass: a list low high, clipped to 0..15
+proc sweep::window {first} {
+    variable codes
+    variable window_below
+    variable window_above
+    if {![string is integer -strict $first] || $first < 0 || $first >= $codes} {
+        error "sweep: a first pass of '$first' is no code 0..[expr {$codes - 1}]"
+    }
+    return [list [expr {max($first - $window_below, 0)}] [expr {min($first + $window_above, $codes - 1)}]]
+}
+
+# the first passing code that a calsweep points record (calsweep_points.csv) gives for one point:
+# the row whose process is process and whose vdd and temp equal these numbers, with status ok. A
+# record that is missing or garbled, or that has no such row or more than one, fails.
+proc sweep::recorded_first {path process vdd temp} {
+    variable codes
+    if {![file readable $path]} {
+        error "sweep: no readable record $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set lines [lsearch -all -inline -not -glob $lines #*]
+    if {![llength $lines]} {
+        error "sweep: $path holds no table"
+    }
+    set header [split [lindex $lines 0] ,]
+    foreach field {process vdd temp status first_pass_code} {
+        if {$field ni $header} {
+            error "sweep: $path has no column $field"
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "sweep: $path holds no points"
+    }
+    set found {}
+    set other {}
+    set number 0
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [split $line ,]
+        if {[llength $values] != [llength $header]} {
+            error "sweep: $path point $number has [llength $values] fields, not [llength $header]"
+        }
+        set row [dict create]
+        foreach name $header value $values {
+            dict set row $name $value
+        }
+        foreach field {vdd temp} {
+            if {![string is double -strict [dict get $row $field]]} {
+                error "sweep: $path point $number: $field '[dict get $row $field]' is not a number"
+            }
+        }
+        set code [dict get $row first_pass_code]
+        if {$code ne "" && (![string is integer -strict $code] || $code < 0 || $code >= $codes)} {
+            error "sweep: $path point $number: first_pass_code '$code' is no code 0..[expr {$codes - 1}]"
+        }
+        if {[dict get $row status] eq ""} {
+            error "sweep: $path point $number has no status"
+        }
+        if {[dict get $row process] ne $process || [dict get $row vdd] != $vdd || [dict get $row temp] != $temp} {
+            continue
+        }
+        if {[dict get $row status] eq "ok"} {
+            lappend found $row
+        } else {
+            lappend other [dict get $row status]
+        }
+    }
+    set point "process $process, $vdd V, $temp C"
+    if {![llength $found]} {
+        if {[llength $other]} {
+            error "sweep: $path has no ok row for $point (its run: [lindex $other 0]); rerun make calsweep"
+        }
+        error "sweep: $path has no row for $point; rerun make calsweep"
+    }
+    if {[llength $found] > 1} {
+        error "sweep: $path has [llength $found] ok rows for $point, not one"
+    }
+    set code [dict get [lindex $found 0] first_pass_code]
+    if {$code eq ""} {
+        error "sweep: $path gives no first pass for $point (no code passed there)"
+    }
+    return $code
+}
+
+# the calibration of a short sweep, whose reads cover the codes low..high: the controller's search
+# over those codes (sweep::search) and the figures of sweep::calibration, with window_low and
+# window_high. Nothing outside the window is assumed, so it fails where the window can't tell: the
+# lowest code already passes, no code passes, or the calibrated code (first pass + 2) or the code
+# below it is not in the window or is above 15.
+proc sweep::windowed {reads low high} {
+    variable codes
+    variable guard
+    set passing {}
+    for {set code $low} {$code <= $high} {incr code} {
+        if {[sweep::passes [sweep::at_code $reads $code]]} {
+            lappend passing $code
+        }
+    }
+    if {$low in $passing} {
+        error "sweep: code $low, the lowest of the window $low..$high, already passes: the first pass is not found in the window (rerun make calsweep)"
+    }
+    set found [sweep::search $passing $low $high]
+    set first [dict get $found first]
+    if {$first > $high} {
+        error "sweep: no code of the window $low..$high passes: the first pass is not found in the window (rerun make calsweep)"
+    }
+    set cal [expr {$first + $guard}]
+    if {$cal >= $codes} {
+        error "sweep: the first pass $first leaves the calibrated code $cal above [expr {$codes - 1}]"
+    }
+    if {$cal > $high || $cal - 1 < $low} {
+        error "sweep: the calibrated code $cal or the code below it lies outside the window $low..$high (first pass $first; rerun make calsweep)"
+    }
+    set result [sweep::calibration $reads $low $high]
+    if {[dict get $result first_pass_code] != $first || [dict get $result cal_code] != $cal} {
+        error "sweep: the calibration gives first pass [dict get $result first_pass_code] and code [dict get $result cal_code], not $first and $cal"
+    }
+    dict set result window_low $low
+    dict set result window_high $high
     return $result
 }
 

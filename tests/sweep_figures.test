@@ -293,6 +293,166 @@ test operations-1 {the sweep: a write of the other word before each read, every 
     list [llength $ops] [lrange $ops 0 3] [sweep::last_edge $ops]
 } -result {64 {{kind W address 15 value 43690 code 0 edge 1} {kind R address 15 value 43690 code 0 edge 2} {kind W address 15 value 21845 code 0 edge 3} {kind R address 15 value 21845 code 0 edge 4}} 65}
 
+test operations-2 {the short sweep: the same order at the codes given only} -body {
+    set ops [sweep::operations {4 5}]
+    list [llength $ops] [lmap op $ops {list [dict get $op kind] [format 0x%04X [dict get $op value]] [dict get $op code] [dict get $op edge]}] [sweep::last_edge $ops]
+} -result {8 {{W 0xAAAA 4 1} {R 0xAAAA 4 2} {W 0x5555 4 3} {R 0x5555 4 4} {W 0xAAAA 5 5} {R 0xAAAA 5 6} {W 0x5555 5 7} {R 0x5555 5 8}} 9}
+
+test window-1 {two codes below and three above the recorded first pass, clipped to 0..15} -body {
+    lmap first {3 0 1 2 12 13 15} {sweep::window $first}
+} -result {{1 6} {0 3} {0 4} {0 5} {10 15} {11 15} {13 15}}
+
+test window-2 {a recorded first pass that is no code fails} -body {
+    lmap first {16 -1 3.5 x {}} {
+        catch {sweep::window $first} problem
+        string match "*is no code 0..15*" $problem
+    }
+} -result {1 1 1 1 1}
+
+# the short sweep reads its first pass from make calsweep's points record
+set points "# made by a test
+corner,process,vdd,temp,extreme,status,first_pass_code,cal_code,cal_fail,cpu_s
+tt,tt,1.8,25,,ok,4,6,0,381.4
+tt,tt,1.62,-40,low,ok,7,9,0,433.8
+tt,tt,1.98,85,high,run failed: ngspice crashed,,,,
+ss_cold,ss,1.62,-40,low,ok,9,11,0,400.1
+ss_cold,ss,1.98,85,high,ok,,,1,390
+"
+
+test record-1 {the first pass of the row at the run's process, supply and temperature} -body {
+    set path [makeFile $points points.csv]
+    list [sweep::recorded_first $path tt 1.8 25] [sweep::recorded_first $path tt 1.62 -40] \
+        [sweep::recorded_first $path ss 1.62 -40] [sweep::recorded_first $path tt 1.80 25.0]
+} -result {4 7 9 4}
+
+test record-2 {the same point in the other order of the rows} -body {
+    set lines [split [string trim $points] \n]
+    set path [makeFile [join [concat [lrange $lines 0 1] [lreverse [lrange $lines 2 end]]] \n] points.csv]
+    list [sweep::recorded_first $path tt 1.8 25] [sweep::recorded_first $path tt 1.62 -40] [sweep::recorded_first $path ss 1.62 -40]
+} -result {4 7 9}
+
+test record-3 {a missing record fails} -body {
+    sweep::recorded_first /nonexistent/calsweep_points.csv tt 1.8 25
+} -returnCodes error -match glob -result {*no readable record*}
+
+test record-4 {a point with no row fails} -body {
+    sweep::recorded_first [makeFile $points points.csv] ff 1.98 85
+} -returnCodes error -match glob -result {*has no row for process ff, 1.98 V, 85 C*}
+
+test record-5 {a point whose run failed has no ok row, and fails} -body {
+    sweep::recorded_first [makeFile $points points.csv] tt 1.98 85
+} -returnCodes error -match glob -result {*has no ok row for process tt, 1.98 V, 85 C (its run: run failed: ngspice crashed)*}
+
+test record-6 {an ok row with no first pass fails} -body {
+    sweep::recorded_first [makeFile $points points.csv] ss 1.98 85
+} -returnCodes error -match glob -result {*gives no first pass for process ss, 1.98 V, 85 C*}
+
+test record-7 {two ok rows for one point fail} -body {
+    sweep::recorded_first [makeFile "$points[string map {,4,6, ,5,7,} [lindex [split $points \n] 2]]\n" points.csv] tt 1.8 25
+} -returnCodes error -match glob -result {*2 ok rows for process tt, 1.8 V, 25 C*}
+
+test record-8 {a garbled record fails: short line, no number, no code, no column, no rows, no status} -body {
+    set lines [split [string trim $points] \n]
+    set out {}
+    foreach {what from to} [list short ,381.4 {} vdd 1.62,-40,low 1.6x,-40,low code ,ok,7, ,ok,7.5, \
+            big ,ok,7, ,ok,16, status ,ok,9, ,,9,] {
+        catch {sweep::recorded_first [makeFile [string map [list $from $to] $points] points.csv] tt 1.8 25} problem
+        lappend out $what $problem
+    }
+    catch {sweep::recorded_first [makeFile [string map {first_pass_code first} $points] points.csv] tt 1.8 25} problem
+    lappend out column $problem
+    catch {sweep::recorded_first [makeFile [join [lrange $lines 0 1] \n] points.csv] tt 1.8 25} problem
+    lappend out rows $problem
+    string map [list [file join [temporaryDirectory] points.csv] RECORD] $out
+} -result {short {sweep: RECORD point 1 has 9 fields, not 10} vdd {sweep: RECORD point 2: vdd '1.6x' is not a number} code {sweep: RECORD point 2: first_pass_code '7.5' is no code 0..15} big {sweep: RECORD point 2: first_pass_code '16' is no code 0..15} status {sweep: RECORD point 4 has no status} column {sweep: RECORD has no column first_pass_code} rows {sweep: RECORD holds no points}}
+
+# the reads of the codes low..high only, as the short sweep makes them
+proc within {reads low high} {
+    set kept {}
+    foreach read $reads {
+        if {[dict get $read code] >= $low && [dict get $read code] <= $high} {
+            lappend kept $read
+        }
+    }
+    return $kept
+}
+
+test windowed-1 {first pass and calibrated code within the window, the same figures as the full sweep} -body {
+    set reads [fake [range 6 15]]
+    set short [sweep::windowed [within $reads 4 9] 4 9]
+    set full [sweep::calibration $reads]
+    set same {}
+    foreach name {first_pass_code cal_code cal_fail dv_first_mv dv_cal_mv dv_so_cal_mv code_split_mv code_split_max_mv sae_minus_wl_below_ps read_swing_mv wl_close_ps access_ns errors} {
+        lappend same [expr {[dict get $short $name] == [dict get $full $name]}]
+    }
+    list [dict get $short window_low] [dict get $short window_high] [dict get $short first_pass_code] [dict get $short cal_code] \
+        [dict get $short cal_fail] [dict get $short dv_first_mv] [dict get $short dv_cal_mv] [dict get $short code_split_mv] \
+        [dict get $short sae_minus_wl_below_ps] [dict get $short errors] $same
+} -result {4 9 6 8 0 60 180 60 150 0 {1 1 1 1 1 1 1 1 1 1 1 1 1}}
+
+test windowed-2 {the worst over both words in the window, unequal values in both orders} -body {
+    set out {}
+    foreach {a b} {0xAAAA 0x5555 0x5555 0xAAAA} {
+        set extra [dict create 8,$a {swing_mv 450 access_ns 1.7 wl_close_ps 95 dv_bl_mv 170} 8,$b {swing_mv 420 access_ns 1.6 wl_close_ps 85} \
+            5,$a {clk_sae_ps 1120 clk_wl_ps 1010} 5,$b {clk_sae_ps 1140 clk_wl_ps 1000}]
+        set steps [dict create $a 60 $b 70]
+        set result [sweep::windowed [within [fake [range 6 15] $steps $extra] 4 9] 4 9]
+        lappend out [lmap name {dv_cal_mv code_split_mv code_split_max_mv read_swing_mv access_ns wl_close_ps sae_minus_wl_below_ps} {
+            format %.4g [dict get $result $name]
+        }]
+    }
+    set out
+} -result {{170 50 70 450 1.7 95 110} {170 50 70 450 1.7 95 110}}
+
+test windowed-3 {a calibrated code that fails in the window is a failed calibration, with its errors} -body {
+    set result [sweep::windowed [within [fake {3 4 6 7}] 1 6] 1 6]
+    list [dict get $result first_pass_code] [dict get $result cal_code] [dict get $result cal_fail] [dict get $result errors]
+} -result {3 5 1 6}
+
+test windowed-4 {the lowest code of the window passing fails: the first pass is not found} -body {
+    sweep::windowed [within [fake [range 4 15]] 4 9] 4 9
+} -returnCodes error -match glob -result {*code 4, the lowest of the window 4..9, already passes*}
+
+test windowed-5 {no passing code in the window fails} -body {
+    sweep::windowed [within [fake [range 10 15]] 4 9] 4 9
+} -returnCodes error -match glob -result {*no code of the window 4..9 passes*}
+
+test windowed-6 {a calibrated code above the window fails} -body {
+    sweep::windowed [within [fake [range 8 15]] 4 9] 4 9
+} -returnCodes error -match glob -result {*calibrated code 10 or the code below it lies outside the window 4..9*}
+
+test windowed-7 {the controller's search within the window, not the lowest pass, sets the first pass} -body {
+    # lo 2, hi 8: code 5 fails, so the search goes on above it and never looks at code 3
+    sweep::windowed [within [fake {3 6 7}] 2 7] 2 7
+} -returnCodes error -match glob -result {*calibrated code 8 or the code below it lies outside the window 2..7 (first pass 6*}
+
+test windowed-8 {a calibrated code above 15 fails} -body {
+    sweep::windowed [within [fake {14 15}] 13 15] 13 15
+} -returnCodes error -match glob -result {*first pass 14 leaves the calibrated code 16 above 15*}
+
+test windowed-9 {a code of the window without its reads fails} -body {
+    sweep::windowed [within [fake [range 6 15]] 4 8] 4 9
+} -returnCodes error -match glob -result {*code 9 has reads of {}*}
+
+# the bench itself stops before any simulation when the record can't give a window
+proc short_bench {record} {
+    set status [catch {exec env SIGNOFF_DIR=[file join [temporaryDirectory] none] SIGNOFF_HEADER=h SIGNOFF_NETLIST=n \
+        SIGNOFF_VDD=1.62 SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_TEMP=-40 tclsh benches/sweep.tcl short {*}$record} out options]
+    list [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}] [string map [list [temporaryDirectory]/ {}] $out]
+}
+
+test bench-1 {the short bench: a point with no ok row exits non-zero, saying why} -body {
+    short_bench [makeFile [string map {ss,1.62,-40,low,ok ss,1.62,-40,low,failed} $points] points.csv]
+} -result {1 {sweep: points.csv has no ok row for process ss, 1.62 V, -40 C (its run: failed); rerun make calsweep}}
+
+test bench-2 {the short bench: a missing record exits non-zero} -body {
+    short_bench /nonexistent/calsweep_points.csv
+} -result {1 {sweep: no readable record /nonexistent/calsweep_points.csv}}
+
+test bench-3 {the bench takes short and a record, nothing else} -body {
+    short_bench [list points.csv extra]
+} -result {2 {sweep: usage: tclsh benches/sweep.tcl [short [RECORD]]}}
+
 test csv-1 {the table reads back as it was written, absent figures absent} -body {
     set reads [fake {6 7}]
     set read [lindex $reads 0]

@@ -1,8 +1,10 @@
 # Forced-code sweep records
 
-`make calsweep` runs the `resolution` bench (benches/sweep.tcl) once at each point of the sweep and
-gathers the results here. Every file is generated, and its first line names the command, the points
-it covers, the date and the commit that was simulated.
+`make calsweep` runs the `sweep` bench (benches/sweep.tcl, every code 0 to 15) once at each point of
+the sweep and gathers the results here. Every file is generated, and its first line names the
+command, the points it covers, the date and the commit that was simulated. The `sweep` bench has no
+rows in `signoff/sram.toml`: at 18 to 25 CPU minutes a run it is too long for CI, where the short
+`resolution` bench (below) stands for it.
 
 | file | content |
 |---|---|
@@ -18,7 +20,7 @@ it covers, the date and the commit that was simulated.
     make calsweep SWEEP_CORNERS=tt         the points of some corners only
     tclsh scripts/calsweep.tcl -gather     gather the runs left in build/calsweep again
 
-Each point is one ngspice run on one core: `signoff sim signoff/sram.toml resolution --corner C
+Each point is one ngspice run on one core: `signoff sim signoff/sram.toml sweep --corner C
 --at vdd=V --at temp=T --samples 0`, so the devices are nominal (no mismatch) and the blocks are the
 schematics, or the extracted layout where `signoff/sram.toml` gives one. A run that fails is recorded
 as failed in calsweep_points.csv and grey in the shmoo, and makes the command exit non-zero after
@@ -66,8 +68,31 @@ each (dv_first_mv, dv_cal_mv), the guard that the two codes add (guard_mv = dv_c
 the split that one code adds at the calibrated code (code_split_mv, least of the two words, and
 code_split_max_mv), SAE at the code below the first pass less the wordline's rise
 (sae_minus_wl_below_ps), the read swing, the wordline's closing and the access at the calibrated
-code, and its errors. The resolution bench prints the same figures, and also lowest_pass_code,
+code, and its errors. The sweep bench prints the same figures, and also lowest_pass_code,
 passes_below_first and fails_above_first.
+
+## The short sweep (resolution bench)
+
+The `resolution` bench, which the resolution rows of `signoff/sram.toml` judge at every corner with
+mismatch samples, runs `tclsh benches/sweep.tcl short [RECORD]` (RECORD: calsweep_points.csv here
+unless given). It looks up the row of RECORD whose process, vdd and temp are the run's, with status
+ok, and reads only the codes from two below to three above that row's first_pass_code F (F-2 to
+F+3, clipped to 0 to 15), both words, in the same write-then-read order as the full sweep. Within
+those codes it finds the first pass by the controller's search (lo = F-2, hi = F+4) and the
+calibrated code as the first pass plus two. It prints first_pass_code, cal_code, cal_fail,
+dv_first_mv, dv_cal_mv, code_split_mv, code_split_max_mv, dv_so_cal_mv, sae_minus_wl_below_ps,
+read_swing_mv, wl_close_ps, access_ns, errors and cpu_s as the full sweep gives them, and
+window_low and window_high; it leaves out the figures that count codes, which would count the
+window only. It assumes nothing about the codes it does not read, so it fails, saying why, when:
+
+- RECORD is missing or garbled, or has no ok row (or more than one) for the run's point, or that
+  row gives no first pass;
+- the lowest code of the window already passes (the first pass lies at or below it);
+- no code of the window passes;
+- the calibrated code or the code below it lies outside the window, or above 15.
+
+A failure of the window means that the first pass has moved by more than the window allows since
+the record was made: rerun `make calsweep` on the present circuit and commit its records.
 
 ## Drift after calibration
 
@@ -86,8 +111,11 @@ pair also moves these rows.
 
 ## Present record
 
-Made by `make calsweep SWEEP_CORNERS=tt` at commit 39a5ded: the three tt points only (3 of 12),
-schematic, nominal devices, on the read path of the first cut. Wall time 762 s for 3 runs at 2 a time.
+Made by `make calsweep SWEEP_CORNERS=tt` at commit 39a5ded, when the full sweep was the bench named
+`resolution` (the records' first lines say so): the three tt points only (3 of 12), schematic,
+nominal devices, on the read path of the first cut. The circuit has changed since, so the short
+`resolution` bench reads its window from old points, and finds no point at all at the corners
+other than tt, until `make calsweep` is rerun. Wall time 762 s for 3 runs at 2 a time.
 
 | point | first pass | calibrated | dv_first_mv | dv_cal_mv | code_split_mv | read_swing_mv | wl_close_ps | cpu_s |
 |---|---|---|---|---|---|---|---|---|

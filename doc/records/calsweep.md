@@ -94,6 +94,31 @@ window only. It assumes nothing about the codes it does not read, so it fails, s
 A failure of the window means that the first pass has moved by more than the window allows since
 the record was made: rerun `make calsweep` on the present circuit and commit its records.
 
+One run of the short bench at tt, nominal devices, schematic, at commit 7eb6f61 (`signoff sim
+signoff/sram.toml resolution --corner tt --samples 0`, its command given a temporary record outside
+the repository whose tt row had first_pass_code 3, so codes 1 to 6) against the full sweep at tt on
+the same circuit (`signoff sim signoff/sram.toml resolution --corner tt --samples 0` at commit
+2357d6a, when that name was the full sweep):
+
+| figure | short (codes 1 to 6) | full (codes 0 to 15) |
+|---|---|---|
+| first_pass_code | 4 | 4 |
+| cal_code | 6 | 6 |
+| dv_first_mv | 74.06 | 72.77 |
+| dv_cal_mv | 225.79 | 225.79 |
+| code_split_mv | 73.82 | 76.09 |
+| sae_minus_wl_below_ps | 64.49 | 64.49 |
+| read_swing_mv | 388.0 | 389.9 |
+| wl_close_ps | 68.04 | 68.74 |
+| access_ns | 1.300 | 1.303 |
+| errors | 0 | 0 |
+| cpu_s | 440.8 | 934.7 |
+
+The same read after the same operations differs between the two runs by up to 3 ps in SAE's rise
+and 2.3 mV in the split (code 5, AAAA), about as much as the two words of one code differ within the
+full sweep (2.3 ps at code 6). That points to the simulator's time step at reltol 3e-4; it has not
+been checked at a tighter reltol.
+
 ## Drift after calibration
 
 At each process, the code calibrated at one extreme is looked up at the other extreme in the record,

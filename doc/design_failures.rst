@@ -103,3 +103,44 @@ A code bit lost at start-up
    macro bench starts from an operating point with its initial conditions held, and asserts RST_N
    at 1 ns on a clean edge; both sf_cold samples then read no wrong bit (access 2.04 and 2.07 ns,
    first passing code 7 and 8, ``signoff sim ... macro --corner sf_cold --samples 2``).
+
+Second cut
+----------
+
+The sizing rule was printed and never applied
+   ``make size`` printed the read current the rule needs (11 uA at tt) and the pass gate was chosen
+   from the mismatch allowance alone, so the cell gave 136 uA: one code added 300 to 400 mV of split
+   and calibration landed SAE at 634 to 1578 mV. Fix: the rule sizes the pass gate from the read
+   current that one code's split over one tap step needs, with a velocity-saturated current model
+   fitted to the kit, and ``make size`` fails when cells/bitcell.sch differs from it: pass gate
+   0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule.
+
+Every fourth delay-line step long
+   With the mux pass gates hung on the taps, every fourth step was about 22 ps longer than the others
+   (core level, tt). Cause: a tap that fed an open first-level pass gate also charged the second
+   level through it. Fix: each tap drives the next tap and one minimum inverter into the mux, and a
+   dummy 17th tap loads the last; steps uniform within the measurement (delay_line bench).
+
+Simulator tolerance moved sense enable by two codes
+   At the default ``reltol`` of 1e-3, sense enable at code 15 came 145 ps later at tt than at 1e-4,
+   and the delay-line steps came about 10% long and uneven (core bench). Device bypass was not the
+   cause (1e-3 without bypass gave the same). Fix: the core, forced-code sweep and macro benches run
+   at ``reltol`` 3e-4, within 11 ps of 1e-4 at 0.6 of its CPU time; the delay-line bench at 1e-4.
+
+Delay line too slow to reset
+   With the step's first pull-up and second pull-down at 0.42 um, the falling edge took 165 ps a
+   step: code 15 took 4.26 ns to reset at ss_cold against the 4 ns of CLK low, so the next read
+   would fire SAE at once (delay_line bench). Fix: first pull-up 1.0 um and second pull-down
+   0.64 um: 2.41 ns at ss_cold, and the timed rising step went from 54.6 to 64.5 ps at tt.
+
+Wordline closed 127 ps after sense enable
+   With the selected tap closing the wordline, it fell 127 ps after SAE at tt (core bench, code
+   15), over the 120 ps budget. Fix: the wordline-enable pull-up on TAPB 6 um, the predecode NOR's
+   pull-down on WLENB 4 um, the row gate's pull-up on PE 6 um and the driver's pull-down 10 um;
+   69 ps at tt.
+
+Forced-code sweep too long for its time-out
+   At ``reltol`` 1e-4 the 16-code sweep took over 30 minutes at tt, ss_cold and sf_cold and was
+   stopped by the bench's time-out; at 3e-4 it takes 935 to 1226 s. Fix: the full sweep is bench
+   ``sweep`` for ``make calsweep`` only, and CI runs ``resolution``, six codes around the first
+   pass of the calsweep record (441 s at tt).

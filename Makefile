@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists ctrl size size-fit size-check cells macro supply-split test calsweep column model datasheet logic flow clean
+.PHONY: all netlists ctrl size size-fit size-check cells macro supply-split test calsweep column column-layout column-lvs model datasheet logic flow clean
 
 all: netlists ctrl
 
@@ -89,7 +89,31 @@ SWEEP_CORNERS ?=
 calsweep: all
 	tclsh scripts/calsweep.tcl -j $(JOBS) $(if $(SWEEP_CORNERS),-corners $(SWEEP_CORNERS))
 
-column model datasheet logic flow:
+# critical column: Magic script into build/column, then DRC, LVS, extraction and the column bench
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN_LEAVES := bitcell precharge write_driver sense_amp
+
+column-layout: build/column/column.gds
+
+build/column/column.gds: layout/column.tcl
+	@mkdir -p build/column
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > build/column/magic.log 2>&1 \
+	  || { cat build/column/magic.log; exit 1; }
+	@test -s $@ || { cat build/column/magic.log; echo "no $@"; exit 1; }
+	@grep '^column:' build/column/magic.log
+
+# the column's schematic for LVS: its own level and the leaf netlists it instantiates
+column-lvs: build/column/column.spice
+
+build/column/column.spice: spice/column.spice $(COLUMN_LEAVES:%=build/cells/%.spice)
+	@mkdir -p build/column
+	cat $^ > $@
+
+column: column-layout column-lvs netlists
+	signoff run signoff/column.toml
+
+model datasheet logic flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,8 +1,7 @@
-* one bit column: 16 cells, row 15 farthest from the periphery at the bottom
-* wire loads are estimates until the column is drawn: met1 bitline about 0.15 fF/um (area, fringe and
-* the neighbour), 3 um a row, plus 10 um down to the sense amplifier
+* one bit column as drawn by layout/column.tcl: 16 cells with row 15 farthest from the periphery,
+* precharge and equaliser, write driver and sense amplifier; wire loads come from the extracted layout
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B SAE ISO WDEN D Q VDD VSS
++ PRE_B SAE ISO WDEN D SO SOB VDD VSS
 x0 BL BLB WL0 VDD VSS bitcell
 x1 BL BLB WL1 VDD VSS bitcell
 x2 BL BLB WL2 VDD VSS bitcell
@@ -22,7 +21,4 @@ x15 BL BLB WL15 VDD VSS bitcell
 xpre BL BLB PRE_B VDD precharge
 xwd D WDEN BL BLB VDD VSS write_driver
 xsa BL BLB SAE ISO SO SOB VDD VSS sense_amp
-xol SO SOB SAE Q VDD VSS out_latch
-cbl BL VSS 8.7f
-cblb BLB VSS 8.7f
 .ends column

@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists ctrl size size-fit size-check cells macro supply-split test calsweep column column-layout column-lvs model datasheet logic flow clean
+.PHONY: all netlists ctrl size size-fit size-check cells macro supply-split test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
 
 all: netlists ctrl
 
@@ -110,8 +110,16 @@ build/column/column.spice: spice/column.spice $(COLUMN_LEAVES:%=build/cells/%.sp
 	@mkdir -p build/column
 	cat $^ > $@
 
-column: column-layout column-lvs netlists
+benches/column.sp: benches/column_deck.tcl
+	tclsh benches/column_deck.tcl
+
+column: column-layout column-lvs netlists benches/column.sp
 	signoff run signoff/column.toml
+
+# picture of the drawn column, turned to lie across, for doc/column.png (KLayout in batch)
+PYTHON_EXE ?= python3
+column-png: column-layout
+	$(PYTHON_EXE) scripts/column_png.py build/column/column.gds doc/column.png
 
 model datasheet logic flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,7 +1,6 @@
-# critical column of jasper-sram: 16 bitcells over precharge, write driver and sense amplifier,
-# drawn under the ordinary logic rules with sky130_fd_pr devices
+# from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
-# run from the project's root; writes build/column/*.mag and build/column/column.gds
+# writes build/column/*.mag and build/column/column.gds
 
 # bitcell (cells/bitcell.sch)
 set pg_w 0.42   ;# pass gate, long: read current from the sizing rule
@@ -43,11 +42,9 @@ set hc [expr {$ct / 2}]
 set ct_gate 0.055   ;# diffusion contact to gate
 set ct_diff 0.06    ;# diffusion around a contact, one direction
 set poly_end 0.13
-set poly_sp 0.21
 set poly_diff 0.075
 set pc_ndiff 0.19
 set pc_pdiff 0.235
-set diff_sp 0.27
 set nw_n 0.34       ;# nwell to n diffusion
 set nw_p 0.18       ;# nwell around p diffusion or n tap
 set via_h 0.13      ;# half a via1 with its metal 1 overlap
@@ -56,13 +53,11 @@ set out build/column
 file mkdir $out
 foreach old [glob -nocomplain -directory $out *.mag] {file delete $old}
 cd $out
-# only this folder: the kit's libraries on the default path hold cells of the same names
+# the kit's libraries on the default search path hold cells named sense_amp and write_driver
 path search .
 
 drc off
 snap internal
-
-# ---------------------------------------------------------------- drawing procs
 
 proc um {v} {
     return [format %.3fum $v]
@@ -105,10 +100,9 @@ proc place {cell name x y {orient ""}} {
 }
 
 # ---------------------------------------------------------------- bitcell
-# Pull-down and pass gate share a vertical n strip at each side, the pull-ups stand in the nwell
-# between them. The cell is drawn half by half: every shape of the left half (pull-down, pass
-# gate and pull-up of Q) goes in again turned by 180 degrees about the centre for QB. Contacts on
-# the top and bottom edges are shared with the mirrored rows above and below.
+# Pull-down and pass gate share an n strip at each side, the pull-ups stand in the nwell between.
+# Each shape of the left half (the Q side) goes in again turned by 180 degrees about the centre
+# for the QB side. Contacts on the top and bottom edges are shared with the mirrored neighbour.
 
 proc sym {layer x1 y1 x2 y2} {
     global bit_w bit_h
@@ -155,7 +149,7 @@ set x_blb [expr {$bit_w - $x_bl}]
 set x_vssr [expr {$bit_w - $x_vss}]
 
 proc draw_bitcell {} {
-    global bit_w bit_h ct hc poly_end poly_diff pc_ndiff nw_p via_h
+    global bit_w bit_h hc poly_end poly_diff pc_ndiff nw_p via_h
     global y_pd0 y_pd1 y_q y_step y_pg0 y_pg1 y_pu0 y_pu1 y_qp y_wl y_pc
     global x_n0 x_n1 x_g1 x_j0 x_p0 x_p1 x_pc x_wlc x_bl x_pm x_qn x_vss x_vdd x_blb x_vssr
     set W $bit_w
@@ -227,20 +221,17 @@ proc draw_bitcell {} {
 }
 
 # ---------------------------------------------------------------- well and substrate ties
-# A strap between two bitcell edges of the kind at a cell's bottom (VSS at the left strip, VDD
-# at the right pull-up, BLB). P taps under the n strips, an n tap in the nwell; the left tap and
-# the n tap reach the cells' rail contacts in local interconnect, and a metal 1 strap joins both
-# VSS lines.
+# A strap between two cell edges of the kind at a cell's bottom (VSS, VDD, BLB contacts).
+# The left p tap and the n tap reach the cells' rail contacts in local interconnect.
 
-# the taps keep their implant 0.38 um from the cells' (Magic bridges closer implants of one
-# kind, and the other kind then cuts the bridge into slivers under the 0.38 um width)
+# taps keep their implant 0.38 um from the cells': Magic bridges closer implants of one kind,
+# and the other kind then cuts the bridge into slivers narrower than the 0.38 um rule
 set y_tap0 [expr {0.145 + 0.125 + 0.38 + 0.125}]
 set tap_h [expr {2 * $y_tap0 + 0.41}]
-set y_tap1 [expr {$tap_h - $y_tap0}]
 
 proc tap_row {type ctype x1 x2} {
-    global y_tap0 y_tap1 tap_h hc
-    rect $type $x1 $y_tap0 $x2 $y_tap1
+    global y_tap0 tap_h hc
+    rect $type $x1 $y_tap0 $x2 [expr {$tap_h - $y_tap0}]
     set y [expr {$tap_h / 2}]
     set n [expr {int(($x2 - $x1 - 0.24 + 0.17) / 0.34)}]
     set x [expr {($x1 + $x2) / 2 - ($n - 1) * 0.17}]
@@ -267,7 +258,7 @@ proc draw_tap {} {
     rect li [expr {$x_bl - $hc}] 0 [expr {$x_bl + $hc}] $tap_h
     rect li [expr {$W - $x_pm - $hc}] 0 [expr {$W - $x_pm + $hc}] $tap_h
 
-    # metal 1 strap joining both VSS lines and taps
+    # metal 1 strap joining both VSS lines
     set y [expr {$tap_h / 2}]
     rect m1 [expr {$x_vss - $via_h - 0.03}] [expr {$y - 0.16}] [expr {$x_vssr + $via_h + 0.03}] [expr {$y + 0.16}]
     foreach x [concat [lrange $left 0 0] [lrange $right end end]] {
@@ -282,8 +273,8 @@ proc draw_tap {} {
 }
 
 # ---------------------------------------------------------------- array
-# Rows alternate in orientation so that each row shares its edge contacts with the next; taps
-# below row 0, between rows 7 and 8 and above row 15 all meet a cell's bottom edge.
+# odd rows mirrored, so the taps below row 0, between rows 7 and 8 and above row 15 all meet a
+# cell's bottom edge
 
 proc array_rows {y0} {
     global rows bit_h tap_h
@@ -309,19 +300,16 @@ proc array_rows {y0} {
 }
 
 # ---------------------------------------------------------------- periphery helpers
-# Periphery devices stand in horizontal rows of vertical gate fingers. A row is a list of
-# fingers {length width}; diffusion regions between and beside them are 0.29 um wide with a
-# column of contacts under a local-interconnect strip, 0.25 um and bare where "-" is given in
-# bare, and 0.40 um where two fingers of different width meet (the narrow band first, then the
-# contacts). The row is centred on yc; the region centres come back in row_x, the gate left
-# edges in row_g.
+# A row of gate fingers {length width}, centred on yc. Diffusion regions are 0.29 um with a column
+# of contacts, 0.25 um and bare where bare has "-", and 0.40 um where fingers of two widths meet.
+# Region centres come back in row_x, gate left edges in row_g.
 
 proc contacts_in {h} {
     return [expr {max(1, int(($h - 0.08 + 0.17 + 1e-6) / 0.34))}]
 }
 
 proc mos_row {dtype ctype x0 yc fingers {bare {}}} {
-    global row_x row_g row_top row_bot
+    global row_x row_g
     set row_x {}
     set row_g {}
     set n [llength $fingers]
@@ -495,13 +483,12 @@ proc draw_precharge {} {
 }
 
 # ---------------------------------------------------------------- sense amplifier
-# From the bottom: p tap, n latch (two rows), SAE, n tap, p latch (two rows), isolation, ISO.
-# Each latch pair is a cross quad: in the upper row the left pair of fingers is the SO-side
-# device and the right pair the SOB side, in the lower row the other way round, so both
-# devices share one centroid and the left half is the mirror image of the right with SO and
-# SOB exchanged. The n rows carry the tail fingers at their ends, the rows end in dummies
-# whose terminals all sit on the rail. Drains of the lower rows and gates of the upper rows
-# cross over to the far SO or SOB line on two metal 1 tracks of equal length.
+# From the bottom: p tap, n latch, SAE, n tap, p latch, isolation, ISO. Each latch pair is a
+# cross quad: upper row SO-side pair left and SOB side right, lower row the other way round, so
+# the pair shares one centroid and the left half mirrors the right with SO and SOB exchanged.
+# The tail fingers stand at the ends of the n rows, and every row ends in a dummy whose
+# terminals all sit on the rail. Lower-row drains and upper-row gates reach the far SO or SOB
+# line on two metal 1 tracks of equal length.
 
 proc tap_strip {type ctype x1 x2 y1} {
     global hc
@@ -714,9 +701,7 @@ proc draw_sense_amp {} {
 }
 
 # ---------------------------------------------------------------- write driver
-# The two pull-down stacks in one row, mirror images about the VSS contact in the middle:
-# BL - WDEN - DB - VSS - D - WDEN - BLB. Below it the data inverter, its gates joined by a poly
-# bar, with a p tap beside the n device and an n tap beside the p device.
+# both pull-down stacks in one row, BL - WDEN - DB - VSS - D - WDEN - BLB, over the data inverter
 
 proc draw_write_driver {} {
     global bit_w edge wd_w wd_l wdi_pw wdi_nw wdi_l
@@ -728,7 +713,7 @@ proc draw_write_driver {} {
 
     # data inverter
     set yc [expr {$edge + 0.18 + $wdi_pw / 2}]
-    set ptap_x [tap_strip psd psc 0.0 0.41 [expr {$yc - 0.205}]]
+    tap_strip psd psc 0.0 0.41 [expr {$yc - 0.205}]
     mos_row ndiff ndc 0.68 $yc [list [list $wdi_l $wdi_nw]]
     lassign $row_x n_vss n_db
     set n_g [lindex $row_g 0]
@@ -806,12 +791,10 @@ proc draw_write_driver {} {
 }
 
 # ---------------------------------------------------------------- column
-# From the bottom: write driver, sense amplifier, precharge, then the array with row 15 at the
-# top, farthest from the periphery. Ports are labelled on metal painted in this cell, and so are
-# the bitlines, the sense nodes and the storage nodes of row 15.
+# write driver, sense amplifier and precharge below the array; row 15 at the top
 
 proc draw_column {} {
-    global bit_w bit_h tap_h y_wl x_bl x_blb x_vdd x_vss x_vssr x_n1 x_p0 y_q rows lp_l
+    global bit_w bit_h tap_h y_wl x_bl x_blb x_vdd x_vss x_vssr x_n1 x_p0 y_q lp_l
     set W $bit_w
     set h_wd [draw_write_driver]
     set h_sa [draw_sense_amp]
@@ -847,18 +830,22 @@ proc draw_column {} {
         pin $name m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.5}]
     }
 
-    # storage nodes of row 15, on the local interconnect between its n and p strips
-    set y15 [lindex $ys end]
+    # storage nodes on the local interconnect between the n and p strips, every row, so that
+    # a bench can still set and probe them when a layout fault breaks the match
     set xq [expr {($x_n1 + $x_p0) / 2}]
-    if {($rows - 1) % 2} {
-        set yq [expr {$y15 + $bit_h - $y_q}]
-        set yqb [expr {$y15 + $y_q}]
-    } else {
-        set yq [expr {$y15 + $y_q}]
-        set yqb [expr {$y15 + $bit_h - $y_q}]
+    set row 0
+    foreach y $ys {
+        if {$row % 2} {
+            set yq [expr {$y + $bit_h - $y_q}]
+            set yqb [expr {$y + $y_q}]
+        } else {
+            set yq [expr {$y + $y_q}]
+            set yqb [expr {$y + $bit_h - $y_q}]
+        }
+        pin x${row}_Q li [expr {$xq - 0.1}] [expr {$yq - 0.085}] [expr {$xq + 0.1}] [expr {$yq + 0.085}]
+        pin x${row}_QB li [expr {$W - $xq - 0.1}] [expr {$yqb - 0.085}] [expr {$W - $xq + 0.1}] [expr {$yqb + 0.085}]
+        incr row
     }
-    pin x15_Q li [expr {$xq - 0.1}] [expr {$yq - 0.085}] [expr {$xq + 0.1}] [expr {$yq + 0.085}]
-    pin x15_QB li [expr {$W - $xq - 0.1}] [expr {$yqb - 0.085}] [expr {$W - $xq + 0.1}] [expr {$yqb + 0.085}]
     save column
     return [list $W $h]
 }

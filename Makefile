@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists ctrl size size-fit size-check cells macro supply-split test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
 
-all: netlists ctrl
+all: netlists ctrl column-layout column-lvs
 
 netlists: $(NETLISTS)
 

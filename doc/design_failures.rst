@@ -103,3 +103,33 @@ A code bit lost at start-up
    macro bench starts from an operating point with its initial conditions held, and asserts RST_N
    at 1 ns on a clean edge; both sf_cold samples then read no wrong bit (access 2.04 and 2.07 ns,
    first passing code 7 and 8, ``signoff sim ... macro --corner sf_cold --samples 2``).
+
+Magic loaded the kit's sense amplifier
+   The first DRC of the drawn sense amplifier found 417 violations in a cell that was being
+   drawn from empty. Cause: ``load sense_amp`` found ``sense_amp.mag`` of the kit's SRAM macros on
+   Magic's default search path, and the script painted over it (``write_driver`` is there too).
+   Fix: ``layout/column.tcl`` sets the search path to its own output folder.
+
+Cells of an earlier run painted over
+   A second run of the bitcell drawing gave shapes offset by 0.09 um, the change of cell width
+   between the runs. Cause: ``load`` read the ``.mag`` left by the first run and the new shapes
+   went on top. Fix: the script deletes ``build/column/*.mag`` before drawing.
+
+Implant slivers where the taps meet the cells
+   Magic's own rules passed, but the kit's KLayout deck found 4 ``nsdm.2`` and 4 ``psdm.2``
+   violations (implant narrower than 0.38 um) at the three tap straps of the array (signoff run on
+   signoff/column.toml, drc only). Cause: Magic's GDS output bridges implants of one kind that are
+   closer than 0.38 um, and the other kind's implant then cuts the bridge into slivers. Fix: the
+   taps keep their implant 0.38 um from the cells'; a strap is 1.97 um tall instead of 1.24 um.
+
+Magic exits with status 0 after a script error
+   An error in a sourced script stops the script, but Magic then reads its standard input and
+   exits with status 0, so make went on with an old or missing GDS. Fix: the script's main part
+   runs under ``catch`` and exits with status 1; make deletes the GDS first and checks it.
+
+Storage nodes lost under a layout fault
+   With a copy of the layout that had every bitline contact removed, LVS failed as it should, but
+   the column bench could not run: when the match fails only nets labelled in the top cell keep
+   their names, and the bench's ``.ic`` names the storage nodes of all 16 rows, of which only
+   row 15 was labelled. Fix: the storage nodes of every row are labelled in the top cell; the same
+   broken copy then ran and printed 17 wrong bits (column bench, tt).

@@ -28,8 +28,9 @@ guard and holds that code. Sense enable also turns the wordline off, about 265 p
 ## Results
 
 Every figure below is from the schematic (leaf cells from xschem, levels above hand-written
-SPICE, estimated wire loads); nothing is drawn or extracted yet, and the read-path model is not
-built. "CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml`
+SPICE, estimated wire loads) unless it names the extracted column; the read-path model is not
+built. The critical column is drawn (`make column`), but the core does not simulate the
+extracted column yet. "CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml`
 leaves its table in build/signoff/sram/spec/; the bench named beside it made the figure.
 
 | figure | limit | result | run | source |
@@ -49,9 +50,9 @@ leaves its table in build/signoff/sram/spec/; the bench named beside it made the
 | CPU time of one macro run | at most 12 min of one core at tt | 518 and 568 s at tt, 419 to 628 s at all corners | CI, macro | |
 | CI wall time on 8 cores | at most 60 min | 1003 s | `.ci/run` on a clean clone | |
 
-The read-path model, the drawn and extracted column, the controller's own benches and its
-flow are not built yet, so the rows that name them (model agreement, logic bench, reset test,
-routing and slack) are not measured.
+The read-path model, the controller's own benches and its flow are not built yet, so the rows
+that name them (model agreement, logic bench, reset test, routing and slack) are not measured.
+The macro's rows are still judged on the schematic column.
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -83,6 +84,8 @@ make macro            # the whole macro at 125 MHz at CORNER (default tt): calib
 make test             # unit tests, then signoff run on every configuration in signoff/
 make cells CORNER=ss_cold
 make size             # the bitcell sizing rule
+make column           # draw the critical column in Magic, then DRC, LVS, extraction and its bench
+make column-png       # doc/column.png from the drawn column (KLayout)
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls. It needs `signoff`, the project's
@@ -96,8 +99,9 @@ that everything that failed is on the pending list, and the macro is not signed 
 |---|---|
 | cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, timing, in_latch |
 | spice/ | column, sram_core and jasper_sram, hand-written SPICE |
+| layout/ | column.tcl, the Magic script that draws the critical column into build/column |
 | rtl/ | sram_ctrl and its d_cosim wrapper |
-| benches/ | ngspice decks and the macro bench; `benches/cell_decks.tcl` writes cell_snm.sp and cell_write.sp |
+| benches/ | ngspice decks and the macro bench; `benches/cell_decks.tcl` writes cell_snm.sp and cell_write.sp, `benches/column_deck.tcl` writes column.sp |
 | scripts/ | sizing rule and waveform measurements |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |

@@ -6,7 +6,7 @@ set period 8.0      ;# ns, 125 MHz; the access phase is the first half
 set start 1.0       ;# first cycle
 set edge 0.05       ;# source edges, before the kit buffers
 set t_open 0.30     ;# wordline, and WDEN in a write, after the cycle starts
-set t_sense 0.22    ;# SAE after the wordline: a split of about 200 mV at tt
+set t_sense 0.22    ;# SAE after the wordline: a split of about 185 mV at tt
 set t_close 0.035   ;# wordline off after SAE, at the sources; about 60 ps apart at 50%
 set t_end 4.0       ;# access over: wordline of a write off
 set t_off 4.1       ;# WDEN, SAE and ISO off
@@ -75,7 +75,7 @@ foreach op $ops {
         lappend wden $t_wl [expr {$t + $t_off}]
         lappend iso $t_wl [expr {$t + $t_off}]
         if {$data != $value} {
-            set d_change [expr {$t + $t_data}]
+            lappend d_edges [expr {$t + $t_data}]
             set value $data
         }
     } else {
@@ -84,10 +84,6 @@ foreach op $ops {
         lappend sae $t_sae [expr {$t + $t_off}]
         lappend iso $t_sae [expr {$t + $t_off}]
         lappend reads [list $n $row $data]
-    }
-    if {[info exists d_change]} {
-        lappend d_edges $d_change
-        unset d_change
     }
     incr n
 }

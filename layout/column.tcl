@@ -711,20 +711,21 @@ proc draw_write_driver {} {
     set x_sob [expr {$W - $x_so}]
     new_cell write_driver
 
-    # data inverter
+    # data inverter; the p tap's implant ends at the column's edge
     set yc [expr {$edge + 0.18 + $wdi_pw / 2}]
-    tap_strip psd psc 0.0 0.41 [expr {$yc - 0.205}]
-    mos_row ndiff ndc 0.68 $yc [list [list $wdi_l $wdi_nw]]
+    set tap_x0 0.125
+    tap_strip psd psc $tap_x0 [expr {$tap_x0 + 0.41}] [expr {$yc - 0.205}]
+    set n_x0 [expr {$tap_x0 + 0.41 + 0.27}]
+    set n_end [mos_row ndiff ndc $n_x0 $yc [list [list $wdi_l $wdi_nw]]]
     lassign $row_x n_vss n_db
     set n_g [lindex $row_g 0]
-    set n_end [expr {0.68 + [row_width [list [list $wdi_l $wdi_nw]]]}]
     set p_x0 [expr {$n_end + 0.52}]
     set p_end [mos_row pdiff pdc $p_x0 $yc [list [list $wdi_l $wdi_pw]]]
     lassign $row_x p_db p_vdd
     set p_g [lindex $row_g 0]
     tap_strip nsd nsc [expr {$p_end + 0.27}] [expr {$p_end + 0.84}] [expr {$yc - 0.205}]
     rect nwell [expr {$p_x0 - 0.18}] [expr {$yc - $wdi_pw / 2 - 0.18}] [expr {$p_end + 0.84 + 0.18}] [expr {$yc + $wdi_pw / 2 + 0.18}]
-    rect li 0.0 [expr {$yc - 0.085}] $n_vss [expr {$yc + 0.085}]
+    rect li $tap_x0 [expr {$yc - 0.085}] $n_vss [expr {$yc + 0.085}]
     rect li $p_vdd [expr {$yc - 0.085}] [expr {$p_end + 0.6}] [expr {$yc + 0.085}]
     link $n_vss $x_vss $yc
     link $p_vdd $x_vdd $yc

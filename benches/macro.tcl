@@ -6,6 +6,7 @@
 set root [pwd]
 source [file join $root scripts macro_figures.tcl]
 source [file join $root scripts sweep_figures.tcl]
+source [file join $root scripts netnames.tcl]
 
 proc need {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -159,10 +160,15 @@ puts $deck "xm clk rst_n cen we a0 a1 a2 a3 [join $data] tm tc0 tc1 tc2 tc3 [joi
 # initial state: every bitcell and input latch set, the access off (or, for lockup, latched off with
 # wordline 15 up)
 set ic {}
+if {[catch {netnames::column_style $netlist} style]} {
+    puts stderr "macro: $style"
+    exit 1
+}
 for {set row 0} {$row < 16} {incr row} {
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {([initial_word $row] >> $column) & 1}]
-        lappend ic "v(xm.xcore.xcol$column.x$row.q)=[expr {$bit * $vdd}]" "v(xm.xcore.xcol$column.x$row.qb)=[expr {(1 - $bit) * $vdd}]"
+        lappend ic "v([netnames::storage $style xm.xcore.xcol$column $row q])=[expr {$bit * $vdd}]" \
+            "v([netnames::storage $style xm.xcore.xcol$column $row qb])=[expr {(1 - $bit) * $vdd}]"
     }
 }
 foreach latch {xlwe xla0 xla1 xla2 xla3 xlc0 xlc1 xlc2 xlc3} {
@@ -183,8 +189,8 @@ set columns [dict create clk v(clk) rst_n v(rst_n) done v(done) fail v(fail) sae
     bl v(xm.xcore.xcol15.bl) blb v(xm.xcore.xcol15.blb)]
 if {$mode eq "drift"} {
     dict set columns wl v(xm.xcore.wl15)
-    dict set columns so v(xm.xcore.xcol15.so)
-    dict set columns sob v(xm.xcore.xcol15.sob)
+    dict set columns so v(xm.xcore.so15)
+    dict set columns sob v(xm.xcore.sob15)
 }
 foreach pin [lrange $outputs 0 15] {
     dict set columns $pin v($pin)

@@ -9,6 +9,7 @@
 #   RECORD: default doc/records/calsweep_points.csv
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
+source [file join $root scripts netnames.tcl]
 
 set short 0
 set record [file join $root doc records calsweep_points.csv]
@@ -128,11 +129,16 @@ foreach pin $outputs {
 
 # initial state: every bitcell (word 15 holds 5555, the others a checkerboard), every input latch,
 # the access off
+if {[catch {netnames::column_style $netlist} style]} {
+    puts stderr "sweep: $style"
+    exit 1
+}
 for {set row 0} {$row < 16} {incr row} {
     set word [expr {$row == 15 ? 0x5555 : ($row % 2 ? 0x5555 : 0xAAAA)}]
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {($word >> $column) & 1}]
-        puts $deck ".ic v(xc.xcol$column.x$row.q)=[expr {$bit * $vdd}] v(xc.xcol$column.x$row.qb)=[expr {(1 - $bit) * $vdd}]"
+        puts $deck ".ic v([netnames::storage $style xc.xcol$column $row q])=[expr {$bit * $vdd}]\
+ v([netnames::storage $style xc.xcol$column $row qb])=[expr {(1 - $bit) * $vdd}]"
     }
 }
 foreach latch {xlwe xlc0 xlc1 xlc2 xlc3} {
@@ -147,7 +153,7 @@ for {set bit 0} {$bit < 16} {incr bit} {
 puts $deck ".ic v(xc.xlcen.x)=$vdd"
 
 set columns [dict create clk v(clk) sae v(xc.sae) wl v(xc.wl15) bl v(xc.xcol15.bl) blb v(xc.xcol15.blb) \
-    so v(xc.xcol15.so) sob v(xc.xcol15.sob)]
+    so v(xc.so15) sob v(xc.sob15)]
 foreach pin $outputs {
     dict set columns $pin v($pin)
 }

@@ -287,6 +287,11 @@ proc split::write_levels {source dir} {
     set rewritten [split::rewrite $texts]
     file mkdir $dir
     foreach level $split::levels text $rewritten {
+        # the core takes its columns from signoff's netlist in the other benches; here the split
+        # copy of the column level is the one that must be simulated, so the core's copy includes it
+        if {$level eq "sram_core.spice" && ![regexp -nocase -line {^\.include\s+"?column\.spice} $text]} {
+            set text ".include column.spice\n$text"
+        }
         split::write_file [file join $dir $level] "* written by scripts/supply_split.tcl from spice/$level\n$text\n"
     }
     return [split::parse $texts]

@@ -249,7 +249,7 @@ test split-5.3 {another calibrated code} {
 } {final_code 9 against 7}
 
 # the bench copy must simulate the cells that the macro bench lists
-test split-4.1 {the split bench lists the macro bench's cells} {
+test split-4.1 {the split bench lists the macro bench's cells but the drawn column, whose schematic level it splits} {
     set lists {}
     foreach file {signoff/sram.toml benches/supply_split.toml} bench {macro supply_split} {
         set text [split::read_file [file join $root $file]]
@@ -258,7 +258,8 @@ test split-4.1 {the split bench lists the macro bench's cells} {
         }
         lappend lists $cells
     }
-    expr {[lindex $lists 0] eq [lindex $lists 1] ? "same" : $lists}
+    set macro [string map {{"column", } {}} [lindex $lists 0]]
+    expr {$macro eq [lindex $lists 1] && $macro ne [lindex $lists 0] ? "same" : $lists}
 } same
 
 cleanupTests

@@ -1,0 +1,33 @@
+# scripts/netnames.tcl: the storage-node spelling of the schematic and the extracted column
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts netnames.tcl]
+source [file join $root tests write_case.tcl]
+
+set level ".subckt column WL0 BL_unused PRE_B VDD VSS\nx0 BL BLB WL0 VDD VSS bitcell\nx1 BL BLB WL1 VDD VSS\n+ bitcell\nxsa BL BLB SAE ISO SO SOB VDD VSS sense_amp\n.ends column\n"
+set extracted ".subckt column WL0 PRE_B VDD VSS\nX0 x0_q x0_qb WL0 VSS sky130_fd_pr__nfet_01v8 w=0.82 l=0.15\nC1 x0_q VSS 0.2f\n.ends\n"
+
+test netnames-1 "the schematic level instantiates bitcells: hierarchical names" -body {
+    set style [netnames::column_style [write_case netnames_level.spice "* cells\n$level"]]
+    list $style [netnames::storage $style xm.xcore.xcol15 15 q] [netnames::storage $style xc.xcol0 7 qb]
+} -result {hierarchical xm.xcore.xcol15.x15.q xc.xcol0.x7.qb}
+
+test netnames-2 "the extraction is flat: labels joined with an underscore" -body {
+    set style [netnames::column_style [write_case netnames_flat.spice "* cells\n$extracted"]]
+    list $style [netnames::storage $style xm.xcore.xcol15 15 q] [netnames::storage $style xc.xcol3 0 qb]
+} -result {flat xm.xcore.xcol15.x15_q xc.xcol3.x0_qb}
+
+test netnames-3 "no column, a column of neither kind, and a missing file fail" -body {
+    set none [catch {netnames::column_style [write_case netnames_none.spice "* cells\n.subckt bitcell BL BLB WL VDD VSS\n.ends\n"]} m1]
+    set neither [catch {netnames::column_style [write_case netnames_neither.spice "* cells\n.subckt column A B\nR1 A B 1k\n.ends\n"]} m2]
+    set missing [catch {netnames::column_style [file join $case::folder no_such_netlist.spice]} m3]
+    list $none [string match "*no .subckt column*" $m1] $neither [string match "*neither*" $m2] $missing [string match "*can't read*" $m3]
+} -result {1 1 1 1 1 1}
+
+test netnames-4 "a wrong side or style fails" -body {
+    list [catch {netnames::storage flat xc.xcol0 0 qq}] [catch {netnames::storage other xc.xcol0 0 q}]
+} -result {1 1}
+
+cleanupTests

@@ -97,3 +97,70 @@ part is on the pending list (``signoff/pending``).
        low; SENSED is cleared whenever PRE_B is low.
      - ``lockup`` bench: starts with the access latched off, wordline 15 up and SENSED set, and must
        calibrate (rows ``lockup_free``, ``lockup_cycles``).
+
+Second round
+------------
+
+The first cut was measured, the read path was planned again, and a reviewer with no part in it read
+the specification, the revised plan and the first round's table, hunting faults across the whole
+design by hand calculation. S2 is the earlier review's case of supply and temperature change after
+calibration, which the first cut did not answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The controller is d_cosim and draws nothing in ngspice, while its 67 registers keep clocking
+       after DONE (about 0.2 mA in the kit's cells): the supply current reads low.
+     - serious
+     - After DONE (outside TM) the controller's clock is gated by the kit's
+       ``sky130_fd_sc_hd__dlclkp_4`` at transistor level in jasper_sram, and the user path into the
+       core's input latches goes through kit mux cells selected by DONE; the controller's inputs are
+       held low after DONE by kit AND gates, so what stays in d_cosim is static in the window.
+     - ``supply_current`` (locked, 0.35 mA) and ``supply_current_target`` (0.30 mA) on the macro
+       bench with the gate in transistors: not met, 0.4024 and 0.4032 mA at tt (``make supply-split``,
+       schematic column), listed in ``signoff/pending``.
+   * - R13
+     - Bounding the read swing saves only the bitlines, about 24 uA: the losing sense node still falls
+       to 0 V on every read, and a longer pass gate adds wordline current.
+     - serious
+     - The macro's charge is split by block group on a copy of the macro bench with one supply a
+       group (``make supply-split``), so the current is budgeted block by block.
+     - The charge table in the README (``make supply-split CORNER=tt``, outside CI). The 0.30 mA
+       target and the 0.35 mA limit are not met yet (pending).
+   * - R14
+     - A row "at the code below the first pass the wordline is already up" is decided within about
+       12 ps and would pass or fail by luck.
+     - serious
+     - No such row. The split at the first passing code is at most one code's split plus 30 mV,
+       and SAE at the code below less the wordline's 50% rise is printed with no limit.
+     - ``make calsweep`` record (doc/records/calsweep_points.csv: ``dv_first_mv``,
+       ``code_split_mv``, ``sae_minus_wl_below_ps``); the ``resolution`` bench prints the same figures.
+   * - R15
+     - Drift, the resolution sweep and the supply split as macro-class CI benches would take about
+       41 minutes of CI before the extracted columns.
+     - serious
+     - Sweeps are make targets with committed records (``make calsweep``, ``make supply-split``); CI
+       keeps one short forced-code run at the worst drift pair (``drift``) and a six-code window of
+       the forced-code sweep (``resolution``) in place of the 16-code sweep (``sweep``).
+     - CI wall time and the CPU time of one macro run, reported with each closing note.
+   * - R16
+     - The model's access agreement can pass with its bitline half broken, as everything but the
+       resolve time comes from the same block runs.
+     - serious
+     - Project rows on the model's split at SAE (within 20%) and first passing code (within one
+       code) against the transistors.
+     - Belongs to the read-path model, which is built next; not covered yet (``signoff/pending``).
+   * - S2
+     - A chip calibrated at 1.98 V and 85 C runs at 1.62 V and -40 C without a reset (or the reverse);
+       head, taps and cell current do not scale alike, and every bench calibrates where it measures.
+     - serious
+     - The code found at one extreme of each process is read at the other (``make calsweep``); CI
+       runs one short forced-code macro run at the worst pair.
+     - doc/records/calsweep_drift.csv; ``drift_errors`` and ``drift_split`` on the ``drift`` bench.

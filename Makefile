@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists ctrl size size-fit size-check cells macro supply-split test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
+.PHONY: all netlists ctrl size size-fit size-check cells macro supply-split crossings test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
 
 all: netlists ctrl column-layout column-lvs
 
@@ -71,14 +71,22 @@ macro: all
 # charge a cycle by block group, one supply each: the macro bench, then its copy on split
 # supplies, on the supply current row's samples (four macro runs, outside CI); a table for
 # each sample goes to build/supply_split_$(CORNER)_sample_N.md
+# each block's shortest bench at the crossings of the ranges that the corners miss, and the drawn
+# column with its passives the other way round; writes doc/records/crossings.md
+crossings: all
+	tclsh scripts/crossings.tcl -j $(JOBS)
+
 supply-split: all
 	@rm -f build/supply_split_$(CORNER)*.md
 	signoff sim benches/supply_split.toml supply_split --corner $(CORNER) --out build/supply-split-$(CORNER)
 	@cat build/supply_split_$(CORNER)*.md
 
+# one core-level ngspice run holds about 3 GB (kit models per device): 6 at a time fit in 24 GB
+SIGNOFF_JOBS ?= 6
+
 test: all
 	tclsh tests/run.tcl
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
 # forced-code sweep (sweep bench, every code 0..15) at every corner and at both supply and temperature

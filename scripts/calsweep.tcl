@@ -146,6 +146,11 @@ if {$gather} {
     foreach point $points {
         set label [label $point]
         set path [file join $work $label.log]
+        if {![file readable $path] && ![file isdirectory [file join $work $label]]} {
+            dict set point status "not run"
+            dict set results $label $point
+            continue
+        }
         if {![file readable $path]} {
             dict set point status "run failed: no run folder log $path"
             dict set results $label $point

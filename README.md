@@ -4,56 +4,91 @@ jasper-sram is a 256-bit synchronous 6T SRAM hard macro, 16 words of 16 bits, on
 (sky130_fd_pr 1.8 V devices) for 1.62 to 1.98 V and -40 to 85 C at 125 MHz. At reset it tunes its
 own sense-enable delay: a controller searches the 16 taps of a delay line for the shortest one
 that reads both polarities of the word farthest from the sense amplifiers, adds two codes of
-guard and holds that code. Sense enable also turns the wordline off, about 265 ps later at tt
-(core bench, schematic).
+guard and holds that code. The selected tap also closes the wordline, so a read's bitline swing
+ends soon after sense enable: the wordline falls 63 ps after SAE at tt (core bench, extracted
+column, code 15).
 
 ```
  CLK RST_N CEN WE A[3:0] D[15:0] TM TC[3:0]                 DONE FAIL CODE[3:0] FIRST[4:0]
   |    |    |   |    |      |     |    |                        ^    ^     ^         ^
- +v----v----v---v----v------v-----v----v------------------------+----+-----+---------+--+
- | sram_ctrl (SystemVerilog, in ngspice through d_cosim)                                 |
- |  reset synchroniser, calibration search, word 15 save and restore, port mux           |
- +--cen we a[3:0] d[15:0] code[3:0]------ (kit buffers) ----------------q[15:0]----------+
-    |                                                                    ^
- +--v--------------------------------------------------------------------+---------------+
- | sram_core (transistors)                                                               |
- |  timing: PCLK, WLEN, WDEN, SAE, ISO, ACC_OFF, PRE_B       in_latch x26                |
- |  wl_decoder --WL[15:0]--> 16 x 16 bitcells (row 15 farthest from the sense amps)      |
- |  delay_line (head, 16 taps, 4-bit mux, reads only) --SAE-->                           |
- |  16 columns: precharge and equaliser, sense_amp (latch, PMOS isolation),              |
- |  write_driver, out_latch --> Q                                                        |
- +---------------------------------------------------------------------------------------+
+  |  +-v----v---v----v------v-----v----v------------------------+----+-----+---------+--+
+  |  | sram_ctrl (SystemVerilog, in ngspice through d_cosim): reset synchroniser,         |
+  |  | calibration search, word 15 save and restore; clocked through a kit clock gate    |
+  |  +--cal_cen cal_we cal_a cal_d (code)-----------------------------------^-------------+
+  |        |                                                      kit and2 gates (held low
+  v        v                                                      after DONE)  ^
+ kit dlclkp_4 (clock gate)   kit mux2_1 x22: controller until DONE, pins after  |
+  |        |                                                                    |
+ +v--------v--------------------------------------------------------------------+--------+
+ | sram_core (transistors)                                                                |
+ |  timing: PCLK, WLENB, WDEN, SAE, ISO, ACC_OFF, PRE_B      in_latch x26                 |
+ |  wl_decoder (predecode gated by WLENB) --WL[15:0]--> 16 x 16 bitcells                  |
+ |  delay_line (head, 16 taps, 4-bit mux, reads only) --TAP--> SAE, --TAPB--> WLENB       |
+ |  16 drawn columns (extracted): bitcells, precharge and equaliser, write driver,        |
+ |  sense_amp (latch, PMOS isolation); out_latch at the core level --> Q                  |
+ +----------------------------------------------------------------------------------------+
 ```
+
+What stays in d_cosim during the power window is static: after DONE (outside TM) the controller's
+clock is stopped by the kit clock gate `sky130_fd_sc_hd__dlclkp_4` at transistor level, its read-data
+inputs are held low by kit AND gates, RST_N, TM and TC do not move, and the user's CEN, WE, A and D
+reach the core's input latches through kit mux cells selected by DONE. So no register of the
+controller would toggle in the window, and its outputs hold still; the clock gate, muxes, gates and
+buffers are transistors and are counted.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, levels above hand-written
-SPICE, estimated wire loads) unless it names the extracted column; the read-path model is not
-built. The critical column is drawn (`make column`), but the core does not simulate the
-extracted column yet. "CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml`
-leaves its table in build/signoff/sram/spec/; the bench named beside it made the figure.
+"CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml` leaves its
+table in build/signoff/sram/spec/; the bench named beside each figure made it. The columns of the
+core are the drawn critical column, extracted (capacitance only), with the periphery as schematic;
+figures marked "schematic" come from runs made before the core moved onto the drawn column. The
+read-path model is not built yet.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
-| read access, clock to valid Q | at most 4.0 ns, every corner | 2.57 ns worst (ss_cold); 1.40 to 1.42 ns at tt | CI, macro, 2 samples a corner | schematic |
-| read access at tt (stretch) | at most 2.5 ns | 1.42 ns | CI, macro | schematic |
-| bitline split at SAE, critical column | at least 100 mV, every corner | 634 mV worst (tt) | CI, macro | schematic |
-| bit errors, both patterns at 125 MHz | 0, every corner | 0 in all 10 runs | CI, macro | schematic |
-| bit errors, drawn column alone at 125 MHz, every cell written and read both ways | 0, every corner | 0 in all 10 runs; split at SAE 86 mV (fs_hot) to 250 mV (sf_cold) with SAE 229 to 235 ps after the wordline | signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column, output latch schematic |
-| calibration, reset release to DONE | at most 40 cycles | 25 cycles, every run | CI, macro | schematic with the controller |
-| first passing code, final code | first in 1 to 13 | 6 to 8, final 8 to 10 | CI, macro | schematic with the controller |
-| calibration from a locked-up power-up state | FAIL low | FAIL low, 25 cycles | CI, lockup (tt) | schematic with the controller |
-| supply current at 125 MHz, tt | at most 0.35 mA | 0.3512 and 0.3515 mA, **not met** | CI, macro | schematic |
-| read SNM, worst of 256 cells | at least 120 mV | 277.6 mV (sf_cold) | CI, cell_snm, 16 samples a corner | schematic |
-| write margin, worst of 256 cells | at least 300 mV | 511.5 mV (fs_hot) | CI, cell_write, 16 samples a corner | schematic |
-| sense amplifier offset, worst of 256 | at most 30 mV | 20.8 mV (ff_hot) | CI, sense_amp | schematic |
-| read swing of the bitline | none | 1.65 to 2.01 V, full swing | CI, macro | schematic |
-| CPU time of one macro run | at most 12 min of one core at tt | 518 and 568 s at tt, 419 to 628 s at all corners | CI, macro | |
-| CI wall time on 8 cores | at most 60 min | 1003 s | `.ci/run` on a clean clone | |
+| first passing code and calibrated code (first + 2) | first in 1 to 13 | tt 4 and 6, ss_cold 2 and 4, ff_hot 5 and 7, sf_cold 3 and 5, fs_hot 4 and 6 | `make calsweep`, nominal devices (doc/records) | extracted column |
+| bitline split at SAE at the calibrated code | 100 to 350 mV | tt 185, ss_cold 179, ff_hot 202, sf_cold 253, fs_hot 121 mV | `make calsweep` | extracted column |
+| split added by one code at the calibrated code | at most 100 mV | tt 58.7, ss_cold 68.3, ff_hot 55.9, sf_cold 79.9, fs_hot 43.1 mV | `make calsweep` | extracted column |
+| split at the first passing code | at most one code's split plus 30 mV | tt 62.0 (88.7), ss_cold 39.8 (98.3), ff_hot 85.1 (85.9), sf_cold 91.9 (109.9), fs_hot 31.2 (73.1) mV, bound in brackets | `make calsweep` | extracted column |
+| read swing at the calibrated code | at most 500 mV | tt 337, ss_cold 338, ff_hot 342, sf_cold 453, fs_hot 219 mV | `make calsweep` | extracted column |
+| SAE 50% to wordline 50% fall | at most 120 ps at tt | 63 ps at tt (42 to 79 ps over the corners) | `make calsweep` | extracted column |
+| read access, clock to Q, word 15 at the calibrated code | at most 4.0 ns | tt 1.35, ss_cold 1.87, ff_hot 1.09, sf_cold 1.64, fs_hot 1.74 ns | `make calsweep` | extracted column |
+| whole macro at tt: errors, access, split, swing, calibration | as above; 40 cycles | 0 errors, 1.308 ns, 223 mV, 390 mV, first 4, final 6, DONE in 25 cycles | `signoff sim signoff/sram.toml macro --corner tt --samples 0` | schematic column |
+| supply current at 125 MHz, tt | at most 0.35 mA (project target 0.30) | 0.4024 and 0.4032 mA, **not met** | `make supply-split CORNER=tt`, 2 samples | schematic column |
+| read SNM, worst of 16 mismatched cells | at least 120 mV | 397.0 mV (sf_cold), 455.9 mV (fs_hot) | `signoff sim ... cell_snm --corner C`, 16 samples | schematic |
+| write margin, worst of 16 mismatched cells | at least 300 mV | 458.3 mV (fs_hot), 616.3 mV (sf_cold) | `signoff sim ... cell_write --corner C`, 16 samples | schematic |
+| sense amplifier offset, worst of 16 | at most 30 mV | 19.8 mV at tt | `make cells CORNER=tt` | schematic |
+| drawn column alone, every cell written and read both ways at 125 MHz | 0 wrong bits | 0 in all 10 runs (5 corners, 2 samples) | `make column` (signoff run signoff/column.toml) | extracted column |
+| bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
+| CPU time of one macro run | at most 12 min of one core at tt | 1525 s at tt, **not met** | the tt macro run above | schematic column |
 
-The read-path model, the controller's own benches and its flow are not built yet, so the rows
-that name them (model agreement, logic bench, reset test, routing and slack) are not measured.
-The macro's rows are still judged on the schematic column.
+Charge a cycle and mean current by block group, in phase 2 of the macro bench (a write then a read
+each two cycles), tt sample 1, from `make supply-split CORNER=tt` (a copy of the macro bench with
+one supply a group; schematic column without wire loads inside the columns):
+
+| group | holds | read (pC) | write (pC) | mean current (uA) |
+|---|---|---|---|---|
+| array | array, precharge and write drivers | 0.660 | 1.063 | 107.7 |
+| sense | sense amplifiers and output latches | 0.780 | 0.225 | 62.8 |
+| decoder | decoder and wordline drivers | 0.417 | 0.443 | 53.8 |
+| delay | delay line | 0.513 | 0.001 | 32.1 |
+| timing | head and timing (clock, PCLK, SAE, ISO, PRE_B, WDEN, latch enables) | 1.067 | 0.893 | 122.5 |
+| latch | input latches | 0.199 | 0.048 | 15.4 |
+| interface | clock gate, muxes and kit buffers | 0.124 | 0.019 | 8.9 |
+| total | | 3.760 | 2.691 | 403.2 |
+
+The supply current is over the locked 0.35 mA and the project's 0.30 mA target: the second cut's
+long pass gate gives a wordline of about 200 fF, the sense and timing groups drive wide gates, and
+writes still swing a bitline fully. Both rows are on the pending list with this breakdown.
+
+The drawn critical column (`make column`, layout/column.tcl; 5.26 x 61.60 um, bitcell 5.26 x 2.29
+um, drawn under the kit's logic rules; DRC and LVS clean through signoff):
+
+![critical column](doc/column.png)
+
+The calibration record of the forced-code sweep at every corner and at both supply and
+temperature extremes of each process is in doc/records (`make calsweep`; see
+doc/records/calsweep.md), the crossings of the ranges in doc/records/crossings.md (`make crossings`).
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -90,8 +125,8 @@ make column-png       # doc/column.png from the drawn column (KLayout)
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls. It needs `signoff`, the project's
-sign-off command on this machine (see `signoff help`), with ngspice 45, xschem, Verilator and the
-SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+sign-off command on this machine (see `signoff help`), with ngspice 45, xschem, Verilator, Magic,
+netgen, KLayout, Icarus Verilog and Yosys, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, and the macro is not signed off.
 
 ## Design files
@@ -99,7 +134,8 @@ that everything that failed is on the pending list, and the macro is not signed 
 | path | content |
 |---|---|
 | cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, timing, in_latch |
-| spice/ | column, sram_core and jasper_sram, hand-written SPICE |
+| spice/ | column (the drawn column's own level), sram_core and jasper_sram, hand-written SPICE |
+| layout/ | the Magic Tcl script that draws the critical column |
 | layout/ | column.tcl, the Magic script that draws the critical column into build/column |
 | rtl/ | sram_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and the macro bench; `benches/cell_decks.tcl` writes cell_snm.sp and cell_write.sp, `benches/column_deck.tcl` writes column.sp |

@@ -327,12 +327,24 @@ xbwl13 wl13_src 0 0 vdd vdd wl13 sky130_fd_sc_hd__buf_2
 xbwl14 wl14_src 0 0 vdd vdd wl14 sky130_fd_sc_hd__buf_2
 xbwl15 wl15_src 0 0 vdd vdd wl15 sky130_fd_sc_hd__buf_2
 
-* the column, its output latch and Q's load: a kit buffer's input and 10 fF
+* the column alone; SO and SOB loaded by the output latch's input gates, about 1.5 um of
+* 0.15 um gate each, 3 fF by hand estimate
 xc wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_b sae iso wden d so sob vdd 0 column
-xol so sob sae q vdd 0 out_latch
-xbq q 0 0 vdd vdd qx sky130_fd_sc_hd__buf_2
-cq q 0 10f
+cso so 0 3f
+csob sob 0 3f
+
+* the read's strobe, and one at the architecture's budget for SAE to SO/SOB resolved at ss
+* SAE copied without load and delayed 600 ps by a matched lossless line onto sae_d
+esae_d sae_d_c 0 sae 0 2
+rsae_d sae_d_c sae_d_t 1k
+tsae_d sae_d_t 0 sae_d 0 z0=1k td=600p
+rsae_d_end sae_d 0 1k
+* SAE copied without load and delayed 300 ps by a matched lossless line onto sae_b
+esae_b sae_b_c 0 sae 0 2
+rsae_b sae_b_c sae_b_t 1k
+tsae_b sae_b_t 0 sae_b 0 z0=1k td=300p
+rsae_b_end sae_b 0 1k
 
 .ic v(xc.x0.q)={vdd} v(xc.x0.qb)=0 v(xc.x1.q)=0 v(xc.x1.qb)={vdd}
 .ic v(xc.x2.q)={vdd} v(xc.x2.qb)=0 v(xc.x3.q)=0 v(xc.x3.qb)={vdd}
@@ -342,180 +354,282 @@ cq q 0 10f
 .ic v(xc.x10.q)={vdd} v(xc.x10.qb)=0 v(xc.x11.q)=0 v(xc.x11.qb)={vdd}
 .ic v(xc.x12.q)={vdd} v(xc.x12.qb)=0 v(xc.x13.q)=0 v(xc.x13.qb)={vdd}
 .ic v(xc.x14.q)={vdd} v(xc.x14.qb)=0 v(xc.x15.q)=0 v(xc.x15.qb)={vdd}
-.ic v(q)=0 v(xol.qk)={vdd}
 
 .option reltol=1e-4
-.save v(q) v(so) v(sob) v(sae) v(iso) v(wden) v(pre_b) v(d) v(xc.bl) v(xc.blb) v(xc.x15.q) v(xc.x15.qb) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+.save v(so) v(sob) v(sae) v(sae_d) v(sae_b) v(iso) v(wden) v(pre_b) v(d) v(xc.bl) v(xc.blb) v(xc.x15.q) v(xc.x15.qb) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .tran 50p 529.000n
 
-* reads: Q against the data the row holds, and the bitline split when SAE crosses half supply
-.meas tran q1 find v(q) at=16.800n
-.meas tran e1 param='q1 < vdd/2 ? 1 : 0'
+* reads: SO - SOB 600 ps after SAE's 50% rise against the data the row holds, the same
+* 300 ps after it (bud, no row), and the bitline split when SAE crosses half supply
+.meas tran sepd1 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=9.000n
+.meas tran sep1 param='sepd1'
+.meas tran e1 param='sep1 > vdd/2 ? 0 : 1'
+.meas tran budd1 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=9.000n
+.meas tran bud1 param='budd1'
 .meas tran bl1 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=9.000n
 .meas tran blb1 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=9.000n
 .meas tran dv1 param='abs(bl1-blb1)'
-.meas tran q3 find v(q) at=32.800n
-.meas tran e3 param='q3 > vdd/2 ? 1 : 0'
+.meas tran sepd3 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=25.000n
+.meas tran sep3 param='-sepd3'
+.meas tran e3 param='sep3 > vdd/2 ? 0 : 1'
+.meas tran budd3 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=25.000n
+.meas tran bud3 param='-budd3'
 .meas tran bl3 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=25.000n
 .meas tran blb3 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=25.000n
 .meas tran dv3 param='abs(bl3-blb3)'
-.meas tran q5 find v(q) at=48.800n
-.meas tran e5 param='q5 < vdd/2 ? 1 : 0'
+.meas tran sepd5 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=41.000n
+.meas tran sep5 param='sepd5'
+.meas tran e5 param='sep5 > vdd/2 ? 0 : 1'
+.meas tran budd5 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=41.000n
+.meas tran bud5 param='budd5'
 .meas tran bl5 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=41.000n
 .meas tran blb5 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=41.000n
 .meas tran dv5 param='abs(bl5-blb5)'
-.meas tran q7 find v(q) at=64.800n
-.meas tran e7 param='q7 > vdd/2 ? 1 : 0'
+.meas tran sepd7 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=57.000n
+.meas tran sep7 param='-sepd7'
+.meas tran e7 param='sep7 > vdd/2 ? 0 : 1'
+.meas tran budd7 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=57.000n
+.meas tran bud7 param='-budd7'
 .meas tran bl7 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=57.000n
 .meas tran blb7 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=57.000n
 .meas tran dv7 param='abs(bl7-blb7)'
-.meas tran q9 find v(q) at=80.800n
-.meas tran e9 param='q9 < vdd/2 ? 1 : 0'
+.meas tran sepd9 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=73.000n
+.meas tran sep9 param='sepd9'
+.meas tran e9 param='sep9 > vdd/2 ? 0 : 1'
+.meas tran budd9 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=73.000n
+.meas tran bud9 param='budd9'
 .meas tran bl9 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=73.000n
 .meas tran blb9 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=73.000n
 .meas tran dv9 param='abs(bl9-blb9)'
-.meas tran q11 find v(q) at=96.800n
-.meas tran e11 param='q11 > vdd/2 ? 1 : 0'
+.meas tran sepd11 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=89.000n
+.meas tran sep11 param='-sepd11'
+.meas tran e11 param='sep11 > vdd/2 ? 0 : 1'
+.meas tran budd11 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=89.000n
+.meas tran bud11 param='-budd11'
 .meas tran bl11 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=89.000n
 .meas tran blb11 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=89.000n
 .meas tran dv11 param='abs(bl11-blb11)'
-.meas tran q13 find v(q) at=112.800n
-.meas tran e13 param='q13 < vdd/2 ? 1 : 0'
+.meas tran sepd13 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=105.000n
+.meas tran sep13 param='sepd13'
+.meas tran e13 param='sep13 > vdd/2 ? 0 : 1'
+.meas tran budd13 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=105.000n
+.meas tran bud13 param='budd13'
 .meas tran bl13 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=105.000n
 .meas tran blb13 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=105.000n
 .meas tran dv13 param='abs(bl13-blb13)'
-.meas tran q15 find v(q) at=128.800n
-.meas tran e15 param='q15 > vdd/2 ? 1 : 0'
+.meas tran sepd15 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=121.000n
+.meas tran sep15 param='-sepd15'
+.meas tran e15 param='sep15 > vdd/2 ? 0 : 1'
+.meas tran budd15 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=121.000n
+.meas tran bud15 param='-budd15'
 .meas tran bl15 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=121.000n
 .meas tran blb15 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=121.000n
 .meas tran dv15 param='abs(bl15-blb15)'
-.meas tran q17 find v(q) at=144.800n
-.meas tran e17 param='q17 < vdd/2 ? 1 : 0'
+.meas tran sepd17 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=137.000n
+.meas tran sep17 param='sepd17'
+.meas tran e17 param='sep17 > vdd/2 ? 0 : 1'
+.meas tran budd17 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=137.000n
+.meas tran bud17 param='budd17'
 .meas tran bl17 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=137.000n
 .meas tran blb17 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=137.000n
 .meas tran dv17 param='abs(bl17-blb17)'
-.meas tran q19 find v(q) at=160.800n
-.meas tran e19 param='q19 > vdd/2 ? 1 : 0'
+.meas tran sepd19 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=153.000n
+.meas tran sep19 param='-sepd19'
+.meas tran e19 param='sep19 > vdd/2 ? 0 : 1'
+.meas tran budd19 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=153.000n
+.meas tran bud19 param='-budd19'
 .meas tran bl19 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=153.000n
 .meas tran blb19 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=153.000n
 .meas tran dv19 param='abs(bl19-blb19)'
-.meas tran q21 find v(q) at=176.800n
-.meas tran e21 param='q21 < vdd/2 ? 1 : 0'
+.meas tran sepd21 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=169.000n
+.meas tran sep21 param='sepd21'
+.meas tran e21 param='sep21 > vdd/2 ? 0 : 1'
+.meas tran budd21 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=169.000n
+.meas tran bud21 param='budd21'
 .meas tran bl21 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=169.000n
 .meas tran blb21 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=169.000n
 .meas tran dv21 param='abs(bl21-blb21)'
-.meas tran q23 find v(q) at=192.800n
-.meas tran e23 param='q23 > vdd/2 ? 1 : 0'
+.meas tran sepd23 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=185.000n
+.meas tran sep23 param='-sepd23'
+.meas tran e23 param='sep23 > vdd/2 ? 0 : 1'
+.meas tran budd23 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=185.000n
+.meas tran bud23 param='-budd23'
 .meas tran bl23 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=185.000n
 .meas tran blb23 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=185.000n
 .meas tran dv23 param='abs(bl23-blb23)'
-.meas tran q25 find v(q) at=208.800n
-.meas tran e25 param='q25 < vdd/2 ? 1 : 0'
+.meas tran sepd25 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=201.000n
+.meas tran sep25 param='sepd25'
+.meas tran e25 param='sep25 > vdd/2 ? 0 : 1'
+.meas tran budd25 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=201.000n
+.meas tran bud25 param='budd25'
 .meas tran bl25 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=201.000n
 .meas tran blb25 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=201.000n
 .meas tran dv25 param='abs(bl25-blb25)'
-.meas tran q27 find v(q) at=224.800n
-.meas tran e27 param='q27 > vdd/2 ? 1 : 0'
+.meas tran sepd27 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=217.000n
+.meas tran sep27 param='-sepd27'
+.meas tran e27 param='sep27 > vdd/2 ? 0 : 1'
+.meas tran budd27 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=217.000n
+.meas tran bud27 param='-budd27'
 .meas tran bl27 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=217.000n
 .meas tran blb27 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=217.000n
 .meas tran dv27 param='abs(bl27-blb27)'
-.meas tran q29 find v(q) at=240.800n
-.meas tran e29 param='q29 < vdd/2 ? 1 : 0'
+.meas tran sepd29 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=233.000n
+.meas tran sep29 param='sepd29'
+.meas tran e29 param='sep29 > vdd/2 ? 0 : 1'
+.meas tran budd29 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=233.000n
+.meas tran bud29 param='budd29'
 .meas tran bl29 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=233.000n
 .meas tran blb29 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=233.000n
 .meas tran dv29 param='abs(bl29-blb29)'
-.meas tran q31 find v(q) at=256.800n
-.meas tran e31 param='q31 > vdd/2 ? 1 : 0'
+.meas tran sepd31 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=249.000n
+.meas tran sep31 param='-sepd31'
+.meas tran e31 param='sep31 > vdd/2 ? 0 : 1'
+.meas tran budd31 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=249.000n
+.meas tran bud31 param='-budd31'
 .meas tran bl31 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=249.000n
 .meas tran blb31 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=249.000n
 .meas tran dv31 param='abs(bl31-blb31)'
-.meas tran q32 find v(q) at=264.800n
-.meas tran e32 param='q32 < vdd/2 ? 1 : 0'
+.meas tran sepd32 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=257.000n
+.meas tran sep32 param='sepd32'
+.meas tran e32 param='sep32 > vdd/2 ? 0 : 1'
+.meas tran budd32 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=257.000n
+.meas tran bud32 param='budd32'
 .meas tran bl32 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=257.000n
 .meas tran blb32 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=257.000n
 .meas tran dv32 param='abs(bl32-blb32)'
-.meas tran q34 find v(q) at=280.800n
-.meas tran e34 param='q34 > vdd/2 ? 1 : 0'
+.meas tran sepd34 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=273.000n
+.meas tran sep34 param='-sepd34'
+.meas tran e34 param='sep34 > vdd/2 ? 0 : 1'
+.meas tran budd34 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=273.000n
+.meas tran bud34 param='-budd34'
 .meas tran bl34 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=273.000n
 .meas tran blb34 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=273.000n
 .meas tran dv34 param='abs(bl34-blb34)'
-.meas tran q36 find v(q) at=296.800n
-.meas tran e36 param='q36 < vdd/2 ? 1 : 0'
+.meas tran sepd36 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=289.000n
+.meas tran sep36 param='sepd36'
+.meas tran e36 param='sep36 > vdd/2 ? 0 : 1'
+.meas tran budd36 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=289.000n
+.meas tran bud36 param='budd36'
 .meas tran bl36 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=289.000n
 .meas tran blb36 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=289.000n
 .meas tran dv36 param='abs(bl36-blb36)'
-.meas tran q38 find v(q) at=312.800n
-.meas tran e38 param='q38 > vdd/2 ? 1 : 0'
+.meas tran sepd38 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=305.000n
+.meas tran sep38 param='-sepd38'
+.meas tran e38 param='sep38 > vdd/2 ? 0 : 1'
+.meas tran budd38 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=305.000n
+.meas tran bud38 param='-budd38'
 .meas tran bl38 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=305.000n
 .meas tran blb38 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=305.000n
 .meas tran dv38 param='abs(bl38-blb38)'
-.meas tran q40 find v(q) at=328.800n
-.meas tran e40 param='q40 < vdd/2 ? 1 : 0'
+.meas tran sepd40 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=321.000n
+.meas tran sep40 param='sepd40'
+.meas tran e40 param='sep40 > vdd/2 ? 0 : 1'
+.meas tran budd40 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=321.000n
+.meas tran bud40 param='budd40'
 .meas tran bl40 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=321.000n
 .meas tran blb40 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=321.000n
 .meas tran dv40 param='abs(bl40-blb40)'
-.meas tran q42 find v(q) at=344.800n
-.meas tran e42 param='q42 > vdd/2 ? 1 : 0'
+.meas tran sepd42 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=337.000n
+.meas tran sep42 param='-sepd42'
+.meas tran e42 param='sep42 > vdd/2 ? 0 : 1'
+.meas tran budd42 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=337.000n
+.meas tran bud42 param='-budd42'
 .meas tran bl42 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=337.000n
 .meas tran blb42 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=337.000n
 .meas tran dv42 param='abs(bl42-blb42)'
-.meas tran q44 find v(q) at=360.800n
-.meas tran e44 param='q44 < vdd/2 ? 1 : 0'
+.meas tran sepd44 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=353.000n
+.meas tran sep44 param='sepd44'
+.meas tran e44 param='sep44 > vdd/2 ? 0 : 1'
+.meas tran budd44 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=353.000n
+.meas tran bud44 param='budd44'
 .meas tran bl44 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=353.000n
 .meas tran blb44 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=353.000n
 .meas tran dv44 param='abs(bl44-blb44)'
-.meas tran q46 find v(q) at=376.800n
-.meas tran e46 param='q46 > vdd/2 ? 1 : 0'
+.meas tran sepd46 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=369.000n
+.meas tran sep46 param='-sepd46'
+.meas tran e46 param='sep46 > vdd/2 ? 0 : 1'
+.meas tran budd46 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=369.000n
+.meas tran bud46 param='-budd46'
 .meas tran bl46 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=369.000n
 .meas tran blb46 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=369.000n
 .meas tran dv46 param='abs(bl46-blb46)'
-.meas tran q48 find v(q) at=392.800n
-.meas tran e48 param='q48 < vdd/2 ? 1 : 0'
+.meas tran sepd48 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=385.000n
+.meas tran sep48 param='sepd48'
+.meas tran e48 param='sep48 > vdd/2 ? 0 : 1'
+.meas tran budd48 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=385.000n
+.meas tran bud48 param='budd48'
 .meas tran bl48 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=385.000n
 .meas tran blb48 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=385.000n
 .meas tran dv48 param='abs(bl48-blb48)'
-.meas tran q50 find v(q) at=408.800n
-.meas tran e50 param='q50 > vdd/2 ? 1 : 0'
+.meas tran sepd50 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=401.000n
+.meas tran sep50 param='-sepd50'
+.meas tran e50 param='sep50 > vdd/2 ? 0 : 1'
+.meas tran budd50 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=401.000n
+.meas tran bud50 param='-budd50'
 .meas tran bl50 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=401.000n
 .meas tran blb50 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=401.000n
 .meas tran dv50 param='abs(bl50-blb50)'
-.meas tran q52 find v(q) at=424.800n
-.meas tran e52 param='q52 < vdd/2 ? 1 : 0'
+.meas tran sepd52 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=417.000n
+.meas tran sep52 param='sepd52'
+.meas tran e52 param='sep52 > vdd/2 ? 0 : 1'
+.meas tran budd52 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=417.000n
+.meas tran bud52 param='budd52'
 .meas tran bl52 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=417.000n
 .meas tran blb52 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=417.000n
 .meas tran dv52 param='abs(bl52-blb52)'
-.meas tran q54 find v(q) at=440.800n
-.meas tran e54 param='q54 > vdd/2 ? 1 : 0'
+.meas tran sepd54 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=433.000n
+.meas tran sep54 param='-sepd54'
+.meas tran e54 param='sep54 > vdd/2 ? 0 : 1'
+.meas tran budd54 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=433.000n
+.meas tran bud54 param='-budd54'
 .meas tran bl54 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=433.000n
 .meas tran blb54 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=433.000n
 .meas tran dv54 param='abs(bl54-blb54)'
-.meas tran q56 find v(q) at=456.800n
-.meas tran e56 param='q56 < vdd/2 ? 1 : 0'
+.meas tran sepd56 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=449.000n
+.meas tran sep56 param='sepd56'
+.meas tran e56 param='sep56 > vdd/2 ? 0 : 1'
+.meas tran budd56 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=449.000n
+.meas tran bud56 param='budd56'
 .meas tran bl56 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=449.000n
 .meas tran blb56 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=449.000n
 .meas tran dv56 param='abs(bl56-blb56)'
-.meas tran q58 find v(q) at=472.800n
-.meas tran e58 param='q58 > vdd/2 ? 1 : 0'
+.meas tran sepd58 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=465.000n
+.meas tran sep58 param='-sepd58'
+.meas tran e58 param='sep58 > vdd/2 ? 0 : 1'
+.meas tran budd58 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=465.000n
+.meas tran bud58 param='-budd58'
 .meas tran bl58 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=465.000n
 .meas tran blb58 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=465.000n
 .meas tran dv58 param='abs(bl58-blb58)'
-.meas tran q60 find v(q) at=488.800n
-.meas tran e60 param='q60 < vdd/2 ? 1 : 0'
+.meas tran sepd60 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=481.000n
+.meas tran sep60 param='sepd60'
+.meas tran e60 param='sep60 > vdd/2 ? 0 : 1'
+.meas tran budd60 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=481.000n
+.meas tran bud60 param='budd60'
 .meas tran bl60 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=481.000n
 .meas tran blb60 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=481.000n
 .meas tran dv60 param='abs(bl60-blb60)'
-.meas tran q62 find v(q) at=504.800n
-.meas tran e62 param='q62 > vdd/2 ? 1 : 0'
+.meas tran sepd62 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=497.000n
+.meas tran sep62 param='-sepd62'
+.meas tran e62 param='sep62 > vdd/2 ? 0 : 1'
+.meas tran budd62 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=497.000n
+.meas tran bud62 param='-budd62'
 .meas tran bl62 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=497.000n
 .meas tran blb62 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=497.000n
 .meas tran dv62 param='abs(bl62-blb62)'
-.meas tran q64 find v(q) at=520.800n
-.meas tran e64 param='q64 < vdd/2 ? 1 : 0'
+.meas tran sepd64 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=513.000n
+.meas tran sep64 param='sepd64'
+.meas tran e64 param='sep64 > vdd/2 ? 0 : 1'
+.meas tran budd64 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=513.000n
+.meas tran bud64 param='budd64'
 .meas tran bl64 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=513.000n
 .meas tran blb64 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=513.000n
 .meas tran dv64 param='abs(bl64-blb64)'
-.meas tran q65 find v(q) at=528.800n
-.meas tran e65 param='q65 > vdd/2 ? 1 : 0'
+.meas tran sepd65 find par('v(so)-v(sob)') when v(sae_d)={vdd/2} rise=1 td=521.000n
+.meas tran sep65 param='-sepd65'
+.meas tran e65 param='sep65 > vdd/2 ? 0 : 1'
+.meas tran budd65 find par('v(so)-v(sob)') when v(sae_b)={vdd/2} rise=1 td=521.000n
+.meas tran bud65 param='-budd65'
 .meas tran bl65 find v(xc.bl) when v(sae)={vdd/2} rise=1 td=521.000n
 .meas tran blb65 find v(xc.blb) when v(sae)={vdd/2} rise=1 td=521.000n
 .meas tran dv65 param='abs(bl65-blb65)'
@@ -539,6 +653,21 @@ cq q 0 10f
 .meas tran dvmax_3 param='max(max(max(max(max(max(max(dv48,dv50),dv52),dv54),dv56),dv58),dv60),dv62)'
 .meas tran dvmax_4 param='max(dv64,dv65)'
 .meas tran dv_sae_max_mv param='max(max(max(max(dvmax_0,dvmax_1),dvmax_2),dvmax_3),dvmax_4)*1e3'
+
+* the least SO - SOB at the strobe in the direction of the data, over all reads
+.meas tran sepmin_0 param='min(min(min(min(min(min(min(sep1,sep3),sep5),sep7),sep9),sep11),sep13),sep15)'
+.meas tran sepmin_1 param='min(min(min(min(min(min(min(sep17,sep19),sep21),sep23),sep25),sep27),sep29),sep31)'
+.meas tran sepmin_2 param='min(min(min(min(min(min(min(sep32,sep34),sep36),sep38),sep40),sep42),sep44),sep46)'
+.meas tran sepmin_3 param='min(min(min(min(min(min(min(sep48,sep50),sep52),sep54),sep56),sep58),sep60),sep62)'
+.meas tran sepmin_4 param='min(sep64,sep65)'
+.meas tran sep_min_mv param='min(min(min(min(sepmin_0,sepmin_1),sepmin_2),sepmin_3),sepmin_4)*1e3'
+* and at the budget, 300 ps after SAE: no row
+.meas tran budmin_0 param='min(min(min(min(min(min(min(bud1,bud3),bud5),bud7),bud9),bud11),bud13),bud15)'
+.meas tran budmin_1 param='min(min(min(min(min(min(min(bud17,bud19),bud21),bud23),bud25),bud27),bud29),bud31)'
+.meas tran budmin_2 param='min(min(min(min(min(min(min(bud32,bud34),bud36),bud38),bud40),bud42),bud44),bud46)'
+.meas tran budmin_3 param='min(min(min(min(min(min(min(bud48,bud50),bud52),bud54),bud56),bud58),bud60),bud62)'
+.meas tran budmin_4 param='min(bud64,bud65)'
+.meas tran sep_budget_min_mv param='min(min(min(min(budmin_0,budmin_1),budmin_2),budmin_3),budmin_4)*1e3'
 
 * last read of row 15: SAE after the wordline's rise, the wordline's fall after SAE (50% points)
 .meas tran t_wl_on when v(wl15)={vdd/2} rise=1 td=521.000n

@@ -12,7 +12,43 @@ set t_end 4.0       ;# access over: wordline of a write off
 set t_off 4.1       ;# WDEN, SAE and ISO off
 set t_pre 4.3       ;# PRE_B low: precharge
 set t_data -1.0     ;# write data set up during the precharge before
-set t_sample 7.8    ;# Q read before the next cycle
+set t_strobe 0.60   ;# each read decided on SO - SOB this long after SAE's 50% rise; at the
+                    ;# budget below the slowest reads at ss_cold and fs_hot are not yet half
+                    ;# the supply apart (sep_budget_min_mv)
+set t_budget 0.30   ;# the architecture's budget for SAE to SO/SOB resolved at ss: printed, no row
+
+# A strobe: SAE copied without load and delayed by a matched lossless line onto node, strobe ns
+proc strobe_lines {node strobe} {
+    set ps [format %g [expr {$strobe * 1000}]]
+    return [list "* SAE copied without load and delayed $ps ps by a matched lossless line onto $node" \
+        "e$node ${node}_c 0 sae 0 2" "r$node ${node}_c ${node}_t 1k" \
+        "t$node ${node}_t 0 $node 0 z0=1k td=${ps}p" "r${node}_end $node 0 1k"]
+}
+
+# SO - SOB when node (a strobe) rises through half supply in the cycle from t ns, as name$n,
+# signed by the data the row holds: a 1 leaves BL high and so SO high
+proc sep_lines {node name n t data} {
+    set lines [list ".meas tran ${name}d$n find par('v(so)-v(sob)') when v($node)={vdd/2} rise=1 td=[format %.3fn $t]"]
+    if {$data} {
+        lappend lines ".meas tran $name$n param='${name}d$n'"
+    } else {
+        lappend lines ".meas tran $name$n param='-${name}d$n'"
+    }
+    return $lines
+}
+
+# One read, number n: at the strobe on sae_d SO - SOB must exceed half the supply in the
+# direction of the data; a pair not yet apart is a wrong bit too
+proc read_lines {n t data} {
+    set lines [sep_lines sae_d sep $n $t $data]
+    lappend lines ".meas tran e$n param='sep$n > vdd/2 ? 0 : 1'"
+    return $lines
+}
+
+# tests/column_deck.test takes the procedures above alone
+if {[info exists ::column_deck_procs]} {
+    return
+}
 
 # Every cell is written as 0 and as 1 and read back as both. The cells start in the inverse
 # checkerboard; the first pass writes the checkerboard, the second its inverse. Each write is
@@ -120,43 +156,45 @@ set wls {}
 for {set row 0} {$row < $rows} {incr row} {
     lappend wls wl$row
 }
-lappend lines "" "* the column, its output latch and Q's load: a kit buffer's input and 10 fF" \
+lappend lines "" "* the column alone; SO and SOB loaded by the output latch's input gates, about 1.5 um of" \
+    "* 0.15 um gate each, 3 fF by hand estimate" \
     "xc $wls" "+ pre_b sae iso wden d so sob vdd 0 column" \
-    "xol so sob sae q vdd 0 out_latch" \
-    "xbq q 0 0 vdd vdd qx sky130_fd_sc_hd__buf_2" "cq q 0 10f" ""
+    "cso so 0 3f" "csob sob 0 3f" "" \
+    "* the read's strobe, and one at the architecture's budget for SAE to SO/SOB resolved at ss" \
+    {*}[strobe_lines sae_d $t_strobe] {*}[strobe_lines sae_b $t_budget] ""
 
-# the inverse checkerboard to start from, and the output latch at 0
+# the inverse checkerboard to start from
 set ic {}
 for {set row 0} {$row < $rows} {incr row} {
     set q [expr {1 - [checker $row]}]
     lappend ic "v(xc.x$row.q)=[expr {$q ? "{vdd}" : 0}]" "v(xc.x$row.qb)=[expr {$q ? 0 : "{vdd}"}]"
 }
-lappend ic "v(q)=0" "v(xol.qk)={vdd}"
 for {set i 0} {$i < [llength $ic]} {incr i 4} {
     lappend lines ".ic [join [lrange $ic $i [expr {$i + 3}]]]"
 }
 lappend lines "" ".option reltol=1e-4" \
-    ".save v(q) v(so) v(sob) v(sae) v(iso) v(wden) v(pre_b) v(d) v(xc.bl) v(xc.blb) v(xc.x15.q) v(xc.x15.qb) [join [lmap w $wls {format v(%s) $w}]]" \
+    ".save v(so) v(sob) v(sae) v(sae_d) v(sae_b) v(iso) v(wden) v(pre_b) v(d) v(xc.bl) v(xc.blb) v(xc.x15.q) v(xc.x15.qb) [join [lmap w $wls {format v(%s) $w}]]" \
     ".tran 50p [ns $stop]" ""
 
-# each read: Q before the next cycle against the data, and the split at SAE
-lappend lines "* reads: Q against the data the row holds, and the bitline split when SAE crosses half supply"
+# each read: SO - SOB at the strobe against the data, the same at the budget, and the bitline
+# split at SAE
+lappend lines "* reads: SO - SOB [expr {round($t_strobe * 1000)}] ps after SAE's 50% rise against the data the row holds, the same" \
+    "* [expr {round($t_budget * 1000)}] ps after it (bud, no row), and the bitline split when SAE crosses half supply"
 set errors {}
 set splits {}
+set seps {}
+set buds {}
 foreach read $reads {
     lassign $read n row data
     set t [expr {$start + $n * $period}]
-    lappend lines ".meas tran q$n find v(q) at=[ns [expr {$t + $t_sample}]]"
-    if {$data} {
-        lappend lines ".meas tran e$n param='q$n < vdd/2 ? 1 : 0'"
-    } else {
-        lappend lines ".meas tran e$n param='q$n > vdd/2 ? 1 : 0'"
-    }
+    lappend lines {*}[read_lines $n $t $data] {*}[sep_lines sae_b bud $n $t $data]
     lappend lines ".meas tran bl$n find v(xc.bl) when v(sae)={vdd/2} rise=1 td=[ns $t]" \
         ".meas tran blb$n find v(xc.blb) when v(sae)={vdd/2} rise=1 td=[ns $t]" \
         ".meas tran dv$n param='abs(bl$n-blb$n)'"
     lappend errors e$n
     lappend splits dv$n
+    lappend seps sep$n
+    lappend buds bud$n
 }
 
 proc nested {function names} {
@@ -191,6 +229,12 @@ set parts [fold lines dvmin_ min $splits]
 lappend lines ".meas tran dv_sae_min_mv param='[nested min $parts]*1e3'"
 set parts [fold lines dvmax_ max $splits]
 lappend lines ".meas tran dv_sae_max_mv param='[nested max $parts]*1e3'"
+lappend lines "" "* the least SO - SOB at the strobe in the direction of the data, over all reads"
+set parts [fold lines sepmin_ min $seps]
+lappend lines ".meas tran sep_min_mv param='[nested min $parts]*1e3'"
+lappend lines "* and at the budget, [expr {round($t_budget * 1000)}] ps after SAE: no row"
+set parts [fold lines budmin_ min $buds]
+lappend lines ".meas tran sep_budget_min_mv param='[nested min $parts]*1e3'"
 
 # the last read of row 15: SAE after the wordline's 50% rise, wordline off after SAE
 set last [lindex $reads end 0]

@@ -39,7 +39,8 @@ leaves its table in build/signoff/sram/spec/; the bench named beside it made the
 | read access at tt (stretch) | at most 2.5 ns | 1.42 ns | CI, macro | schematic |
 | bitline split at SAE, critical column | at least 100 mV, every corner | 634 mV worst (tt) | CI, macro | schematic |
 | bit errors, both patterns at 125 MHz | 0, every corner | 0 in all 10 runs | CI, macro | schematic |
-| bit errors, drawn column alone at 125 MHz, every cell written and read both ways | 0, every corner | 0 in all 10 runs; split at SAE 86 mV (fs_hot) to 250 mV (sf_cold) with SAE 229 to 235 ps after the wordline | signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column, output latch schematic |
+| bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1241 mV (ss_cold), 1776 mV at tt; split at SAE 69 mV (fs_hot) to 198 mV (ff_hot) with SAE 209 to 220 ps after the wordline | signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
+| SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 337 mV (fs_hot) and 480 mV (ss_cold), **not met**; 915 mV (sf_cold), 1413 mV (tt), 1802 mV (ff_hot) | signoff run on signoff/column.toml, column bench (sep_budget_min_mv), 2 samples a corner | extracted column |
 | calibration, reset release to DONE | at most 40 cycles | 25 cycles, every run | CI, macro | schematic with the controller |
 | first passing code, final code | first in 1 to 13 | 6 to 8, final 8 to 10 | CI, macro | schematic with the controller |
 | calibration from a locked-up power-up state | FAIL low | FAIL low, 25 cycles | CI, lockup (tt) | schematic with the controller |

@@ -58,9 +58,10 @@ read-path model is not built yet.
 | read SNM, worst of 16 mismatched cells | at least 120 mV | 397.0 mV (sf_cold), 455.9 mV (fs_hot) | `signoff sim ... cell_snm --corner C`, 16 samples | schematic |
 | write margin, worst of 16 mismatched cells | at least 300 mV | 458.3 mV (fs_hot), 616.3 mV (sf_cold) | `signoff sim ... cell_write --corner C`, 16 samples | schematic |
 | sense amplifier offset, worst of 16 | at most 30 mV | 19.8 mV at tt | `make cells CORNER=tt` | schematic |
-| drawn column alone, every cell written and read both ways at 125 MHz | 0 wrong bits | 0 in all 10 runs (5 corners, 2 samples) | `make column` (signoff run signoff/column.toml) | extracted column |
 | bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
 | CPU time of one macro run | at most 12 min of one core at tt | 1525 s at tt, **not met** | the tt macro run above | schematic column |
+| bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1241 mV (ss_cold), 1776 mV at tt; split at SAE 69 mV (fs_hot) to 198 mV (ff_hot) with SAE 209 to 220 ps after the wordline | signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
+| SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 337 mV (fs_hot) and 480 mV (ss_cold), **not met**; 915 mV (sf_cold), 1413 mV (tt), 1802 mV (ff_hot) | signoff run on signoff/column.toml, column bench (sep_budget_min_mv), 2 samples a corner | extracted column |
 
 Charge a cycle and mean current by block group, in phase 2 of the macro bench (a write then a read
 each two cycles), tt sample 1, from `make supply-split CORNER=tt` (a copy of the macro bench with

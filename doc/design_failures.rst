@@ -174,3 +174,31 @@ Storage nodes lost under a layout fault
    their names, and the bench's ``.ic`` names the storage nodes of all 16 rows, of which only
    row 15 was labelled. Fix: the storage nodes of every row are labelled in the top cell; the same
    broken copy then ran and printed 17 wrong bits (column bench, tt).
+
+Supply current over the limit
+   The second cut draws 0.4024 and 0.4032 mA at tt (``make supply-split CORNER=tt``, schematic
+   column) against the locked 0.35 mA, where the first cut drew 0.351 mA. Cause: the long pass gate
+   the sizing rule asks for makes a wordline of about 200 fF (56 fF before), the wordline, SAE and
+   ISO drivers were widened for the closing and the sense-enable edge, and the head and timing
+   group alone takes 122.5 uA; the bounded read swing saved less than these cost. Not fixed yet:
+   the charge table in the README is the budget for the next attempt, and both supply rows are on
+   the pending list.
+
+Macro run three times slower
+   One tt macro run took 1525 s of CPU (reltol 3e-4), against 467 to 568 s for the first cut at
+   the default tolerance: 1.4 times from the tolerance and about twice from the circuit. Not fixed;
+   on the pending list against the 12-minute budget.
+
+Out of memory with eight core-level runs
+   A macro run on the extracted columns was killed by the kernel's out-of-memory handler while six
+   forced-code sweeps and two other runs were going. Cause: each core-level ngspice run holds about
+   2.7 GB (the macro 3.1 GB) with the kit's models, so eight of them exceed the machine's 24 GB.
+   Fix: ``make test`` runs signoff with 6 jobs (``SIGNOFF_JOBS``), and sweeps outside CI are run
+   with at most 6 jobs.
+
+Storage-node names differ between the schematic and the extracted column
+   The schematic column spells a storage node ``xcol3.x7.q``, its flat extraction ``xcol3.x7_q``.
+   An ``.ic`` on a node that is missing is only a warning in ngspice, but with a ``{vdd}`` value it
+   is a syntax error, and signoff voids a run on either. Fix: the macro and sweep benches read the
+   netlist they are given and spell the names as it does (scripts/netnames.tcl); the core deck
+   names the extracted column's labels.

@@ -3,13 +3,18 @@
 # the low supply, fast and hot at the low supply), and the drawn column at the slow and fast corners
 # with the passives the other way round; writes doc/records/crossings.md (generated) from what the
 # benches print, rows met or missed as signoff sim judges them
-# usage: tclsh scripts/crossings.tcl [-j JOBS]
+# usage: tclsh scripts/crossings.tcl [-j JOBS] [-core]
 set root [pwd]
 set jobs 2
+set core 0
+if {"-core" in $argv} {
+    set core 1
+    set argv [lsearch -all -inline -not -exact $argv -core]
+}
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-j" && [string is integer -strict [lindex $argv 1]]} {
     set jobs [lindex $argv 1]
 } elseif {[llength $argv]} {
-    puts stderr "crossings: usage: tclsh scripts/crossings.tcl ?-j JOBS?"
+    puts stderr "crossings: usage: tclsh scripts/crossings.tcl ?-j JOBS? ?-core?"
     exit 2
 }
 
@@ -19,13 +24,17 @@ set points {
     ss_1.62V_85C  signoff/sram.toml ss_cold {vdd=1.62 temp=85}
     ff_1.62V_85C  signoff/sram.toml ff_hot  {vdd=1.62 temp=85}
 }
-set benches {in_latch delay_line wl_decoder precharge write_driver sense_amp out_latch cell_snm cell_write core}
+# the timing block's shortest bench is the core bench, which holds about 3 GB: give -core to add it
+set benches {in_latch delay_line wl_decoder precharge write_driver sense_amp out_latch cell_snm cell_write}
 # passives against transistors: the drawn column's extraction with res and cap the other way round
 set passives {
     ss_cold_rc_low  signoff/column.toml ss_cold {res=low cap=low}
     ff_hot_rc_high  signoff/column.toml ff_hot  {res=high cap=high}
 }
 
+if {$core} {
+    lappend benches core
+}
 set runs {}
 foreach {label config corner at} $points {
     foreach bench $benches {

@@ -13,6 +13,15 @@ rows in `signoff/sram.toml`: at 18 to 25 CPU minutes a run it is too long for CI
 | calsweep_drift.csv | the supply and temperature drift pairs, the worst one marked |
 | calsweep.png | shmoo: code against point, pass or fail, the least split, the calibrated code framed |
 
+## State of the record
+
+The record in this folder holds the five corners on the present circuit (the drawn column
+extracted, the periphery as schematic), run together 6 at a time; `make calsweep` was stopped
+before its supply and temperature extremes to leave the machine to CI, so those seven points say
+"not run", calsweep_drift.csv has no measured pair, and its "worst" mark stands on a pair with no
+code. The logs of the ss_cold and sf_cold points were written again from their run folders'
+command.log after the driver had been stopped; their sweep tables are the runs' own.
+
 ## Running it
 
     make calsweep                          every point, 2 runs at a time

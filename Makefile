@@ -25,8 +25,10 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	  -o build/cells --netlist_filename $*.spice $<
 	@test -s $@
 
-size:
-	tclsh scripts/size.tcl $(PARAMS) cells/bitcell.sch
+# the rule, checked against the bitcell, with the drawn column's extracted wiring beside the hand terms
+size: column-layout column-lvs netlists
+	signoff extract signoff/column.toml column
+	tclsh scripts/size.tcl $(PARAMS) cells/bitcell.sch build/extracted/column.spice
 
 # device constants of the rule: dc sweeps at every corner, typed into the parameter file
 size-fit:

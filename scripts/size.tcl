@@ -651,7 +651,50 @@ proc size::compare_schematic {cell sizes} {
     return $lines
 }
 
-proc size::report {params result path} {
+# wiring capacitance of each named net in a capacitance-only extraction (Magic's C cards: a net's
+# own and its coupling capacitors, summed), in fF; an error for a missing file or net, or a C card
+# that does not read
+proc size::extracted_wiring {netlist nets} {
+    if {[catch {open $netlist} channel]} {
+        error "size: can't read the extraction $netlist"
+    }
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    set sums [dict create]
+    foreach net $nets {
+        dict set sums [string tolower $net] 0.0
+    }
+    set seen [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^c\S*\s} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        # a number with an optional SPICE scale letter (Magic writes plain exponents)
+        set scales {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+        if {[llength $words] < 4 || ![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]?)$} [lindex $words 3] -> number unit]
+                || ![string is double -strict $number] || ![dict exists $scales [string tolower $unit]]} {
+            error "size: a capacitor card of $netlist does not read: $line"
+        }
+        set value [expr {$number * [dict get $scales [string tolower $unit]]}]
+        foreach node [lrange $words 1 2] {
+            set node [string tolower $node]
+            if {[dict exists $sums $node]} {
+                dict set sums $node [expr {[dict get $sums $node] + 1e15 * $value}]
+                dict set seen $node 1
+            }
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $seen [string tolower $net]]} {
+            error "size: no capacitance on $net in $netlist"
+        }
+    }
+    return $sums
+}
+
+proc size::report {params result path {extracted {}}} {
     set k [dict get $params allowance_sigmas]
     set cell [dict get $result cell]
     set lines {}
@@ -685,9 +728,25 @@ proc size::report {params result path} {
     lappend lines [format "split over the corners %.1f to %.1f mV: pass-gate length %.2f um puts this spread at the geometric centre of the window (margin x%.2f each way)" \
         [dict get $result split_low] [dict get $result split_high] [dict get $cell pass_length] [dict get $result score]]
     lappend lines ""
-    foreach {symbol key} {C_bit bitline_terms C_word wordline_terms} {
+    foreach {symbol key wire} {C_bit bitline_terms "bitline wire" C_word wordline_terms "wordline wire"} {
         set terms [dict get $result $key]
-        lappend lines [format "%-6s = %.1f fF by hand at tt; extracted: not drawn yet" $symbol [total $terms]]
+        if {![dict size $extracted]} {
+            lappend lines [format "%-6s = %.1f fF by hand at tt; extracted: not drawn yet" $symbol [total $terms]]
+        } else {
+            # the drawn wire in place of the hand wire term; devices stay as counted by hand
+            set drawn [dict get $extracted $key]
+            set hand_wire {}
+            foreach {label value text} $terms {
+                if {$label eq $wire} {
+                    set hand_wire $value
+                }
+            }
+            if {$hand_wire eq ""} {
+                error "size: no '$wire' term to set the drawn wire against"
+            }
+            lappend lines [format "%-6s = %.1f fF by hand at tt; extracted: %.1f fF (the drawn wire %.2f fF in place of %.2f fF by hand)" \
+                $symbol [total $terms] [expr {[total $terms] - $hand_wire + $drawn}] $drawn $hand_wire]
+        }
         foreach {label value text} $terms {
             lappend lines [format "  %-17s %6.2f fF  %s" $label $value $text]
         }
@@ -704,14 +763,24 @@ proc size::check {params result} {
 }
 
 proc size::main {argv} {
-    if {[llength $argv] < 1 || [llength $argv] > 2} {
-        error "usage: tclsh scripts/size.tcl PARAMETER-FILE ?BITCELL-SCHEMATIC?"
+    if {[llength $argv] < 1 || [llength $argv] > 3} {
+        error "usage: tclsh scripts/size.tcl PARAMETER-FILE ?BITCELL-SCHEMATIC? ?COLUMN-EXTRACTION?"
     }
     set path [lindex $argv 0]
     set params [load $path]
     set result [derive $params]
-    puts [report $params $result $path]
-    if {[llength $argv] == 2} {
+    set extracted {}
+    if {[llength $argv] == 3} {
+        # the drawn column: the larger of the two bitlines with its sense node, and one column's share of a wordline
+        # times the columns plus the wire from the drivers to the first column
+        # (the bitline's wire and the wire of its sense node, which isolation joins to it in a read)
+        set wiring [extracted_wiring [lindex $argv 2] {BL BLB SO SOB WL15}]
+        set extracted [dict create \
+            bitline_terms [expr {max([dict get $wiring bl] + [dict get $wiring so], [dict get $wiring blb] + [dict get $wiring sob])}] \
+            wordline_terms [expr {[dict get $params columns] * [dict get $wiring wl15] + [dict get $params wordline_run] * [dict get $params wire_capacitance]}]]
+    }
+    puts [report $params $result $path $extracted]
+    if {[llength $argv] >= 2} {
         set schematic [lindex $argv 1]
         set differences [compare_schematic [dict get $result cell] [schematic_sizes $schematic]]
         puts ""

@@ -443,4 +443,31 @@ test size-bad-10 "a schematic that is not there fails" -body {
     list $status [string match "*schematic * not found" $output]
 } -result {1 1}
 
+# the drawn column's wiring
+test size-extracted-1 "wiring sums each net's own and coupling capacitors, names in any case, continuation lines joined" -body {
+    set path [write_case size_extracted.spice "* made-up extraction\n.subckt column BL BLB WL15 VSS\nC1 BL VSS 1.5e-15\nCw2 bl BLB 0.25f\nC3 WL15\n+ VSS 2e-15\nC4 SO VSS 3e-15\nM1 BL WL15 x VSS nfet w=1 l=1\n.ends\n"]
+    set sums [size::extracted_wiring $path {BL BLB WL15 SO}]
+    lmap net {bl blb wl15 so} {format %.3f [dict get $sums $net]}
+} -result {1.750 0.250 2.000 3.000}
+
+test size-extracted-2 "a missing net, a garbled capacitor card and a missing file fail" -body {
+    set good "* made-up extraction\nC1 BL VSS 1e-15\n"
+    set missing_net [catch {size::extracted_wiring [write_case size_extracted_nonet.spice $good] {BL BLB}} m1]
+    set garbled [catch {size::extracted_wiring [write_case size_extracted_garbled.spice "$good\nC2 BLB VSS big\n"] {BL BLB}} m2]
+    set missing_file [catch {size::extracted_wiring [file join $case::folder no_such_extraction.spice] {BL}} m3]
+    list $missing_net [string match "*no capacitance on BLB*" $m1] $garbled [string match "*does not read*" $m2] \
+        $missing_file [string match "*can't read*" $m3]
+} -result {1 1 1 1 1 1}
+
+test size-extracted-3 "the report sets the drawn wire in place of the hand wire term" -body {
+    set params [size::load $kit_path]
+    set result [size::derive $params]
+    set text [size::report $params $result $kit_path [dict create bitline_terms 20.0 wordline_terms 30.0]]
+    set hand 0
+    foreach {label value note} [dict get $result bitline_terms] {set hand [expr {$hand + $value}]}
+    foreach {label value note} [dict get $result bitline_terms] {if {$label eq "bitline wire"} {set wire $value}}
+    regexp {C_bit += [0-9.]+ fF by hand at tt; extracted: ([0-9.]+) fF} $text -> shown
+    expr {abs($shown - ($hand - $wire + 20.0)) < 0.06}
+} -result 1
+
 cleanupTests

@@ -202,3 +202,9 @@ Storage-node names differ between the schematic and the extracted column
    is a syntax error, and signoff voids a run on either. Fix: the macro and sweep benches read the
    netlist they are given and spell the names as it does (scripts/netnames.tcl); the core deck
    names the extracted column's labels.
+
+Macro on extracted columns past its time-out
+   In CI on a clean clone, all six first macro runs on 16 extracted columns (6 at once) were
+   stopped by the bench's 40-minute time-out; the schematic column's run takes about 25 minutes.
+   Not fixed: CI's core-level benches take the column's own level, the move onto the extraction is
+   on the pending list, and the macro's CPU time is the next thing to cut.

@@ -24,7 +24,7 @@ column, code 15).
  |  timing: PCLK, WLENB, WDEN, SAE, ISO, ACC_OFF, PRE_B      in_latch x26                 |
  |  wl_decoder (predecode gated by WLENB) --WL[15:0]--> 16 x 16 bitcells                  |
  |  delay_line (head, 16 taps, 4-bit mux, reads only) --TAP--> SAE, --TAPB--> WLENB       |
- |  16 drawn columns (extracted): bitcells, precharge and equaliser, write driver,        |
+ |  16 columns (the drawn column's level): bitcells, precharge and equaliser, write driver,|
  |  sense_amp (latch, PMOS isolation); out_latch at the core level --> Q                  |
  +----------------------------------------------------------------------------------------+
 ```
@@ -39,10 +39,11 @@ buffers are transistors and are counted.
 ## Results
 
 "CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml` leaves its
-table in build/signoff/sram/spec/; the bench named beside each figure made it. The columns of the
-core are the drawn critical column, extracted (capacitance only), with the periphery as schematic;
-figures marked "schematic" come from runs made before the core moved onto the drawn column. The
-read-path model is not built yet.
+table in build/signoff/sram/spec/; the bench named beside each figure made it. The forced-code sweeps
+of `make calsweep` ran the core on the drawn critical column, extracted (capacitance only), with the
+periphery as schematic. CI's core-level benches take the column's own level (schematic, no wire loads
+inside the columns): a macro run on 16 extracted columns went past its 40-minute time-out in CI, so
+that move is still open (signoff/pending). The read-path model is not built yet.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|

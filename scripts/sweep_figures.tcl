@@ -376,49 +376,24 @@ proc sweep::window {first} {
 # record that is missing or garbled, or that has no such row or more than one, fails.
 proc sweep::recorded_first {path process vdd temp} {
     variable codes
-    if {![file readable $path]} {
-        error "sweep: no readable record $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set lines [lsearch -all -inline -not -glob $lines #*]
-    if {![llength $lines]} {
-        error "sweep: $path holds no table"
-    }
-    set header [split [lindex $lines 0] ,]
-    foreach field {process vdd temp status first_pass_code} {
-        if {$field ni $header} {
-            error "sweep: $path has no column $field"
-        }
-    }
-    if {[llength $lines] < 2} {
+    set rows [sweep::csv_rows $path {process vdd temp status first_pass_code}]
+    if {![llength $rows]} {
         error "sweep: $path holds no points"
     }
     set found {}
     set other {}
-    set number 0
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set values [split $line ,]
-        if {[llength $values] != [llength $header]} {
-            error "sweep: $path point $number has [llength $values] fields, not [llength $header]"
-        }
-        set row [dict create]
-        foreach name $header value $values {
-            dict set row $name $value
-        }
+    foreach {number row} $rows {
         foreach field {vdd temp} {
             if {![string is double -strict [dict get $row $field]]} {
-                error "sweep: $path point $number: $field '[dict get $row $field]' is not a number"
+                error "sweep: $path line $number: $field '[dict get $row $field]' is not a number"
             }
         }
         set code [dict get $row first_pass_code]
         if {$code ne "" && (![string is integer -strict $code] || $code < 0 || $code >= $codes)} {
-            error "sweep: $path point $number: first_pass_code '$code' is no code 0..[expr {$codes - 1}]"
+            error "sweep: $path line $number: first_pass_code '$code' is no code 0..[expr {$codes - 1}]"
         }
         if {[dict get $row status] eq ""} {
-            error "sweep: $path point $number has no status"
+            error "sweep: $path line $number has no status"
         }
         if {[dict get $row process] ne $process || [dict get $row vdd] != $vdd || [dict get $row temp] != $temp} {
             continue
@@ -506,32 +481,36 @@ proc sweep::csv_lines {reads {prefix {}}} {
     return $lines
 }
 
-# a CSV table of reads written by sweep::csv_lines, after any lines starting with #: a list of
-# dicts (empty fields left out); every line must have the header's fields and the sweep's fields
-# must all be there
-proc sweep::csv_read {path} {
-    variable fields
+# the rows of a CSV table: the lines after any blank lines and lines starting with # at its head, the
+# first of them a header of field names that must hold each of required. A list of line numbers
+# (counted in the file) and rows in turn, each row a dict of every field of the header (an empty
+# field as ""). A missing file, no header, a missing column, or a line with more or fewer fields
+# than the header fails.
+proc sweep::csv_rows {path required} {
     if {![file readable $path]} {
         error "sweep: no readable file $path"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
+    set lines [split [string trimright [read $channel]] \n]
     close $channel
-    while {[llength $lines] && [string index [lindex $lines 0] 0] eq "#"} {
-        set lines [lrange $lines 1 end]
+    set number 0
+    foreach line $lines {
+        if {[string trim $line] ne "" && [string index $line 0] ne "#"} {
+            break
+        }
+        incr number
     }
-    if {![llength $lines]} {
+    if {$number == [llength $lines]} {
         error "sweep: $path holds no table"
     }
-    set header [split [lindex $lines 0] ,]
-    foreach field $fields {
+    set header [split [lindex $lines $number] ,]
+    foreach field $required {
         if {$field ni $header} {
             error "sweep: $path has no column $field"
         }
     }
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
+    foreach line [lrange $lines [incr number] end] {
         incr number
         set values [split $line ,]
         if {[llength $values] != [llength $header]} {
@@ -539,25 +518,41 @@ proc sweep::csv_read {path} {
         }
         set row [dict create]
         foreach name $header value $values {
+            dict set row $name $value
+        }
+        lappend rows $number $row
+    }
+    return $rows
+}
+
+# a CSV table of reads written by sweep::csv_lines, read by sweep::csv_rows: a list of dicts (empty
+# fields left out); the sweep's fields must all be there, each a number but the word, and every
+# read must have its code, word, errors and pass
+proc sweep::csv_read {path} {
+    variable fields
+    set reads {}
+    foreach {number row} [sweep::csv_rows $path $fields] {
+        set read [dict create]
+        dict for {name value} $row {
             if {$value eq ""} {
                 continue
             }
             if {$name in $fields && $name ne "word" && ![string is double -strict $value]} {
                 error "sweep: $path line $number: $name '$value' is not a number"
             }
-            dict set row $name $value
+            dict set read $name $value
         }
         foreach name {code word errors pass} {
-            if {![dict exists $row $name]} {
+            if {![dict exists $read $name]} {
                 error "sweep: $path line $number has no $name"
             }
         }
-        lappend rows $row
+        lappend reads $read
     }
-    if {![llength $rows]} {
+    if {![llength $reads]} {
         error "sweep: $path holds no reads"
     }
-    return $rows
+    return $reads
 }
 
 # the corners of a limits file: a list of dicts name process vdd temp, from its [[corner]] tables
@@ -782,31 +777,10 @@ proc sweep::forced {table columns ops vdd planned code {width 16} {bit 15}} {
 # the worst pair of a drift record (calsweep_drift.csv): a dict of its fields; exactly one line
 # must be marked worst, and its process, both extremes and its code must be there
 proc sweep::recorded_worst {path} {
-    if {![file readable $path]} {
-        error "sweep: no readable file $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set lines [lsearch -all -inline -not -glob $lines #*]
-    set header [split [lindex $lines 0] ,]
-    foreach field {process from_vdd from_temp code to_vdd to_temp worst} {
-        if {$field ni $header} {
-            error "sweep: $path has no column $field"
-        }
-    }
     set found {}
-    foreach line [lrange $lines 1 end] {
-        set values [split $line ,]
-        if {[llength $values] != [llength $header]} {
-            error "sweep: $path: '$line' has [llength $values] fields, not [llength $header]"
-        }
-        set row [dict create]
-        foreach name $header value $values {
-            dict set row $name $value
-        }
+    foreach {number row} [sweep::csv_rows $path {process from_vdd from_temp code to_vdd to_temp worst}] {
         if {[dict get $row worst] ni {0 1}} {
-            error "sweep: $path: worst is '[dict get $row worst]', not 0 or 1"
+            error "sweep: $path line $number: worst is '[dict get $row worst]', not 0 or 1"
         }
         if {[dict get $row worst]} {
             lappend found $row

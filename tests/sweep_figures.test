@@ -333,7 +333,7 @@ test record-2 {the same point in the other order of the rows} -body {
 
 test record-3 {a missing record fails} -body {
     sweep::recorded_first /nonexistent/calsweep_points.csv tt 1.8 25
-} -returnCodes error -match glob -result {*no readable record*}
+} -returnCodes error -result {sweep: no readable file /nonexistent/calsweep_points.csv}
 
 test record-4 {a point with no row fails} -body {
     sweep::recorded_first [makeFile $points points.csv] ff 1.98 85
@@ -364,7 +364,7 @@ test record-8 {a garbled record fails: short line, no number, no code, no column
     catch {sweep::recorded_first [makeFile [join [lrange $lines 0 1] \n] points.csv] tt 1.8 25} problem
     lappend out rows $problem
     string map [list [file join [temporaryDirectory] points.csv] RECORD] $out
-} -result {short {sweep: RECORD point 1 has 9 fields, not 10} vdd {sweep: RECORD point 2: vdd '1.6x' is not a number} code {sweep: RECORD point 2: first_pass_code '7.5' is no code 0..15} big {sweep: RECORD point 2: first_pass_code '16' is no code 0..15} status {sweep: RECORD point 4 has no status} column {sweep: RECORD has no column first_pass_code} rows {sweep: RECORD holds no points}}
+} -result {short {sweep: RECORD line 3 has 9 fields, not 10} vdd {sweep: RECORD line 4: vdd '1.6x' is not a number} code {sweep: RECORD line 4: first_pass_code '7.5' is no code 0..15} big {sweep: RECORD line 4: first_pass_code '16' is no code 0..15} status {sweep: RECORD line 6 has no status} column {sweep: RECORD has no column first_pass_code} rows {sweep: RECORD holds no points}}
 
 # the reads of the codes low..high only, as the short sweep makes them
 proc within {reads low high} {
@@ -447,7 +447,7 @@ test bench-1 {the short bench: a point with no ok row exits non-zero, saying why
 
 test bench-2 {the short bench: a missing record exits non-zero} -body {
     short_bench /nonexistent/calsweep_points.csv
-} -result {1 {sweep: no readable record /nonexistent/calsweep_points.csv}}
+} -result {1 {sweep: no readable file /nonexistent/calsweep_points.csv}}
 
 test bench-3 {the bench takes short and a record, nothing else} -body {
     short_bench [list points.csv extra]
@@ -463,9 +463,9 @@ test csv-1 {the table reads back as it was written, absent figures absent} -body
     list [llength $back] [lindex $back 0] [dict get [lindex $back 13] dv_bl_mv]
 } -result {32 {corner tt vdd 1.8 code 0 word 0xAAAA clk_wl_ps 1000 clk_sae_ps 900 dv_bl_mv -300 dv_so_mv -150 swing_mv 400 access_ns 1.5 errors 3 pass 0} 70}
 
-test csv-2 {a line with a field too few fails} -body {
-    sweep::csv_read [makeFile "[join [sweep::csv_lines [fake {6}]] \n]\n3,0xAAAA" reads.csv]
-} -returnCodes error -match glob -result {*has 2 fields*}
+test csv-2 {a line with fields too few fails, named by its line in the file} -body {
+    sweep::csv_read [makeFile "# test\n[join [sweep::csv_lines [fake {6}]] \n]\n3,0xAAAA" reads.csv]
+} -returnCodes error -match glob -result {*reads.csv line 35 has 2 fields, not 12}
 
 test csv-3 {a figure that is no number fails} -body {
     set lines [sweep::csv_lines [fake {6}]]
@@ -479,7 +479,32 @@ test csv-4 {a table without a column of the sweep fails} -body {
 
 test csv-5 {a missing file fails} -body {
     sweep::csv_read /nonexistent/reads.csv
-} -returnCodes error -match glob -result {*no readable file*}
+} -returnCodes error -result {sweep: no readable file /nonexistent/reads.csv}
+
+test csv-6 {a file of comments only holds no table, and a header alone no reads} -body {
+    set out {}
+    foreach text [list "# test\n\n" "# test\n[lindex [sweep::csv_lines {}] 0]\n"] {
+        catch {sweep::csv_read [makeFile $text reads.csv]} problem
+        lappend out [string map [list [file join [temporaryDirectory] reads.csv] TABLE] $problem]
+    }
+    set out
+} -result {{sweep: TABLE holds no table} {sweep: TABLE holds no reads}}
+
+# the reader under all the CSV tables: rows by their line in the file, empty fields kept
+test csv-7 {the rows of a table with their line numbers, comments and blank lines at its head passed over} -body {
+    sweep::csv_rows [makeFile "# one\n\n# two\na,b,c\n1,,x\n,2,\n" rows.csv] {c a}
+} -result {5 {a 1 b {} c x} 6 {a {} b 2 c {}}}
+
+test csv-8 {the reader fails on a missing file, a missing column and a line with too many fields} -body {
+    set out {}
+    catch {sweep::csv_rows /nonexistent/rows.csv {a}} problem
+    lappend out $problem
+    catch {sweep::csv_rows [makeFile "a,b\n1,2\n" rows.csv] {a c}} problem
+    lappend out $problem
+    catch {sweep::csv_rows [makeFile "a,b\n1,2\n1,2,3\n" rows.csv] {a}} problem
+    lappend out $problem
+    string map [list [file join [temporaryDirectory] rows.csv] TABLE] $out
+} -result {{sweep: no readable file /nonexistent/rows.csv} {sweep: TABLE has no column c} {sweep: TABLE line 3 has 3 fields, not 2}}
 
 set limits {kind = "models"
 [[corner]]
@@ -636,12 +661,20 @@ test recorded-4 {a worst pair without a code fails} -body {
     sweep::recorded_worst [makeFile [string map {-40,11, -40,,} $drift] drift.csv]
 } -returnCodes error -match glob -result {*has no code*}
 
-test recorded-5 {a short line fails} -body {
+test recorded-5 {a short line fails, named by its line in the file} -body {
     sweep::recorded_worst [makeFile [string map {,140.5,0 ,0} $drift] drift.csv]
-} -returnCodes error -match glob -result {*has 9 fields, not 10*}
+} -returnCodes error -match glob -result {*drift.csv line 3 has 9 fields, not 10}
 
 test recorded-6 {a missing record fails} -body {
     sweep::recorded_worst /nonexistent/drift.csv
-} -returnCodes error -match glob -result {*no readable file*}
+} -returnCodes error -result {sweep: no readable file /nonexistent/drift.csv}
+
+test recorded-7 {a record without the worst column fails} -body {
+    sweep::recorded_worst [makeFile [string map {,worst ,mark} $drift] drift.csv]
+} -returnCodes error -match glob -result {*drift.csv has no column worst}
+
+test recorded-8 {a worst mark other than 0 or 1 fails} -body {
+    sweep::recorded_worst [makeFile [string map {140.5,0 140.5,yes} $drift] drift.csv]
+} -returnCodes error -match glob -result {*drift.csv line 3: worst is 'yes', not 0 or 1}
 
 cleanupTests

@@ -398,20 +398,10 @@ proc split::cumulative {times values} {
 
 # the integral from the first sample to time, from the running integral
 proc split::integral_at {times values sums time} {
-    set count [llength $times]
     if {$time < [lindex $times 0] || $time > [lindex $times end]} {
         error "split: time $time lies outside the waveform"
     }
-    set low 0
-    set high [expr {$count - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    lassign [waves::bracket $times $time] low high
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set v0 [lindex $values $low]

@@ -74,13 +74,11 @@ proc waves::crossings {times values level direction {from -1e30} {to 1e30}} {
     return $found
 }
 
-proc waves::value_at {times values time} {
-    set count [llength $times]
-    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
-        error "waves: time $time lies outside the table"
-    }
+# the samples low and high (low + 1, or both the one sample) of a rising time axis between which time
+# lies, found by halving; time must lie within the axis
+proc waves::bracket {times time} {
     set low 0
-    set high [expr {$count - 1}]
+    set high [expr {[llength $times] - 1}]
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         if {[lindex $times $middle] <= $time} {
@@ -89,6 +87,14 @@ proc waves::value_at {times values time} {
             set high $middle
         }
     }
+    return [list $low $high]
+}
+
+proc waves::value_at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "waves: time $time lies outside the table"
+    }
+    lassign [waves::bracket $times $time] low high
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set v0 [lindex $values $low]

@@ -60,6 +60,11 @@ test value-2 {a time outside the table fails} -body {
     waves::value_at {0 1 2} {0 2 0} 3
 } -returnCodes error -match glob -result {*outside*}
 
+test bracket-1 {the samples either side of a time: between, on a sample, at both ends, one sample} -body {
+    list [waves::bracket {0 1 2 3 4} 2.5] [waves::bracket {0 1 2 3 4} 1] [waves::bracket {0 1 2 3 4} 0] \
+        [waves::bracket {0 1 2 3 4} 4] [waves::bracket {5} 5]
+} -result {{2 3} {1 2} {0 1} {3 4} {0 0}}
+
 test minimum-1 {the least value inside a window, ends interpolated} -body {
     list [waves::minimum {0 1 2 3} {1 0.2 0.4 1} 0.5 2.5] [format %.6g [waves::minimum {0 1 2 3} {1 0.2 0.4 1} 1.5 2.5]]
 } -result {0.2 0.3}

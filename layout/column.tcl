@@ -517,6 +517,39 @@ proc bar {g1 g2 l ye y x {mcon 0}} {
     pcon $x $y $mcon
 }
 
+# the upper row of one type of the sense amplifier's cross quad, over the lower row drawn at yb
+# (gate edges in lower), fingers f wide and l long, and the latch gates of both: in the lower row,
+# fingers first and first + 1 to SO and the next two to SOB, on a line gap above it; in the upper
+# row, crossed, first and first + 1 to SOB on a line gap below it and the next two down to SO at the
+# join line, steps pitches above the lower line and a pitch below the upper one. A list of the
+# lower line's height, the join line's and the upper row's centre.
+proc latch_rows {dtype ctype x0 fingers yb lower first f l gap steps pitch x_so x_sob} {
+    global row_g
+    set y_pb [expr {$yb + $f / 2 + $gap}]
+    set y_t2 $y_pb
+    for {set i 0} {$i < $steps} {incr i} {
+        set y_t2 [expr {$y_t2 + $pitch}]
+    }
+    set y_pa [expr {$y_t2 + $pitch}]
+    set ya [expr {$y_pa + $gap + $f / 2}]
+    set ye [expr {$yb + $f / 2}]
+    bar [lindex $lower $first] [lindex $lower [expr {$first + 1}]] $l $ye $y_pb $x_so 1
+    vpad $x_so $y_pb
+    bar [lindex $lower [expr {$first + 2}]] [lindex $lower [expr {$first + 3}]] $l $ye $y_pb $x_sob 1
+    vpad $x_sob $y_pb
+
+    mos_row $dtype $ctype $x0 $ya $fingers
+    set upper $row_g
+    set ye [expr {$ya - $f / 2}]
+    bar [lindex $upper $first] [lindex $upper [expr {$first + 1}]] $l $ye $y_pa $x_so 1
+    track $x_so $x_sob $y_pa 0.145 0.16
+    vpad $x_sob $y_pa
+    bar [lindex $upper [expr {$first + 2}]] [lindex $upper [expr {$first + 3}]] $l $ye $y_pa $x_sob
+    strip $x_sob $y_pa [expr {$y_t2 - 0.085}]
+    link $x_sob $x_so $y_t2
+    return [list $y_pb $y_t2 $ya]
+}
+
 proc draw_sense_amp {} {
     global bit_w edge iso_w iso_l lp_w lp_l ln_w ln_l tail_w tail_l pw_x0 pw_x1
     global x_bl x_blb x_vdd x_vss x_vssr row_x row_g
@@ -562,27 +595,8 @@ proc draw_sense_amp {} {
     link $n3 $x_sob $y_c2
 
     # n channel: lower row's gates to their own line, tail join, upper row's gates across
-    set y_pb [expr {$yb + $nf / 2 + 0.28}]
+    lassign [latch_rows ndiff ndc $nx0 $nrow $yb $nb_g 2 $nf $ln_l 0.28 2 $pitch $x_so $x_sob] y_pb y_t2 ya
     set y_tail [expr {$y_pb + $pitch}]
-    set y_t2 [expr {$y_tail + $pitch}]
-    set y_pa [expr {$y_t2 + $pitch}]
-    set ya [expr {$y_pa + 0.28 + $nf / 2}]
-    set ye [expr {$yb + $nf / 2}]
-    bar [lindex $nb_g 2] [lindex $nb_g 3] $ln_l $ye $y_pb $x_so 1
-    vpad $x_so $y_pb
-    bar [lindex $nb_g 4] [lindex $nb_g 5] $ln_l $ye $y_pb $x_sob 1
-    vpad $x_sob $y_pb
-
-    mos_row ndiff ndc $nx0 $ya $nrow
-    set na_x $row_x
-    set na_g $row_g
-    set ye [expr {$ya - $nf / 2}]
-    bar [lindex $na_g 2] [lindex $na_g 3] $ln_l $ye $y_pa $x_so 1
-    track $x_so $x_sob $y_pa 0.145 0.16
-    vpad $x_sob $y_pa
-    bar [lindex $na_g 4] [lindex $na_g 5] $ln_l $ye $y_pa $x_sob
-    strip $x_sob $y_pa [expr {$y_t2 - 0.085}]
-    link $x_sob $x_so $y_t2
 
     foreach x [list $n2 $n4 $n6] {
         strip $x $yb $ya
@@ -633,25 +647,7 @@ proc draw_sense_amp {} {
     link $p2 $x_sob $y_d2
 
     # p channel
-    set y_pb [expr {$yb + $pf / 2 + 0.32}]
-    set y_t2 [expr {$y_pb + $pitch}]
-    set y_pa [expr {$y_t2 + $pitch}]
-    set ya [expr {$y_pa + 0.32 + $pf / 2}]
-    set ye [expr {$yb + $pf / 2}]
-    bar [lindex $pb_g 1] [lindex $pb_g 2] $lp_l $ye $y_pb $x_so 1
-    vpad $x_so $y_pb
-    bar [lindex $pb_g 3] [lindex $pb_g 4] $lp_l $ye $y_pb $x_sob 1
-    vpad $x_sob $y_pb
-
-    mos_row pdiff pdc $px0 $ya $prow
-    set pa_g $row_g
-    set ye [expr {$ya - $pf / 2}]
-    bar [lindex $pa_g 1] [lindex $pa_g 2] $lp_l $ye $y_pa $x_so 1
-    track $x_so $x_sob $y_pa 0.145 0.16
-    vpad $x_sob $y_pa
-    bar [lindex $pa_g 3] [lindex $pa_g 4] $lp_l $ye $y_pa $x_sob
-    strip $x_sob $y_pa [expr {$y_t2 - 0.085}]
-    link $x_sob $x_so $y_t2
+    lassign [latch_rows pdiff pdc $px0 $prow $yb $pb_g 1 $pf $lp_l 0.32 1 $pitch $x_so $x_sob] y_pb y_t2 ya
     foreach x [list $p0 $p1 $p3 $p5 $p6] {
         strip $x $yb $ya
     }

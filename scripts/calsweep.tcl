@@ -188,10 +188,10 @@ foreach point $points {
 }
 
 if {$gather} {
-    set commit [join [lsort -unique $made_at] " and "]
+    set commit [expr {[llength $made_at] ? [join [lsort -unique $made_at] " and "] : "none (no run gathered)"}]
 }
 set stamp "[clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit"
-set covered "[llength $points] of $all points"
+set covered [sweep::coverage $gathered $all]
 set source "make calsweep (scripts/calsweep.tcl, benches/sweep.tcl through signoff sim sweep --samples 0)"
 file mkdir $records
 
@@ -252,22 +252,13 @@ set worst ""
 if {[llength $pairs]} {
     set worst [sweep::worst_pair $pairs]
 }
-set fields {process from_vdd from_temp code to_vdd to_temp pass errors dv_mv}
-lappend lines [join [concat $fields worst] ,]
-foreach pair $pairs {
-    set line {}
-    foreach field $fields {
-        lappend line [expr {[dict exists $pair $field] ? [number [dict get $pair $field]] : ""}]
-    }
-    lappend line [expr {$pair eq $worst}]
-    lappend lines [join $line ,]
-}
+lappend lines {*}[sweep::drift_lines $pairs]
 set channel [open [file join $records calsweep_drift.csv] w]
 puts $channel [join $lines \n]
 close $channel
 
 # the shmoo: a row a point, a column a code; green where both words read right, red where not, grey
-# where the run failed; the least split over both words in each cell, the calibrated code framed
+# where the run failed or did not run; the least split over both words in each cell, the calibrated code framed
 set cell 56
 set row 24
 set left 190
@@ -285,7 +276,7 @@ foreach point $gathered {
     lappend draw -fill black -draw "text 8,[expr {$y + 17}] '[dict get $point corner] [dict get $point vdd] V [dict get $point temp] C'"
     if {![dict exists $point reads]} {
         lappend draw -fill #c8c8c8 -draw "rectangle $left,$y [expr {$left + 16 * $cell}],[expr {$y + $row - 2}]" \
-            -fill black -draw "text [expr {$left + 8}],[expr {$y + 17}] 'run failed'"
+            -fill black -draw "text [expr {$left + 8}],[expr {$y + 17}] '[expr {[dict get $point status] eq "not run" ? "not run" : "run failed"}]'"
         incr y $row
         continue
     }
@@ -346,6 +337,8 @@ foreach pair $pairs {
 }
 if {$worst ne ""} {
     puts "worst pair: [dict get $worst process], calibrated at [dict get $worst from] extreme, read at the [dict get $worst to] one"
+} elseif {[llength $pairs]} {
+    puts "worst pair: none (no pair was measured)"
 } else {
     puts "worst pair: none (no process has both extremes in this run)"
 }

@@ -703,24 +703,74 @@ proc sweep::drift_pairs {points} {
     return $pairs
 }
 
-# the worst pair: one that could not be formed or measured first, then a failing one, then the least
-# split; ties keep the first
+# the worst of the measured pairs, those whose code was read at the other extreme (with a pass): a
+# failing one first, then one whose split could not be measured, then the least split; ties keep the
+# first. A pair that could not be formed or measured is never chosen: "" when no pair is measured.
 proc sweep::worst_pair {pairs} {
+    if {![llength $pairs]} {
+        error "sweep: no drift pairs"
+    }
     set worst ""
     set worstKey ""
     foreach pair $pairs {
-        set key [list [expr {[dict exists $pair pass] ? 1 : 0}] [expr {[dict exists $pair dv_mv] ? 1 : 0}] \
-            [expr {[dict exists $pair pass] ? [dict get $pair pass] : 0}] \
+        if {![dict exists $pair pass]} {
+            continue
+        }
+        set key [list [dict get $pair pass] [expr {[dict exists $pair dv_mv] ? 1 : 0}] \
             [expr {[dict exists $pair dv_mv] ? [dict get $pair dv_mv] : 0}]]
         if {$worst eq "" || [sweep::before $key $worstKey]} {
             set worst $pair
             set worstKey $key
         }
     }
-    if {$worst eq ""} {
-        error "sweep: no drift pairs"
-    }
     return $worst
+}
+
+# the drift record's table as CSV lines (a header, then a line a pair); absent figures are empty
+# fields, and worst is 1 on the pair that sweep::worst_pair picks, on none where no pair is measured
+proc sweep::drift_lines {pairs} {
+    set fields {process from_vdd from_temp code to_vdd to_temp pass errors dv_mv}
+    set worst [expr {[llength $pairs] ? [sweep::worst_pair $pairs] : ""}]
+    set lines [list [join [concat $fields worst] ,]]
+    foreach pair $pairs {
+        set line {}
+        foreach field $fields {
+            set value [expr {[dict exists $pair $field] ? [dict get $pair $field] : ""}]
+            if {[string is double -strict $value] && ![string is integer -strict $value]} {
+                set value [format %.6g $value]
+            }
+            lappend line $value
+        }
+        lappend line [expr {$pair eq $worst}]
+        lappend lines [join $line ,]
+    }
+    return $lines
+}
+
+# the points of a calsweep for its records' headers: how many of those asked for ran (any status
+# but "not run"), how many of those failed, and the sweep's whole count where fewer were asked for
+proc sweep::coverage {points all} {
+    set ran 0
+    set failed 0
+    foreach point $points {
+        set status [dict get $point status]
+        if {$status eq "not run"} {
+            continue
+        }
+        incr ran
+        if {$status ne "ok"} {
+            incr failed
+        }
+    }
+    set text "$ran of [llength $points] points ran"
+    if {$failed} {
+        append text ", $failed of them failed"
+    }
+    if {[llength $points] < $all} {
+        # no quote marks: the text is drawn in the shmoo's footer, inside magick's quotes
+        append text " (the sweep has $all points, [llength $points] of them asked for)"
+    }
+    return $text
 }
 
 proc sweep::before {a b} {
@@ -785,6 +835,9 @@ proc sweep::recorded_worst {path} {
         if {[dict get $row worst]} {
             lappend found $row
         }
+    }
+    if {![llength $found]} {
+        error "sweep: $path marks 0 pairs worst, not one (no pair was measured)"
     }
     if {[llength $found] != 1} {
         error "sweep: $path marks [llength $found] pairs worst, not one"

@@ -588,11 +588,60 @@ test drift-3 {among passing pairs the least split is worst, in both orders} -bod
     list [dict get [sweep::worst_pair $pairs] process] [dict get [sweep::worst_pair [lreverse $pairs]] process]
 } -result {ss ss}
 
-test drift-4 {a pair with no passing code at its source is worst} -body {
+test drift-4 {a pair with no passing code at its source is never worst, in both orders} -body {
+    # ss high finds no code, so its pair is not measured; ss low's code 8 fails at ss high
     set points [concat [process tt [fake [range 6 15]] [fake [range 8 15]]] [process ss [fake {}] [fake [range 6 15]]]]
-    set worst [sweep::worst_pair [sweep::drift_pairs $points]]
-    list [dict get $worst process] [dict get $worst from] [dict exists $worst code]
-} -result {ss high 0}
+    set pairs [sweep::drift_pairs $points]
+    lmap order [list $pairs [lreverse $pairs]] {
+        set worst [sweep::worst_pair $order]
+        list [dict get $worst process] [dict get $worst from] [dict get $worst code] [dict get $worst pass] [dict get $worst dv_mv]
+    }
+} -result {{ss low 8 0 180} {ss low 8 0 180}}
+
+test drift-6 {a pair whose target never ran has a code but no figures, and is never worst, in both orders} -body {
+    # ss low never ran: ss high's code 8 has nowhere to be read, and ss low gives no code
+    set points [concat [process tt [fake [range 6 15]] [fake [range 9 15] {0xAAAA 40 0x5555 30}]] \
+        [list [dict create process ss extreme high vdd 1.98 temp 85 reads [fake [range 6 15]]] \
+            [dict create process ss extreme low vdd 1.62 temp -40]]]
+    set pairs [sweep::drift_pairs $points]
+    set out [list [lmap pair $pairs {dict keys $pair}]]
+    foreach order [list $pairs [lreverse $pairs]] {
+        set worst [sweep::worst_pair $order]
+        lappend out [list [dict get $worst process] [dict get $worst from] [dict get $worst pass] [dict get $worst dv_mv]]
+    }
+    set out
+} -result {{{process from to from_vdd from_temp to_vdd to_temp code pass errors dv_mv} {process from to from_vdd from_temp to_vdd to_temp code pass errors dv_mv} {process from to from_vdd from_temp to_vdd to_temp code} {process from to from_vdd from_temp to_vdd to_temp}} {tt high 0 90} {tt high 0 90}}
+
+test drift-7 {among measured pairs a failing one is worst, whatever its split, in both orders} -body {
+    set pairs [list [dict create process tt from high to low code 8 pass 1 dv_mv 20] [dict create process ss from low to high code 9] \
+        [dict create process ff from low to high code 7 pass 0 errors 2 dv_mv 150] [dict create process sf from high to low]]
+    list [dict get [sweep::worst_pair $pairs] process] [dict get [sweep::worst_pair [lreverse $pairs]] process]
+} -result {ff ff}
+
+test drift-8 {no measured pair: none is worst, and the record marks none} -body {
+    set points [concat [process tt [fake {}] [fake {}]] [list [dict create process ss extreme high vdd 1.98 temp 85]]]
+    set pairs [sweep::drift_pairs $points]
+    list [llength $pairs] [sweep::worst_pair $pairs] [sweep::worst_pair [lreverse $pairs]] [sweep::drift_lines $pairs]
+} -result {4 {} {} {process,from_vdd,from_temp,code,to_vdd,to_temp,pass,errors,dv_mv,worst tt,1.98,85,,1.62,-40,,,,0 tt,1.62,-40,,1.98,85,,,,0 ss,,,,,,,,,0 ss,,,,,,,,,0}}
+
+test drift-9 {the record marks the measured worst pair only, and reads back} -body {
+    # ss low never ran; tt high's code 8 fails at tt low with a least split of 90 mV
+    set points [concat [process tt [fake [range 6 15]] [fake [range 9 15] {0xAAAA 40.25 0x5555 30.5}]] \
+        [list [dict create process ss extreme high vdd 1.98 temp 85 reads [fake [range 6 15]]] \
+            [dict create process ss extreme low vdd 1.62 temp -40]]]
+    set lines [sweep::drift_lines [sweep::drift_pairs $points]]
+    set row [sweep::recorded_worst [makeFile "# made by a test\n[join $lines \n]\n" drift.csv]]
+    list $lines [dict get $row process] [dict get $row code] [dict get $row to_vdd] [dict get $row dv_mv]
+} -result {{process,from_vdd,from_temp,code,to_vdd,to_temp,pass,errors,dv_mv,worst tt,1.98,85,8,1.62,-40,0,6,91.5,1 tt,1.62,-40,11,1.98,85,1,0,360,0 ss,1.98,85,8,1.62,-40,,,,0 ss,1.62,-40,,1.98,85,,,,0} tt 8 1.62 91.5}
+
+test coverage-1 {the header counts the points that ran and the points asked for} -body {
+    set points {}
+    foreach status {ok ok {run failed: ngspice crashed} ok ok {not run} {not run}} {
+        lappend points [dict create corner tt status $status]
+    }
+    list [sweep::coverage $points 7] [sweep::coverage [lrange $points 0 4] 12] [sweep::coverage [lrange $points 5 6] 7] \
+        [sweep::coverage [list [lindex $points 0]] 1]
+} -result {{5 of 7 points ran, 1 of them failed} {5 of 5 points ran, 1 of them failed (the sweep has 12 points, 5 of them asked for)} {0 of 2 points ran (the sweep has 7 points, 2 of them asked for)} {1 of 1 points ran}}
 
 test drift-5 {no pairs fails} -body {
     sweep::worst_pair {}
@@ -655,7 +704,7 @@ test recorded-2 {a record with two worst pairs fails} -body {
 
 test recorded-3 {a record with no worst pair fails} -body {
     sweep::recorded_worst [makeFile [string map {-3.2,1 -3.2,0} $drift] drift.csv]
-} -returnCodes error -match glob -result {*marks 0 pairs worst*}
+} -returnCodes error -match glob -result {*drift.csv marks 0 pairs worst, not one (no pair was measured)}
 
 test recorded-4 {a worst pair without a code fails} -body {
     sweep::recorded_worst [makeFile [string map {-40,11, -40,,} $drift] drift.csv]

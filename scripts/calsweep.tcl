@@ -3,13 +3,15 @@
 # at a time; gathers the per-code tables into doc/records/calsweep.csv, the guard of each point into
 # calsweep_points.csv (which the short resolution bench reads its window from), the supply and
 # temperature drift into calsweep_drift.csv, and draws the shmoo calsweep.png with ImageMagick
-# usage: tclsh scripts/calsweep.tcl [-j JOBS] [-corners tt,ss_cold] [-records doc/records] [-gather]
+# usage: tclsh scripts/calsweep.tcl [-j JOBS] [-corners tt,ss_cold] [-records doc/records] [-gather|-missing]
 #   -gather: no runs; gather the run folders that an earlier call left in build/calsweep
+#   -missing: run only the points that have no run log in build/calsweep, and gather the others
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
 
 set jobs 2
 set gather 0
+set missing 0
 set only {}
 set records [file join $root doc records]
 set config signoff/sram.toml
@@ -18,6 +20,14 @@ set arguments $argv
 if {"-gather" in $arguments} {
     set gather 1
     set arguments [lsearch -all -inline -not -exact $arguments -gather]
+}
+if {"-missing" in $arguments} {
+    set missing 1
+    set arguments [lsearch -all -inline -not -exact $arguments -missing]
+}
+if {$gather && $missing} {
+    puts stderr "calsweep: -gather and -missing exclude each other"
+    exit 2
 }
 foreach {option value} $arguments {
     switch -- $option {
@@ -140,37 +150,58 @@ proc judge {label point failed output} {
     return $point
 }
 
+# a point that an earlier call ran, from its log and run folder
+proc gathered {point} {
+    global work results made_at
+    set label [label $point]
+    set path [file join $work $label.log]
+    if {![file readable $path] && ![file isdirectory [file join $work $label]]} {
+        dict set point status "not run"
+        dict set results $label $point
+        return
+    }
+    if {![file readable $path]} {
+        dict set point status "run failed: no run folder log $path"
+        dict set results $label $point
+        return
+    }
+    set channel [open $path]
+    set output [read $channel]
+    close $channel
+    set point [judge $label $point [string match "*calsweep: the run failed*" $output] $output]
+    if {[regexp -line {^calsweep: commit (.*)$} $output -> made]} {
+        lappend made_at $made
+    } else {
+        lappend made_at unknown
+    }
+    puts "calsweep: $label [dict get $point status] (gathered)"
+    dict set results $label $point
+}
+
 set begin [clock milliseconds]
 set made_at {}
 if {$gather} {
     foreach point $points {
-        set label [label $point]
-        set path [file join $work $label.log]
-        if {![file readable $path] && ![file isdirectory [file join $work $label]]} {
-            dict set point status "not run"
-            dict set results $label $point
-            continue
-        }
-        if {![file readable $path]} {
-            dict set point status "run failed: no run folder log $path"
-            dict set results $label $point
-            continue
-        }
-        set channel [open $path]
-        set output [read $channel]
-        close $channel
-        set point [judge $label $point [string match "*calsweep: the run failed*" $output] $output]
-        if {[regexp -line {^calsweep: commit (.*)$} $output -> made]} {
-            lappend made_at $made
-        } else {
-            lappend made_at unknown
-        }
-        puts "calsweep: $label [dict get $point status] (gathered)"
-        dict set results $label $point
+        gathered $point
     }
 } else {
-    launch
-    vwait finished
+    if {$missing} {
+        set queue {}
+        foreach point $points {
+            if {[file exists [file join $work [label $point].log]]} {
+                gathered $point
+            } else {
+                lappend queue $point
+            }
+        }
+        if {[llength $queue]} {
+            lappend made_at $commit
+        }
+    }
+    if {[llength $queue]} {
+        launch
+        vwait finished
+    }
 }
 set wall [expr {([clock milliseconds] - $begin) / 1000.0}]
 
@@ -187,7 +218,7 @@ foreach point $points {
     lappend gathered $point
 }
 
-if {$gather} {
+if {$gather || $missing} {
     set commit [expr {[llength $made_at] ? [join [lsort -unique $made_at] " and "] : "none (no run gathered)"}]
 }
 set stamp "[clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit $commit"

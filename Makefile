@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists ctrl size size-fit size-check cells macro supply-split crossings test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
+.PHONY: all column-load netlists ctrl size size-fit size-check cells macro supply-split crossings test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
 
-all: netlists ctrl column-layout column-lvs
+all: netlists ctrl column-layout column-lvs column-load
 
 netlists: $(NETLISTS)
 
@@ -26,8 +26,7 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@test -s $@
 
 # the rule, checked against the bitcell, with the drawn column's extracted wiring beside the hand terms
-size: column-layout column-lvs netlists
-	signoff extract signoff/column.toml column
+size: netlists build/extracted/column.spice
 	tclsh scripts/size.tcl $(PARAMS) cells/bitcell.sch build/extracted/column.spice
 
 # device constants of the rule: dc sweeps at every corner, typed into the parameter file
@@ -120,6 +119,15 @@ column-lvs: build/column/column.spice
 build/column/column.spice: spice/column.spice $(COLUMN_LEAVES:%=build/cells/%.spice)
 	@mkdir -p build/column
 	cat $^ > $@
+
+# the core's columns other than the critical one: the column's level with the drawn wiring lumped
+column-load: build/column/column_load.spice
+
+build/extracted/column.spice: build/column/column.gds build/column/column.spice signoff/column.toml
+	signoff extract signoff/column.toml column
+
+build/column/column_load.spice: scripts/column_load.tcl scripts/size.tcl spice/column.spice build/extracted/column.spice
+	tclsh scripts/column_load.tcl spice/column.spice build/extracted/column.spice $@
 
 benches/column.sp: benches/column_deck.tcl
 	tclsh benches/column_deck.tcl

@@ -44,9 +44,9 @@ xl0 q0 0 0 vbench vbench l0 sky130_fd_sc_hd__buf_2
 xl15 q15 0 0 vbench vbench l15 sky130_fd_sc_hd__buf_2
 cq0 q0 0 10f
 cq15 q15 0 10f
-* storage nodes of the column's own level (x15.q; its flat extraction would spell them x15_q, and a run
-* on it fails on these names); only the 0 V side is given, the other settles high
-.ic v(xc.xcol0.x15.q)=0 v(xc.xcol15.x15.q)=0 v(xc.xcol0.x0.q)=0 v(xc.xcol15.x0.q)=0
+* storage nodes: column 0 is column_load, the column's level (x15.q), column 15 the flat extraction
+* (x15_q); only the 0 V side is given, the other settles high
+.ic v(xc.xcol0.x15.q)=0 v(xc.xcol15.x15_q)=0 v(xc.xcol0.x0.q)=0 v(xc.xcol15.x0_q)=0
 .ic v(xc.xlcen.x)={vdd} v(xc.xlwe.x)=0
 .option klu bypass=1 reltol=3e-4
 * reltol 3e-4: at the default 1e-3 sense enable at code 15 comes 145 ps late at tt (core bench);

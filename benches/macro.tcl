@@ -160,13 +160,14 @@ puts $deck "xm clk rst_n cen we a0 a1 a2 a3 [join $data] tm tc0 tc1 tc2 tc3 [joi
 # initial state: every bitcell and input latch set, the access off (or, for lockup, latched off with
 # wordline 15 up)
 set ic {}
-if {[catch {netnames::column_style $netlist} style]} {
-    puts stderr "macro: $style"
+if {[catch {netnames::core_styles $netlist [file join $root spice sram_core.spice]} styles]} {
+    puts stderr "macro: $styles"
     exit 1
 }
 for {set row 0} {$row < 16} {incr row} {
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {([initial_word $row] >> $column) & 1}]
+        set style [dict get $styles $column]
         lappend ic "v([netnames::storage $style xm.xcore.xcol$column $row q])=[expr {$bit * $vdd}]" \
             "v([netnames::storage $style xm.xcore.xcol$column $row qb])=[expr {(1 - $bit) * $vdd}]"
     }

@@ -129,14 +129,15 @@ foreach pin $outputs {
 
 # initial state: every bitcell (word 15 holds 5555, the others a checkerboard), every input latch,
 # the access off
-if {[catch {netnames::column_style $netlist} style]} {
-    puts stderr "sweep: $style"
+if {[catch {netnames::core_styles $netlist [file join $root spice sram_core.spice]} styles]} {
+    puts stderr "sweep: $styles"
     exit 1
 }
 for {set row 0} {$row < 16} {incr row} {
     set word [expr {$row == 15 ? 0x5555 : ($row % 2 ? 0x5555 : 0xAAAA)}]
     for {set column 0} {$column < 16} {incr column} {
         set bit [expr {($word >> $column) & 1}]
+        set style [dict get $styles $column]
         puts $deck ".ic v([netnames::storage $style xc.xcol$column $row q])=[expr {$bit * $vdd}]\
  v([netnames::storage $style xc.xcol$column $row qb])=[expr {(1 - $bit) * $vdd}]"
     }

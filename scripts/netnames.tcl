@@ -2,19 +2,35 @@
 # instantiates bitcells (xcol3.x7.q), while its extraction is flat and keeps the drawn labels (xcol3.x7_q)
 namespace eval netnames {}
 
-# "hierarchical" or "flat", from the .subckt column in NETLIST; an error when there is no column, or
-# when it neither instantiates bitcells nor carries the labelled storage nodes
-proc netnames::column_style {netlist} {
+# "hierarchical" or "flat", from the .subckt SUBCKT (a column) in NETLIST; an error when there is no
+# such subcircuit, or when it neither instantiates bitcells nor carries the labelled storage nodes
+proc netnames::column_style {netlist {subckt column}} {
     if {[catch {open $netlist} channel]} {
         error "netnames: can't read $netlist"
     }
     set text [read $channel]
     close $channel
-    # join continuation lines, then cut out the column's body
+    # join continuation lines, then take the lines from the column's .subckt to its first .ends
     regsub -all {\n\+} $text { } text
-    if {![regexp -nocase {\n\.subckt\s+column\s[^\n]*\n(.*?)\n\.ends} "\n$text" -> body]} {
-        error "netnames: no .subckt column in $netlist"
+    set body {}
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && [string equal -nocase $name $subckt]} {
+                set inside 1
+                set found 1
+            }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            break
+        } else {
+            lappend body $line
+        }
     }
+    if {!$found} {
+        error "netnames: no .subckt $subckt in $netlist"
+    }
+    set body [join $body \n]
     set hierarchical [regexp -nocase -line {^x0\s.*\sbitcell\s*$} $body]
     set flat [regexp -nocase {(^|[\s=])x0_q(\s|$)} $body]
     if {$hierarchical && !$flat} {
@@ -23,7 +39,7 @@ proc netnames::column_style {netlist} {
     if {$flat && !$hierarchical} {
         return flat
     }
-    error "netnames: the column in $netlist is neither a level of bitcells nor a flat extraction with x0_q"
+    error "netnames: the $subckt in $netlist is neither a level of bitcells nor a flat extraction with x0_q"
 }
 
 # the storage node SIDE (q or qb) of ROW under the column instance path COLUMN (xm.xcore.xcol3)
@@ -36,4 +52,38 @@ proc netnames::storage {style column row side} {
         flat {return "$column.x${row}_$side"}
         default {error "netnames: unknown style '$style'"}
     }
+}
+
+# the column subcircuit of each column instance of the core: a dict of column number to subcircuit,
+# from the xcolN lines of CORE (spice/sram_core.spice); an error for a missing file or no columns
+proc netnames::core_columns {core} {
+    if {[catch {open $core} channel]} {
+        error "netnames: can't read $core"
+    }
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    set columns [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^xcol([0-9]+)\s.*\s(\S+)\s*$} $line -> number subckt]} {
+            dict set columns $number [string tolower $subckt]
+        }
+    }
+    if {![dict size $columns]} {
+        error "netnames: no column instances xcolN in $core"
+    }
+    return $columns
+}
+
+# the storage-node style of each column of the core: a dict of column number to style
+proc netnames::core_styles {netlist core} {
+    set styles [dict create]
+    set known [dict create]
+    dict for {number subckt} [netnames::core_columns $core] {
+        if {![dict exists $known $subckt]} {
+            dict set known $subckt [netnames::column_style $netlist $subckt]
+        }
+        dict set styles $number [dict get $known $subckt]
+    }
+    return $styles
 }

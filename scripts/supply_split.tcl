@@ -275,6 +275,20 @@ proc split::read_file {path} {
     return $text
 }
 
+# the hand-written levels from source, as the split simulates them: the core's column_load instances
+# (the column's level with the drawn wiring lumped) take the column level itself, whose copy is split
+proc split::read_levels {source} {
+    set texts {}
+    foreach level $split::levels {
+        set text [split::read_file [file join $source $level]]
+        if {$level eq "sram_core.spice"} {
+            regsub -all -line -nocase {^(xcol[0-9]+\s.*\s)column_load\s*$} $text {\1column} text
+        }
+        lappend texts $text
+    }
+    return $texts
+}
+
 proc split::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -283,7 +297,7 @@ proc split::write_file {path text} {
 
 # the split levels, written to dir; returns the levels as they were, parsed
 proc split::write_levels {source dir} {
-    set texts [lmap level $split::levels {split::read_file [file join $source $level]}]
+    set texts [split::read_levels $source]
     set rewritten [split::rewrite $texts]
     file mkdir $dir
     foreach level $split::levels text $rewritten {

@@ -1,7 +1,9 @@
 * 16 x 16 core: input latches, timing, wordline decoder, delay line and 16 columns
-* the columns are the drawn critical column (layout/column.tcl, 5.26 um pitch), simulated extracted where
-* signoff/sram.toml gives its layout; its level is spice/column.spice, which signoff's netlist carries, so it
-* is not included here. Wire outside the columns is estimated at 0.15 fF/um.
+* column 15, the critical column, is the drawn column (layout/column.tcl, 5.26 um pitch), simulated
+* extracted; columns 0 to 14 are column_load, the column's level with the drawn wiring lumped to VSS
+* (scripts/column_load.tcl), because a macro run on 16 extracted columns takes too long for CI
+* (signoff/pending). signoff's netlist carries both, so neither is included here. Wire outside the columns is estimated
+* at 0.15 fF/um.
 .subckt sram_core CLK CEN WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 C0 C1 C2 C3
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
@@ -41,35 +43,35 @@ xld14 D14 LEN LENB DL14 VDD VSS in_latch
 xld15 D15 LEN LENB DL15 VDD VSS in_latch
 
 * columns and their output latches; column 15 is farthest from the wordline drivers
-xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL0 SO0 SOB0 VDD VSS column
+xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL0 SO0 SOB0 VDD VSS column_load
 xol0 SO0 SOB0 SAE Q0 VDD VSS out_latch
-xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL1 SO1 SOB1 VDD VSS column
+xcol1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL1 SO1 SOB1 VDD VSS column_load
 xol1 SO1 SOB1 SAE Q1 VDD VSS out_latch
-xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL2 SO2 SOB2 VDD VSS column
+xcol2 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL2 SO2 SOB2 VDD VSS column_load
 xol2 SO2 SOB2 SAE Q2 VDD VSS out_latch
-xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL3 SO3 SOB3 VDD VSS column
+xcol3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL3 SO3 SOB3 VDD VSS column_load
 xol3 SO3 SOB3 SAE Q3 VDD VSS out_latch
-xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL4 SO4 SOB4 VDD VSS column
+xcol4 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL4 SO4 SOB4 VDD VSS column_load
 xol4 SO4 SOB4 SAE Q4 VDD VSS out_latch
-xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL5 SO5 SOB5 VDD VSS column
+xcol5 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL5 SO5 SOB5 VDD VSS column_load
 xol5 SO5 SOB5 SAE Q5 VDD VSS out_latch
-xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL6 SO6 SOB6 VDD VSS column
+xcol6 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL6 SO6 SOB6 VDD VSS column_load
 xol6 SO6 SOB6 SAE Q6 VDD VSS out_latch
-xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL7 SO7 SOB7 VDD VSS column
+xcol7 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL7 SO7 SOB7 VDD VSS column_load
 xol7 SO7 SOB7 SAE Q7 VDD VSS out_latch
-xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL8 SO8 SOB8 VDD VSS column
+xcol8 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL8 SO8 SOB8 VDD VSS column_load
 xol8 SO8 SOB8 SAE Q8 VDD VSS out_latch
-xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL9 SO9 SOB9 VDD VSS column
+xcol9 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL9 SO9 SOB9 VDD VSS column_load
 xol9 SO9 SOB9 SAE Q9 VDD VSS out_latch
-xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL10 SO10 SOB10 VDD VSS column
+xcol10 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL10 SO10 SOB10 VDD VSS column_load
 xol10 SO10 SOB10 SAE Q10 VDD VSS out_latch
-xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL11 SO11 SOB11 VDD VSS column
+xcol11 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL11 SO11 SOB11 VDD VSS column_load
 xol11 SO11 SOB11 SAE Q11 VDD VSS out_latch
-xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL12 SO12 SOB12 VDD VSS column
+xcol12 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL12 SO12 SOB12 VDD VSS column_load
 xol12 SO12 SOB12 SAE Q12 VDD VSS out_latch
-xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL13 SO13 SOB13 VDD VSS column
+xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL13 SO13 SOB13 VDD VSS column_load
 xol13 SO13 SOB13 SAE Q13 VDD VSS out_latch
-xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL14 SO14 SOB14 VDD VSS column
+xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL14 SO14 SOB14 VDD VSS column_load
 xol14 SO14 SOB14 SAE Q14 VDD VSS out_latch
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL15 SO15 SOB15 VDD VSS column
 xol15 SO15 SOB15 SAE Q15 VDD VSS out_latch

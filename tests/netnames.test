@@ -30,4 +30,20 @@ test netnames-4 "a wrong side or style fails" -body {
     list [catch {netnames::storage flat xc.xcol0 0 qq}] [catch {netnames::storage other xc.xcol0 0 q}]
 } -result {1 1}
 
+test netnames-5 "a core of both kinds: each column takes its own subcircuit's spelling" -body {
+    set load [string map {".subckt column " ".subckt column_load " ".ends column" ".ends column_load"} $level]
+    set netlist [write_case netnames_mixed.spice "* cells\n$load$extracted"]
+    set core [write_case netnames_core.spice ".subckt sram_core WL0 VDD VSS\nxcol0 WL0 VDD VSS column_load\nxcol1 WL0\n+ VDD VSS column\n.ends\n"]
+    set styles [netnames::core_styles $netlist $core]
+    list [dict get $styles 0] [dict get $styles 1] [netnames::column_style $netlist column_load] [netnames::column_style $netlist]
+} -result {hierarchical flat hierarchical flat}
+
+test netnames-6 "a core without columns, a missing core and an unknown column subcircuit fail" -body {
+    set netlist [write_case netnames_level_core.spice "* cells\n$level"]
+    set empty [catch {netnames::core_columns [write_case netnames_core_empty.spice ".subckt sram_core A\nR1 A 0 1k\n.ends\n"]} m1]
+    set missing [catch {netnames::core_columns [file join $case::folder no_such_core.spice]} m2]
+    set unknown [catch {netnames::core_styles $netlist [write_case netnames_core_other.spice "xcol0 WL0 VDD VSS column_other\n"]} m3]
+    list $empty [string match "*no column instances*" $m1] $missing [string match "*can't read*" $m2] $unknown [string match "*no .subckt column_other*" $m3]
+} -result {1 1 1 1 1 1}
+
 cleanupTests

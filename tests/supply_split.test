@@ -53,7 +53,7 @@ test split-1.5 {a net that already has a group's name fails} -body {
 } -returnCodes error -result {split: subcircuit column already has a net vdd_sense}
 
 test split-1.6 {the project's levels: every group on its own net, no instance left on vdd} {
-    set texts [lmap level $split::levels {split::read_file [file join $root spice $level]}]
+    set texts [split::read_levels [file join $root spice]]
     set left 0
     foreach text [split::rewrite $texts] {
         foreach card [split::cards $text] {
@@ -258,7 +258,7 @@ test split-4.1 {the split bench lists the macro bench's cells but the drawn colu
         }
         lappend lists $cells
     }
-    set macro [string map {{"column", } {}} [lindex $lists 0]]
+    set macro [string map {{"column", } {} {"column_load", } {}} [lindex $lists 0]]
     expr {$macro eq [lindex $lists 1] && $macro ne [lindex $lists 0] ? "same" : $lists}
 } same
 

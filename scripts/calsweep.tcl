@@ -67,7 +67,8 @@ proc label {point} {
     return "[dict get $point corner]_[dict get $point vdd]V_[dict get $point temp]C"
 }
 
-# the commit that the runs simulate, with a note if the simulated sources differ from it
+# the commit that a run simulates, with a note if the simulated sources differ from it; read when
+# each run starts, since its deck is written from the sources as they are then
 proc commit {} {
     if {[catch {exec git -C $::root rev-parse --short HEAD} commit]} {
         return unknown
@@ -78,6 +79,7 @@ proc commit {} {
     return $commit
 }
 set commit [commit]
+set launched [dict create]
 
 set work [file join $root build calsweep]
 file mkdir $work
@@ -95,6 +97,7 @@ proc launch {} {
             --at vdd=[dict get $point vdd] --at temp=[dict get $point temp] --samples 0 -j 1 \
             --out [file join $work $label]]
         puts "calsweep: start $label"
+        dict set ::launched $label [commit]
         set channel [open |[concat $command [list 2>@1]] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list collect $channel $label $point]
@@ -115,7 +118,7 @@ proc collect {channel label point} {
     fconfigure $channel -blocking 1
     set failed [catch {close $channel} message]
     set log [open [file join $work $label.log] w]
-    puts $log "calsweep: commit $::commit"
+    puts $log "calsweep: commit [dict get $::launched $label]"
     puts -nonewline $log $::output($label)
     if {$failed} {
         puts $log "calsweep: the run failed"
@@ -194,13 +197,15 @@ if {$gather} {
                 lappend queue $point
             }
         }
-        if {[llength $queue]} {
-            lappend made_at $commit
-        }
     }
     if {[llength $queue]} {
         launch
         vwait finished
+    }
+    if {$missing} {
+        lappend made_at {*}[dict values $launched]
+    } else {
+        set commit [join [lsort -unique [dict values $launched]] " and "]
     }
 }
 set wall [expr {([clock milliseconds] - $begin) / 1000.0}]

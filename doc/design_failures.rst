@@ -205,6 +205,24 @@ Storage-node names differ between the schematic and the extracted column
 
 Macro on extracted columns past its time-out
    In CI on a clean clone, all six first macro runs on 16 extracted columns (6 at once) were
-   stopped by the bench's 40-minute time-out; the schematic column's run takes about 25 minutes.
-   Not fixed: CI's core-level benches take the column's own level, the move onto the extraction is
-   on the pending list, and the macro's CPU time is the next thing to cut.
+   stopped by the bench's 40-minute time-out. Measured alone afterwards, one tt macro run on 16
+   extracted columns took 2399 s of CPU (``signoff sim signoff/sram.toml macro --corner tt
+   --samples 0``, eight core-level runs on the machine) against 1547 s on the column's level (five
+   runs on the machine): the drawn column has 135 devices to the level's 112 (sense-amplifier
+   fingers and dummies) and 450 capacitors, and ten such runs would take CI past its 120-minute
+   limit. Fix: only the critical column 15 is the extraction; columns 0 to 14 are ``column_load``,
+   the column's level with each net's drawn wiring lumped to VSS (scripts/column_load.tcl). The
+   rows measured on the critical column (access, split, swing) come from the extraction. Sixteen
+   extracted columns stay on the pending list.
+
+The column's level without wire loads reads another circuit
+   With every column on the column's own level and no wire loads (the configuration CI used after
+   the time-outs), the tt macro run gave a split at SAE of 345 mV and a read swing of 767 mV
+   (``signoff sim signoff/sram.toml macro --corner tt --samples 0``), where 16 extracted columns
+   gave 184 and 338 mV with the same codes (first pass 4, calibrated 6), and sf_cold missed the
+   split and swing rows. Cause: the level leaves out the drawn wiring, 12.6 fF on each bitline and
+   6.6 to 7.1 fF on each sense node (the extraction as build/column/column_load.spice lumps it);
+   make size puts C_bit at 30.8 fF by hand and 41.7 fF with the drawn wire,
+   so the bitline slews faster under the same sense-enable timing, which was set on the extracted
+   column. Fix: the critical column is simulated extracted and the other columns carry the drawn
+   wiring (``column_load``).

@@ -39,11 +39,14 @@ buffers are transistors and are counted.
 ## Results
 
 "CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml` leaves its
-table in build/signoff/sram/spec/; the bench named beside each figure made it. The forced-code sweeps
-of `make calsweep` ran the core on the drawn critical column, extracted (capacitance only), with the
-periphery as schematic. CI's core-level benches take the column's own level (schematic, no wire loads
-inside the columns): a macro run on 16 extracted columns went past its 40-minute time-out in CI, so
-that move is still open (signoff/pending). The read-path model is not built yet.
+table in build/signoff/sram/spec/; the bench named beside each figure made it. The core's benches
+simulate the critical column 15 as drawn and extracted (capacitance only) and columns 0 to 14 as
+`column_load`, the column's level with each net's drawn wiring lumped to VSS
+(scripts/column_load.tcl), with the periphery as schematic. A macro run on 16 extracted columns
+costs about 1.4 times the CPU, too much for CI's ten macro runs (signoff/pending). The figures
+measured on the critical column (access, split, swing) therefore come from its extraction. The
+forced-code sweeps of `make calsweep` read word 15 through the same extracted column. The
+read-path model is not built yet.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
@@ -54,13 +57,13 @@ that move is still open (signoff/pending). The read-path model is not built yet.
 | read swing at the calibrated code | at most 500 mV | tt 337, ss_cold 338, ff_hot 342, sf_cold 453, fs_hot 219 mV | `make calsweep` | extracted column |
 | SAE 50% to wordline 50% fall | at most 120 ps at tt | 63 ps at tt (42 to 79 ps over the corners) | `make calsweep` | extracted column |
 | read access, clock to Q, word 15 at the calibrated code | at most 4.0 ns | tt 1.35, ss_cold 1.87, ff_hot 1.09, sf_cold 1.64, fs_hot 1.74 ns | `make calsweep` | extracted column |
-| whole macro at tt: errors, access, split, swing, calibration | as above; 40 cycles | 0 errors, 1.308 ns, 223 mV, 390 mV, first 4, final 6, DONE in 25 cycles | `signoff sim signoff/sram.toml macro --corner tt --samples 0` | schematic column |
-| supply current at 125 MHz, tt | at most 0.35 mA (project target 0.30) | 0.4024 and 0.4032 mA, **not met** | `make supply-split CORNER=tt`, 2 samples | schematic column |
+| whole macro at tt: errors, access, split, swing, calibration | as above; 40 cycles | 0 errors, 1.356 ns, 184 mV, 338 mV, first 4, final 6, DONE in 25 cycles | `signoff sim signoff/sram.toml macro --corner tt --samples 0` | column 15 extracted, 0 to 14 column_load |
+| supply current at 125 MHz, tt | at most 0.35 mA (project target 0.30) | 0.4389 mA, **not met** | the tt macro run above, nominal devices | column 15 extracted, 0 to 14 column_load |
 | read SNM, worst of 16 mismatched cells | at least 120 mV | 397.0 mV (sf_cold), 455.9 mV (fs_hot) | `signoff sim ... cell_snm --corner C`, 16 samples | schematic |
 | write margin, worst of 16 mismatched cells | at least 300 mV | 458.3 mV (fs_hot), 616.3 mV (sf_cold) | `signoff sim ... cell_write --corner C`, 16 samples | schematic |
 | sense amplifier offset, worst of 16 | at most 30 mV | 19.8 mV at tt | `make cells CORNER=tt` | schematic |
 | bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
-| CPU time of one macro run | at most 12 min of one core at tt | 1525 s at tt, **not met** | the tt macro run above | schematic column |
+| CPU time of one macro run | at most 12 min of one core at tt | 1723 s at tt, **not met**; 2399 s with all 16 columns extracted | the tt macro runs above, with six to eight core-level runs on the machine | as run |
 | bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1241 mV (ss_cold), 1776 mV at tt; split at SAE 69 mV (fs_hot) to 198 mV (ff_hot) with SAE 209 to 220 ps after the wordline | signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
 | SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 337 mV (fs_hot) and 480 mV (ss_cold), **not met**; 915 mV (sf_cold), 1413 mV (tt), 1802 mV (ff_hot) | signoff run on signoff/column.toml, column bench (sep_budget_min_mv), 2 samples a corner | extracted column |
 
@@ -79,9 +82,12 @@ one supply a group; schematic column without wire loads inside the columns):
 | interface | clock gate, muxes and kit buffers | 0.124 | 0.019 | 8.9 |
 | total | | 3.760 | 2.691 | 403.2 |
 
-The supply current is over the locked 0.35 mA and the project's 0.30 mA target: the second cut's
-long pass gate gives a wordline of about 200 fF, the sense and timing groups drive wide gates, and
-writes still swing a bitline fully. Both rows are on the pending list with this breakdown.
+The split's copy runs every column on the column's level without wire loads, so the groups that
+carry the drawn wiring (array and sense) read low here: the whole macro with the drawn wiring draws
+0.4389 mA (table above). The supply current is over the locked 0.35 mA and the project's 0.30 mA
+target: the second cut's long pass gate gives a wordline of about 200 fF, the sense and timing
+groups drive wide gates, and writes still swing a bitline fully. Both rows are on the pending list
+with this breakdown, and doc/attempts/supply_current.md records the attempts at them.
 
 The drawn critical column (`make column`, layout/column.tcl; 5.26 x 61.60 um, bitcell 5.26 x 2.29
 um, drawn under the kit's logic rules; DRC and LVS clean through signoff):
@@ -137,7 +143,6 @@ that everything that failed is on the pending list, and the macro is not signed 
 |---|---|
 | cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, timing, in_latch |
 | spice/ | column (the drawn column's own level), sram_core and jasper_sram, hand-written SPICE |
-| layout/ | the Magic Tcl script that draws the critical column |
 | layout/ | column.tcl, the Magic script that draws the critical column into build/column |
 | rtl/ | sram_ctrl and its d_cosim wrapper |
 | benches/ | ngspice decks and the macro bench; `benches/cell_decks.tcl` writes cell_snm.sp and cell_write.sp, `benches/column_deck.tcl` writes column.sp |

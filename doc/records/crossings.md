@@ -9,7 +9,7 @@ timing block's shortest bench is the core bench (about 3 GB a run), run only wit
 res and cap as deck parameters and refuses a deck that does not use them; it does not scale the
 extraction, which is capacitance only, and the design has no kit resistor or capacitor, so the
 passives crossing of the drawn column reads as signoff's refusal below.
-Written 2026-12-25, commit 151c698.
+Written 2026-12-25, commit db488c0.
 
 ## ss_1.98V_-40C: in_latch
 
@@ -92,6 +92,14 @@ cell_snm ss_cold temp=-40.0 vdd=1.98: read_snm_mv=609.79, read_snm_mean_mv=609.7
 
 ```
 cell_write ss_cold temp=-40.0 vdd=1.98: flip0=0.68169, flip1=0.68169, flip2=0.68169, flip3=0.68169, flip4=0.68169, flip5=0.68169, flip6=0.68169, flip7=0.68169, flip8=0.68169, flip9=0.68169, flip10=0.68169, flip11=0.68169, flip12=0.68169, flip13=0.68169, flip14=0.68169, flip15=0.68169, write_margin_mv=681.69, write_margin_mean_mv=681.69
+```
+
+## ss_1.98V_-40C: core
+
+`signoff sim signoff/sram.toml core --corner ss_cold --samples 0 -j 1 --out /work/main/build/crossings/ss_1.98V_-40C/core --at vdd=1.98 --at temp=-40`
+
+```
+core ss_cold temp=-40.0 vdd=1.98: wl_peak_c0=0.0001552, bl_sae_c0=2.0704, blb_sae_c0=2.0697, dv_sae_c0_mv=0.73012, t_clk_c15=4.208e-08, t_sae_c15=4.376e-08, t_wl_on=4.2898e-08, t_wl_off=4.3822e-08, t_q15=4.3912e-08, clk_to_sae15_ps=1680.5, clk_to_wl_ps=817.87, wl_close_ps=61.84, access15_ps=1832.7, bl_sae=0.87832, blb_sae=1.9795, dv_sae15_mv=1101.2, q0_word15=1.98, q15_word15=-1.0989e-06, q0_word0=-1.0759e-06
 ```
 
 ## ss_1.62V_85C: in_latch
@@ -177,6 +185,14 @@ cell_snm ss_cold temp=85.0 vdd=1.62: read_snm_mv=487.3, read_snm_mean_mv=487.3
 cell_write ss_cold temp=85.0 vdd=1.62: flip0=0.53336, flip1=0.53336, flip2=0.53336, flip3=0.53336, flip4=0.53336, flip5=0.53336, flip6=0.53336, flip7=0.53336, flip8=0.53336, flip9=0.53336, flip10=0.53336, flip11=0.53336, flip12=0.53336, flip13=0.53336, flip14=0.53336, flip15=0.53336, write_margin_mv=533.36, write_margin_mean_mv=533.36
 ```
 
+## ss_1.62V_85C: core
+
+`signoff sim signoff/sram.toml core --corner ss_cold --samples 0 -j 1 --out /work/main/build/crossings/ss_1.62V_85C/core --at vdd=1.62 --at temp=85`
+
+```
+core ss_cold temp=85.0 vdd=1.62: wl_peak_c0=0.00011029, bl_sae_c0=1.6943, blb_sae_c0=1.6936, dv_sae_c0_mv=0.66263, t_clk_c15=4.2112e-08, t_sae_c15=4.4733e-08, t_wl_on=4.3422e-08, t_wl_off=4.4821e-08, t_q15=4.4975e-08, clk_to_sae15_ps=2620.7, clk_to_wl_ps=1309.8, wl_close_ps=87.694, access15_ps=2862.7, bl_sae=1.077, blb_sae=1.6366, dv_sae15_mv=559.56, q0_word15=1.62, q15_word15=6.0656e-06, q0_word0=4.8877e-06
+```
+
 ## ff_1.62V_85C: in_latch
 
 `signoff sim signoff/sram.toml in_latch --corner ff_hot --samples 0 -j 1 --out /work/main/build/crossings/ff_1.62V_85C/in_latch --at vdd=1.62 --at temp=85`
@@ -258,6 +274,14 @@ cell_snm ff_hot temp=85.0 vdd=1.62: read_snm_mv=454.35, read_snm_mean_mv=454.35
 
 ```
 cell_write ff_hot temp=85.0 vdd=1.62: flip0=0.55806, flip1=0.55806, flip2=0.55806, flip3=0.55806, flip4=0.55806, flip5=0.55806, flip6=0.55806, flip7=0.55806, flip8=0.55806, flip9=0.55806, flip10=0.55806, flip11=0.55806, flip12=0.55806, flip13=0.55806, flip14=0.55806, flip15=0.55806, write_margin_mv=558.06, write_margin_mean_mv=558.06
+```
+
+## ff_1.62V_85C: core
+
+`signoff sim signoff/sram.toml core --corner ff_hot --samples 0 -j 1 --out /work/main/build/crossings/ff_1.62V_85C/core --at vdd=1.62 --at temp=85`
+
+```
+core ff_hot temp=85.0 vdd=1.62: wl_peak_c0=0.00014781, bl_sae_c0=1.7015, blb_sae_c0=1.701, dv_sae_c0_mv=0.52302, t_clk_c15=4.2083e-08, t_sae_c15=4.3893e-08, t_wl_on=4.3023e-08, t_wl_off=4.3949e-08, t_q15=4.407e-08, clk_to_sae15_ps=1810.1, clk_to_wl_ps=940.24, wl_close_ps=56.577, access15_ps=1987.1, bl_sae=1.1048, blb_sae=1.6418, dv_sae15_mv=536.97, q0_word15=1.62, q15_word15=0.00023669, q0_word0=0.00023283
 ```
 
 ## ss_cold_rc_low: column

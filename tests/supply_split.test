@@ -53,7 +53,7 @@ test split-1.5 {a net that already has a group's name fails} -body {
 } -returnCodes error -result {split: subcircuit column already has a net vdd_sense}
 
 test split-1.6 {the project's levels: every group on its own net, no instance left on vdd} {
-    set texts [split::read_levels [file join $root spice]]
+    set texts [split::read_levels $root]
     set left 0
     foreach text [split::rewrite $texts] {
         foreach card [split::cards $text] {
@@ -114,6 +114,12 @@ quit
 .endc
 .end
 }
+
+test split-2.4 {the copy spells the storage nodes of every column as a level of bitcells} -body {
+    set ics ".ic v(xm.xcore.xcol15.x7_q)=1.8\n.ic v(xm.xcore.xcol15.x7_qb)=0\n.ic v(xm.xcore.xcol3.x7.q)=0\n"
+    set text [split::deck [string map [list "vdd vdd 0 1.8\n" "vdd vdd 0 1.8\n$ics"] $deck] $top /s/jasper_sram.spice /d/supply.txt /d/split_waves.txt]
+    regexp -all -inline -line {^\.ic .*$} $text
+} -result {{.ic v(xm.xcore.xcol15.x7.q)=1.8} {.ic v(xm.xcore.xcol15.x7.qb)=0} {.ic v(xm.xcore.xcol3.x7.q)=0}}
 
 test split-2.2 {a bench whose supply current is not saved fails} -body {
     split::deck [string map {"v(b) i(vdd)" "v(b)"} $deck] $top /s/jasper_sram.spice /d/supply.txt /d/split_waves.txt
@@ -249,7 +255,7 @@ test split-5.3 {another calibrated code} {
 } {final_code 9 against 7}
 
 # the bench copy must simulate the cells that the macro bench lists
-test split-4.1 {the split bench lists the macro bench's cells but the drawn column, whose schematic level it splits} {
+test split-4.1 {the split bench lists the macro bench's cells} {
     set lists {}
     foreach file {signoff/sram.toml benches/supply_split.toml} bench {macro supply_split} {
         set text [split::read_file [file join $root $file]]
@@ -258,8 +264,7 @@ test split-4.1 {the split bench lists the macro bench's cells but the drawn colu
         }
         lappend lists $cells
     }
-    set macro [string map {{"column", } {} {"column_load", } {}} [lindex $lists 0]]
-    expr {$macro eq [lindex $lists 1] && $macro ne [lindex $lists 0] ? "same" : $lists}
+    expr {[lindex $lists 0] eq [lindex $lists 1] ? "same" : $lists}
 } same
 
 cleanupTests

@@ -1,0 +1,242 @@
+# Supply current: design attempts 2 and 3
+
+The specification bounds the average supply current at 125 MHz, alternating read and write, at
+0.35 mA at the typical corner (row `supply_current`, signoff/sram.limits.toml); the project's own
+target is 0.30 mA (row `supply_current_target`, signoff/sram.toml). Attempt 1 is the circuit as
+built at commit 7299bce, listed in signoff/pending. This record holds attempts 2 and 3: transistor
+resizing experiments, recorded and not adopted. The schematics in cells/ stay as at 7299bce; each
+attempt is kept as a patch of cells/*.sch against 7299bce:
+
+| attempt | patch | contents |
+|---|---|---|
+| 2 | supply_current_2.patch | trims of the periphery, same topology |
+| 3 | supply_current_3.patch | attempt 2 plus a smaller sense amplifier (cumulative, against 7299bce) |
+
+To rebuild an attempt: `git apply doc/attempts/supply_current_N.patch`, then `make netlists
+column-lvs ctrl`. The patches change the schematics only. The drawn column (layout/column.tcl) and
+the parameter file (params/sky130.tcl) keep the 7299bce sizes, so `make column` would not match
+either attempt, and no extracted figure exists for them.
+
+## Level and conditions of every figure
+
+All figures below are from the schematic: leaf netlists from xschem (`make netlists`), and in the
+core the critical column at its own level (spice/column.spice with the schematic leaf cells, no wire
+loads inside the columns), as signoff/sram.toml sets for the core's benches. All runs are at tt
+(1.8 V, 25 C). Runs with `--samples 0` are nominal, without mismatch; signoff judges no row that
+carries samples in such a run, so the macro's figures below are printed figures, not judged rows.
+The `supply_current` row itself is judged on two mismatch samples, which neither attempt has run.
+
+A current of 1 uA at 125 MHz is 8 fC a cycle; the 7299bce figure of 0.37602 mA is 3.01 pC a cycle.
+Meeting 0.35 mA takes 0.21 pC a cycle off that, and 0.30 mA takes 0.61 pC.
+
+## Attempt 2: trims, same topology
+
+### What was changed and why
+
+The nets that move every read or every write carry wide gates sized for margins that the leaf
+benches show with room at tt. Attempt 2 narrows the devices on those nets and the drivers of the
+nets with them. Gate width taken off each control net in the 16 bits' leaf cells:
+
+| net | moves on | gate removed (um) | of (um) |
+|---|---|---|---|
+| SAE | reads | 21.1 (out_latch MNQE, MNNE) | 86.7 |
+| WDEN | writes | 25.6 (write_driver MNBW, MNLW) | 64.0 |
+| PRE_B | every cycle | 10.9 (precharge MPL, MPR, MEQ) | 40.0 |
+| ISO | reads and writes | 9.6 (sense_amp MPIL, MPIR) | 32.0 |
+
+| cell | devices | 7299bce (W/L um) | attempt 2 | reason |
+|---|---|---|---|---|
+| out_latch | MNQE, MNNE (SAE-gated) | 1.5/0.15 | 0.84/0.15 | SAE load |
+| out_latch | MNQD, MNND (data) | 1.5/0.15 | 0.84/0.15 | stacks kept matched; SON, SOBN load |
+| out_latch | MPQ (Q pull-up) | 3/0.15 | 2/0.15 | NS load and Q's own diffusion |
+| timing | SAE inverter MPSE/MNSE | 16/8 | 12/6 | lighter SAE; its own gate and drain charge |
+| timing | SAEB NAND MPSA, MPSB, MNSA, MNSB | 5 | 4 | drives the smaller inverter |
+| timing | ISO NAND MPIA, MPIB / MNIA, MNIB | 6/4 | 4/3 | lighter ISO |
+| timing | WDEN inverter MPWE/MNWE | 3/1.5 | 2/1 | lighter WDEN |
+| timing | PRE_B inverter MPPR/MNPR | 4/2 | 3/1.5 | lighter PRE_B |
+| write_driver | MNBW, MNBD, MNLW, MNLD | 2.0/0.15 | 1.2/0.15 | WDEN, D and DB gates; bitline junctions |
+| precharge | MPL, MPR (pull-ups) | 1.0/0.15 | 0.7/0.15 | PRE_B gates; bitline junctions |
+| precharge | MEQ (equaliser) | 0.5/0.15 | 0.42/0.15 | minimum width |
+| sense_amp | MPIL, MPIR (isolation) | 1.0/0.15 | 0.7/0.15 | ISO gates; bitline and SO/SOB junctions |
+
+The drain and source areas and perimeters follow each width as drawn elsewhere in the cells (0.29 um
+of diffusion at an outer terminal, 0.21 um between stacked devices). The size comments beside the
+changed devices were brought up to the new widths; the write driver's and the precharge's
+comments quote the ss_cold figures of the runs below.
+
+### Leaf cells
+
+Each leaf bench ran as `signoff sim signoff/sram.toml BENCH --corner tt --samples 0 -j 1`, on 7299bce
+and on attempt 2. The sense_amp rows carry 16 samples, so they ran as
+`signoff sim signoff/sram.toml sense_amp --corner tt --samples 16 -j 1` (worst of 256 amplifiers).
+
+| row | figure | limit | 7299bce | attempt 2 |
+|---|---|---|---|---|
+| write_pull | write_driver.t_pull_ps | at most 400 ps | 193.9 | 290.4 |
+| write_flip | write_driver.t_flip_ps | at most 2000 ps | 246.1 | 310.4 |
+| write_leakage | write_driver.wd_leak_na | at most 25 nA | 0.0108 | 0.0585 |
+| write_hiz | write_driver.hiz_shift_mv | at most 5 mV | 0.038 | 0.151 |
+| precharge_restore | precharge.t_restore_ps | at most 1500 ps | 650.8 | 848.4 |
+| precharge_split | precharge.split_mv | at most 10 mV | 0.017 | 0.277 |
+| precharge_start_swing | precharge.write_swing_mv | at least 1550 mV | 1802.9 | 1806.8 |
+| out_latch_delay_typical | out_latch.ol_delay_ps | at most 150 ps | 128.1 | 146.8 |
+| out_latch_delay | out_latch.ol_delay_ps | at most 400 ps | 128.1 | 146.8 |
+| out_latch_hold | out_latch.q_excursion_mv | at most 50 mV | 2.66 | 0.99, not judged (below) |
+| out_latch_same_read | out_latch.q_same_read_mv | at most 150 mV | 95.2 | 67.8 |
+| sa_offset | sense_amp.sa_offset_mv, 16 samples | at most 30 mV | 19.84 | 20.78 |
+| sa_resolve | sense_amp.sa_resolve_ps, 16 samples | at most 250 ps | 118.5 | 119.1 |
+| sa_to_q | sense_amp.sa_q_ps, 16 samples | at most 700 ps | 189.0 | 206.8 |
+
+Every row judged at tt is met. The out_latch_hold row is not judged in the attempt-2 run: signoff
+reports it as not measured, because 0.99 mV is so far under 50 mV that it takes the figure for one
+printed in another unit, and the bench's run ends with exit status 1. The bench prints the figure in
+mV, as on 7299bce (2.66 mV, judged and met). Declaring `as_printed = ["q_excursion_mv"]` on the
+out_latch bench in signoff/sram.toml would let signoff judge it; that file is unchanged here, so the
+row stands unjudged for attempt 2. The output latch's typical delay is within 3.2 ps of its 150 ps
+bound.
+
+Beyond the tt rows, the write driver and precharge benches ran once at ss_cold
+(`signoff sim signoff/sram.toml BENCH --corner ss_cold --samples 0 -j 1`) on 7299bce and on attempt 2,
+since the trims act most at the slow corner:
+
+| row | limit | 7299bce ss_cold | attempt 2 ss_cold |
+|---|---|---|---|
+| write_pull | at most 400 ps | 266.9 | 386.4 |
+| write_flip | at most 2000 ps | 367.3 | 469.6 |
+| precharge_restore | at most 1500 ps | 1033.2 | 1399.5 |
+| precharge_split | at most 10 mV | 2.37 | **18.9, missed** |
+| precharge_start_swing | at least 1550 mV | 1621.3 | 1621.3 |
+
+Attempt 2 misses precharge_split at ss_cold: 1.5 ns after PRE_B falls the bitlines are still 18.9 mV
+apart, with the 0.7 um pull-ups and the 0.42 um equaliser. The write driver's pull is within 14 ps
+of its bound there. The other corners were not run.
+
+### Macro
+
+`signoff sim signoff/sram.toml macro --corner tt --samples 0` (attempt 2 ran with `-j 1 --out
+build/a2-macro`), schematic column level, tt nominal:
+
+| figure | 7299bce | attempt 2 | row and limit |
+|---|---|---|---|
+| idd_ma | 0.37602 | **0.34973** | supply_current at most 0.35; supply_current_target at most 0.30 |
+| access_ns | 1.2983 | 1.3012 | read_access at most 4.0; read_access_typical at most 2.5 |
+| dv_sae_mv | 344.65 | 361.77 | bitline_split at least 100; split_bound at most 350 |
+| read_swing_mv | 766.92 | 897.20 | read_swing at most 500 |
+| errors | 0 | 0 | pattern at most 0 |
+| final_code | 6 | 6 | |
+| first_pass_code | 4 | 4 | first_pass_in_range 1 to 13 |
+| cal_fail | not recorded | 0 | calibration_acts at most 0 |
+| cal_cycles | not recorded | 25 | calibration_cycles at most 40 |
+| unsensed_reads | not recorded | 0 | |
+| cpu_s | 1547 | 1745.6 | |
+
+The 7299bce column is the run of that commit made with the same command; "not recorded" marks
+figures not kept from it. The CPU times come from a shared, loaded machine and are not a measure of
+the circuit.
+
+The supply current falls by 26.3 uA (7.0 %, 0.21 pC a cycle) to 0.34973 mA: 0.27 uA under the
+specification's 0.35 mA, which is no margin for the two mismatch samples of the row, and 49.7 uA
+over the 0.30 mA target. The calibration settles on the same codes and the access time moves by
+3 ps. The split at sense enable grows by 17 mV to 361.8 mV, over the project's split_bound of
+350 mV, and the read swing grows by 130 mV (already over 500 mV on 7299bce at this level). The
+bitlines carry less capacitance in attempt 2 (narrower precharge, write-driver and isolation
+devices on them), so the same cell current at the same calibrated code splits them further, and
+the SAE and ISO edges come from weaker drivers; these runs do not separate the two causes.
+
+### Split by block group
+
+`signoff sim benches/supply_split.toml supply_split --corner tt --samples 0 -j 1 --out
+build/supply-split-tt` accepted `--samples 0` but did not run: the bench's first step, the macro
+bench, stopped with `macro: netnames: no .subckt column in .../cells.spice`. benches/macro.tcl reads
+the column's level from the netlist that signoff assembles from the bench's cell list, and the
+supply_split bench in benches/supply_split.toml does not list `column`. This does not depend on
+either attempt. No charge-by-group figures exist for attempt 2; the breakdown in the README is of an
+older variant.
+
+## Attempt 3: attempt 2 and a smaller sense amplifier
+
+### What was changed and why
+
+The sense amplifier's SO and SOB (about 25 fF each) follow the bitlines through the isolation
+devices while ISO is low and swing fully when the latch fires, so each read restores them. Attempt 3
+narrows the latch; the channel length stays 0.3 um for matching.
+
+| cell | devices | attempt 2 (W/L um) | attempt 3 |
+|---|---|---|---|
+| sense_amp | MNL, MNR (cross pair) | 4/0.3 | 3/0.3 |
+| sense_amp | MPL, MPR (cross pair) | 2/0.3 | 1.5/0.3 |
+| sense_amp | MNT (tail, on SAE) | 2.0/0.15 | 1.5/0.15 |
+
+The gate area on each of SO and SOB falls from 1.8 to 1.35 um2, and SAE loses another 8 um of gate
+over the 16 bits. By the area law the offset should grow by the square root of 4/3, about 1.15. The
+patch also brings the size comments to the new widths, among them the tail's, which on 7299bce
+reads 4.0 um beside a 2.0 um device, and the SAE load in the timing cell's comment.
+
+### Leaf cells
+
+`signoff sim signoff/sram.toml sense_amp --corner tt --samples 16 -j 1` (worst of 256 amplifiers):
+
+| row | limit | 7299bce | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| sa_offset | at most 30 mV | 19.84 | 20.78 | 23.91 |
+| sa_resolve | at most 250 ps | 118.5 | 119.1 | 120.8 |
+| sa_to_q | at most 700 ps | 189.0 | 206.8 | 208.9 |
+
+All three are met; the offset grows by a factor of 1.20 against 7299bce. The precharge bench loads
+its bitlines with a sense amplifier, so it ran again (`signoff sim signoff/sram.toml precharge
+--corner tt --samples 0 -j 1`, and at ss_cold): at tt restore 831.0 ps, split 0.136 mV, start swing
+1806.8 mV, all met; at ss_cold restore 1375.9 ps (met) and split 16.8 mV, **missed** against 10 mV,
+as in attempt 2. The write driver and output latch benches hold no sense amplifier and were not
+run again.
+
+### Macro
+
+`signoff sim signoff/sram.toml macro --corner tt --samples 0 -j 1 --out build/a3-macro`, schematic
+column level, tt nominal:
+
+| figure | 7299bce | attempt 2 | attempt 3 |
+|---|---|---|---|
+| idd_ma | 0.37602 | 0.34973 | **0.33837** |
+| access_ns | 1.2983 | 1.3012 | 1.2978 |
+| dv_sae_mv | 344.65 | 361.77 | 378.33 |
+| read_swing_mv | 766.92 | 897.20 | 921.49 |
+| errors | 0 | 0 | 0 |
+| final_code | 6 | 6 | 6 |
+| first_pass_code | 4 | 4 | 4 |
+| cal_fail | not recorded | 0 | 0 |
+| cal_cycles | not recorded | 25 | 25 |
+| unsensed_reads | not recorded | 0 | 0 |
+| cpu_s | 1547 | 1745.6 | 1803.5 |
+
+The supply current falls by 37.7 uA from 7299bce (10.0 %, 0.30 pC a cycle), 11.4 uA of it from the
+smaller sense amplifier, to 0.33837 mA: 11.6 uA (3.3 %) under the specification's 0.35 mA and
+38.4 uA over the 0.30 mA target. The codes, the errors and the access time are as on 7299bce. The
+split at sense enable grows to 378.3 mV, 28 mV over split_bound, and the read swing to 921.5 mV.
+The likely cause is the same as in attempt 2: SO and SOB load the bitlines until ISO rises, and
+they are smaller; these runs do not show it directly.
+
+The supply split was not run for attempt 3, for the reason given under attempt 2.
+
+## Not run
+
+- The supply split by block group, for both attempts (bench defect above).
+- The macro with mismatch (`--samples 2`), on which the supply_current row is judged, and the macro
+  at any corner other than tt.
+- The core bench (head margin, wordline close after SAE) and the resolution bench, whose
+  resolution_wl_close row (SAE to wordline fall, at most 120 ps at tt) depends on the SAE driver that
+  both attempts narrow.
+- The leaf benches at corners other than tt, except write_driver and precharge at ss_cold.
+- The drawn column: the layout keeps the 7299bce sizes.
+- A check of the timing cell's claim that the 32 isolation gates close before the latch has moved,
+  with the 4/3 um ISO NAND: the comment is kept as it stands and was not checked again.
+
+## Summary
+
+| | idd_ma at tt | against 0.35 mA | against 0.30 mA | rows missed |
+|---|---|---|---|---|
+| 7299bce | 0.37602 | over by 26.0 uA | over by 76.0 uA | (signoff/pending) |
+| attempt 2 | 0.34973 | under by 0.27 uA | over by 49.7 uA | split_bound (361.8 mV); precharge_split at ss_cold (18.9 mV); out_latch_hold not judged |
+| attempt 3 | 0.33837 | under by 11.6 uA | over by 38.4 uA | split_bound (378.3 mV); precharge_split at ss_cold (16.8 mV); out_latch_hold not judged |
+
+All figures are nominal at tt on the schematic column level. The read_swing row is over 500 mV at
+this level on 7299bce as well. Neither attempt reaches the 0.30 mA target by resizing alone.

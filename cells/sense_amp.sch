@@ -9,7 +9,7 @@ T {isolation 1.0/0.15: on while ISO is low, SO/SOB follow the bitlines} -360 -32
 T {no SO/SOB precharge of its own: it would hold the bitlines while they split} -360 -295 0 0 0.2 0.2 {}
 T {nfet pair 4.0/0.3: sigma(Vth) ~4 mV each, sets the offset} -360 130 0 0 0.2 0.2 {}
 T {pfet pair 2.0/0.3: long for matching, restores the winning side} -360 -60 0 0 0.2 0.2 {}
-T {tail 4.0: resolves 100 mV in ~130 ps at ss_cold} 60 260 0 0 0.2 0.2 {}
+T {tail 2.0: SAE load halved from 4.0; resolves in 118.5 ps at tt (sense_amp bench, 16 samples)} 60 260 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=BL}
 C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=BLB}
 C {devices/ipin.sym} -400 -440 0 0 {name=p3 lab=SAE}

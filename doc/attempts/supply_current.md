@@ -240,3 +240,13 @@ The supply split was not run for attempt 3, for the reason given under attempt 2
 
 All figures are nominal at tt on the schematic column level. The read_swing row is over 500 mV at
 this level on 7299bce as well. Neither attempt reaches the 0.30 mA target by resizing alone.
+
+## On the core as signed off now
+
+After these runs the core's benches moved to the critical column extracted, with columns 0 to 14 as
+`column_load` (the column's level with the drawn wiring lumped). On that core the circuit of
+attempt 1 draws 0.4389 mA at tt, nominal devices (`signoff sim signoff/sram.toml macro --corner tt
+--samples 0`), 63 uA more than on the level without wire loads. Attempt 3's saving of 37.7 uA,
+if it carried over, would leave about 0.40 mA, so neither attempt meets 0.35 mA on the core as
+signed off, and neither has been adopted: attempt 2 also misses the precharge split at ss_cold and
+both push the split at SAE over 350 mV at tt.

@@ -226,3 +226,16 @@ The column's level without wire loads reads another circuit
    so the bitline slews faster under the same sense-enable timing, which was set on the extracted
    column. Fix: the critical column is simulated extracted and the other columns carry the drawn
    wiring (``column_load``).
+
+Drift bench without the clock gate's cells
+   The first run of the drift bench at the worst pair of the full calsweep record stopped at once:
+   ngspice knew no ``sky130_fd_sc_hd__dlclkp_4``. Cause: the clock gate, muxes and AND gates were
+   added to jasper_sram and to the cell lists of the macro and lockup benches, but not to the drift
+   bench, which runs the same macro deck and had not run since. Fix: the drift bench lists the
+   macro bench's cells.
+
+Sweep points past their time-out under load
+   Two calsweep points (tt and ff at 1.62 V and -40 C) were stopped by the sweep bench's 45-minute
+   time-out while seven core-level runs shared the machine; alone they took 2099 and 2260 s of CPU.
+   Fix: the sweep bench, which only make calsweep runs, allows 90 minutes; the two points were run
+   again.

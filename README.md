@@ -97,6 +97,15 @@ um, drawn under the kit's logic rules; DRC and LVS clean through signoff):
 The calibration record of the forced-code sweep at every corner and at both supply and
 temperature extremes of each process is in doc/records (`make calsweep`; see
 doc/records/calsweep.md), the crossings of the ranges in doc/records/crossings.md (`make crossings`).
+All 12 points calibrate, with the first pass between codes 2 and 5.
+
+A code calibrated at one extreme of supply and temperature reads without error at the other in
+every process (calsweep record, nominal devices), but where calibration was done cold at the low
+supply and the macro then runs hot at the high supply the split at SAE falls below 100 mV: 53.4 mV
+for ss (code 4, found at 1.62 V and -40 C, read at 1.98 V and 85 C) and 89.4 mV for fs. The other
+eight directions keep 104 to 408 mV. Recalibrate (pulse RST_N) after the supply or the temperature
+has risen since the last calibration. CI runs this worst pair on the whole macro in test mode
+(`drift` bench).
 
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 

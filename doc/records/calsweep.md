@@ -15,12 +15,16 @@ rows in `signoff/sram.toml`: at 18 to 25 CPU minutes a run it is too long for CI
 
 ## State of the record
 
-The record in this folder holds the five corners on the present circuit (the drawn column
-extracted, the periphery as schematic), run together 6 at a time; `make calsweep` was stopped
-before its supply and temperature extremes to leave the machine to CI, so those seven points say
-"not run", calsweep_drift.csv has no measured pair, and its "worst" mark stands on a pair with no
-code. The logs of the ss_cold and sf_cold points were written again from their run folders'
-command.log after the driver had been stopped; their sweep tables are the runs' own.
+All 12 points ran on the present circuit, nominal devices, word 15 read through the critical
+column 15 as drawn and extracted (capacitance only), the periphery as schematic. The five corners
+ran at commit 6f7a817 and tt 1.98 V, ss 1.98 V, sf 1.98 V and fs 1.62 V at 9fcfd68, with all 16
+columns extracted; fs 1.98 V, tt 1.62 V and ff 1.62 V ran with columns 0 to 14 as column_load (the
+column's level with the drawn wiring lumped), fs 1.98 V from the sources that became fd72c43 while
+its log names 9fcfd68 (the driver then read the commit once, at its start), the other two at
+db488c0. The circuit of column 15 and the periphery is the same in all of them. The two 1.62 V,
+-40 C points of tt and ff first passed the bench's 45-minute time-out with seven core-level runs
+on the machine and were run again alone after the limit was raised to 90 minutes; the points took
+1210 to 2260 s of CPU each.
 
 ## Running it
 
@@ -131,10 +135,10 @@ been checked at a tighter reltol.
 ## Drift after calibration
 
 At each process, the code calibrated at one extreme is looked up at the other extreme in the record,
-both ways: its pass or fail there, its errors, and its least split over both words. The worst pair
-is the first of: a pair that could not be formed or measured (no passing code where it was
-calibrated, or no split at the other extreme), then a failing pair, then the pair with the least
-split.
+both ways: its pass or fail there, its errors, and its least split over both words. The worst pair is
+chosen among the measured pairs (a passing code where it was calibrated, and a pass or fail at the
+other extreme): a failing pair first, then a pair with no split, then the pair with the least split.
+No pair is marked when none was measured.
 
 The `drift` bench (benches/drift.tcl) reads the worst pair from calsweep_drift.csv and runs the whole
 macro in test mode (TM = 1, TC = that code, no calibration) at that process and extreme: word 15
@@ -145,24 +149,47 @@ pair also moves these rows.
 
 ## Present record
 
-Made by `make calsweep SWEEP_CORNERS=tt` at commit 39a5ded, when the full sweep was the bench named
-`resolution` (the records' first lines say so): the three tt points only (3 of 12), schematic,
-nominal devices, on the read path of the first cut. The circuit has changed since, so the short
-`resolution` bench reads its window from old points, and finds no point at all at the corners
-other than tt, until `make calsweep` is rerun. Wall time 762 s for 3 runs at 2 a time.
+`make calsweep` as described above (calsweep_points.csv), every point ok:
 
-| point | first pass | calibrated | dv_first_mv | dv_cal_mv | code_split_mv | read_swing_mv | wl_close_ps | cpu_s |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 7 | 9 | 318.4 | 1084.7 | 181.2 | 1828.3 | 313.7 | 381.4 |
-| tt, 1.62 V, -40 C | 8 | 10 | 1034.3 | 1583.1 | 204.3 | 1651.0 | 404.0 | 433.8 |
-| tt, 1.98 V, 85 C | 6 | 8 | 47.0 | 792.9 | 350.8 | 1977.8 | 282.1 | 376.2 |
+| point | first pass | calibrated | dv_first_mv | dv_cal_mv | code_split_mv | read_swing_mv | wl_close_ps | access_ns | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 C | 4 | 6 | 62.0 | 184.6 | 58.7 | 337.4 | 63.4 | 1.349 | 1803 |
+| ss, 1.62 V, -40 C | 2 | 4 | 39.8 | 179.1 | 68.3 | 338.2 | 87.7 | 1.867 | 1903 |
+| ff, 1.98 V, 85 C | 5 | 7 | 85.1 | 202.4 | 55.9 | 342.4 | 42.1 | 1.095 | 1771 |
+| sf, 1.62 V, -40 C | 3 | 5 | 91.9 | 253.3 | 79.9 | 452.6 | 78.8 | 1.642 | 2082 |
+| fs, 1.62 V, 85 C | 4 | 6 | 31.2 | 121.1 | 43.1 | 219.0 | 77.5 | 1.744 | 1695 |
+| tt, 1.62 V, -40 C | 4 | 6 | 118.6 | 245.3 | 62.4 | 426.1 | 77.6 | 1.612 | 2099 |
+| tt, 1.98 V, 85 C | 4 | 6 | 32.9 | 156.7 | 58.3 | 300.9 | 55.6 | 1.228 | 1664 |
+| ss, 1.98 V, 85 C | 4 | 6 | 53.4 | 167.4 | 54.9 | 309.5 | 65.6 | 1.461 | 1550 |
+| ff, 1.62 V, -40 C | 4 | 6 | 77.3 | 204.4 | 61.0 | 359.0 | 58.5 | 1.316 | 2260 |
+| sf, 1.98 V, 85 C | 5 | 7 | 104.2 | 233.1 | 62.0 | 407.7 | 54.1 | 1.279 | 1458 |
+| fs, 1.62 V, -40 C | 3 | 5 | 37.1 | 154.8 | 58.0 | 293.1 | 76.2 | 1.538 | 1520 |
+| fs, 1.98 V, 85 C | 5 | 7 | 89.4 | 195.9 | 52.6 | 331.4 | 58.5 | 1.307 | 1210 |
 
-| calibrated at | code | read at | result | least split |
-|---|---|---|---|---|
-| 1.98 V, 85 C | 8 | 1.62 V, -40 C | pass, 0 errors | 1034.3 mV |
-| 1.62 V, -40 C | 10 | 1.98 V, 85 C | pass, 0 errors | 1388.2 mV |
+Every point finds its first pass between codes 2 and 5, and the two codes of guard add 90 to 161 mV.
+At the five corners the split at the first pass is within one code's split plus 30 mV; at three
+extremes it is not: tt at 1.62 V and -40 C (118.6 mV against 92.4), sf at 1.98 V and 85 C (104.2
+against 92.0) and fs at 1.98 V and 85 C (89.4 against 82.6). There the code below the first pass
+already has 28 to 49 mV of split and still reads wrong, and the first pass comes a whole code later;
+why that code fails has not been looked into. The read swing is at most 453 mV (sf, 1.62 V, -40 C) and
+the wordline closes 42 to 88 ps after SAE.
 
-Both tt pairs pass, so the worst is the one with the smaller split: tt calibrated at 1.98 V and
-85 C (code 8), read at 1.62 V and -40 C. The drift rows stand there. The drift bench on that pair
-(`signoff sim signoff/sram.toml drift` at commit 39a5ded, schematic) printed errors = 0 and
-dv_mv = 1038.1 in 176.4 s of CPU time.
+Drift (calsweep_drift.csv):
+
+| process | calibrated at | code | read at | result | least split (mV) |
+|---|---|---|---|---|---|
+| ss | 1.98 V, 85 C | 6 | 1.62 V, -40 C | pass, 0 errors | 302.8 |
+| ss | 1.62 V, -40 C | 4 | 1.98 V, 85 C | pass, 0 errors | 53.4 (worst) |
+| ff | 1.98 V, 85 C | 7 | 1.62 V, -40 C | pass, 0 errors | 265.7 |
+| ff | 1.62 V, -40 C | 6 | 1.98 V, 85 C | pass, 0 errors | 146.3 |
+| sf | 1.98 V, 85 C | 7 | 1.62 V, -40 C | pass, 0 errors | 407.6 |
+| sf | 1.62 V, -40 C | 5 | 1.98 V, 85 C | pass, 0 errors | 104.2 |
+| tt | 1.98 V, 85 C | 6 | 1.62 V, -40 C | pass, 0 errors | 245.3 |
+| tt | 1.62 V, -40 C | 6 | 1.98 V, 85 C | pass, 0 errors | 156.7 |
+| fs | 1.98 V, 85 C | 7 | 1.62 V, -40 C | pass, 0 errors | 263.2 |
+| fs | 1.62 V, -40 C | 5 | 1.98 V, 85 C | pass, 0 errors | 89.4 |
+
+Every pair reads without error. Two pairs keep less than 100 mV: a code found cold at the low supply
+and used hot at the high supply leaves 53.4 mV at ss (code 4, the first pass at 1.98 V and 85 C)
+and 89.4 mV at fs, so the macro must be calibrated again (RST_N) after such a rise; the README
+states the condition. The drift rows stand at the worst pair, ss at 1.98 V and 85 C.

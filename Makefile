@@ -75,7 +75,7 @@ macro: all
 # each block's shortest bench at the crossings of the ranges that the corners miss, and the drawn
 # column with its passives the other way round; writes doc/records/crossings.md
 crossings: all
-	tclsh scripts/crossings.tcl -j $(JOBS)
+	tclsh scripts/crossings.tcl -j $(JOBS) -core
 
 supply-split: all
 	@rm -f build/supply_split_$(CORNER)*.md

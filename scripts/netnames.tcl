@@ -2,16 +2,22 @@
 # instantiates bitcells (xcol3.x7.q), while its extraction is flat and keeps the drawn labels (xcol3.x7_q)
 namespace eval netnames {}
 
-# "hierarchical" or "flat", from the .subckt SUBCKT (a column) in NETLIST; an error when there is no
-# such subcircuit, or when it neither instantiates bitcells nor carries the labelled storage nodes
-proc netnames::column_style {netlist {subckt column}} {
-    if {[catch {open $netlist} channel]} {
-        error "netnames: can't read $netlist"
+# the text of a SPICE file with its continuation lines joined; an error for a missing file
+proc netnames::joined {path} {
+    if {[catch {open $path} channel]} {
+        error "netnames: can't read $path"
     }
     set text [read $channel]
     close $channel
-    # join continuation lines, then take the lines from the column's .subckt to its first .ends
     regsub -all {\n\+} $text { } text
+    return $text
+}
+
+# "hierarchical" or "flat", from the .subckt SUBCKT (a column) in NETLIST; an error when there is no
+# such subcircuit, or when it neither instantiates bitcells nor carries the labelled storage nodes
+proc netnames::column_style {netlist {subckt column}} {
+    set text [netnames::joined $netlist]
+    # the lines from the column's .subckt to its first .ends
     set body {}
     set inside 0
     set found 0
@@ -57,12 +63,7 @@ proc netnames::storage {style column row side} {
 # the column subcircuit of each column instance of the core: a dict of column number to subcircuit,
 # from the xcolN lines of CORE (spice/sram_core.spice); an error for a missing file or no columns
 proc netnames::core_columns {core} {
-    if {[catch {open $core} channel]} {
-        error "netnames: can't read $core"
-    }
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
+    set text [netnames::joined $core]
     set columns [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^xcol([0-9]+)\s.*\s(\S+)\s*$} $line -> number subckt]} {

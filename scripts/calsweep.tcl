@@ -8,6 +8,7 @@
 #   -missing: run only the points that have no run log in build/calsweep, and gather the others
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
+source [file join $root scripts limits.tcl]
 
 set jobs 2
 set gather 0
@@ -45,7 +46,7 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     exit 2
 }
 
-set points [sweep::points [sweep::corners $limits]]
+set points [sweep::points [limits::corners $limits]]
 set all [llength $points]
 if {[llength $only]} {
     foreach name $only {

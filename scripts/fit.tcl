@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] size.tcl]
+source [file join [file dirname [file normalize [info script]]] limits.tcl]
 
 namespace eval fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,64 +11,6 @@ namespace eval fit {
     variable check_short 0.25
     variable check_corners {tt ss_cold}
     variable check_max 0.15
-}
-
-# [[corner]] tables of a limits file: name, process, vdd, temp
-proc fit::read_corners {path} {
-    if {![file readable $path]} {
-        error "fit: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set corners {}
-    set current {}
-    set inside 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set current [dict create line $number]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "fit: $path line $number: cannot read '$line'"
-        }
-        dict set current $key [string trim $value {"}]
-    }
-    if {$inside} {
-        lappend corners $current
-    }
-    if {![llength $corners]} {
-        error "fit: $path has no corner"
-    }
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "fit: $path: the corner at line [dict get $corner line] has no $key"
-            }
-        }
-        foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
-                error "fit: $path: corner [dict get $corner name]: $key is not a number"
-            }
-        }
-        if {[dict get $corner process] ni {tt ss ff sf fs}} {
-            error "fit: $path: corner [dict get $corner name]: unknown process [dict get $corner process]"
-        }
-    }
-    return $corners
 }
 
 # value of a corner parameter of the kit's fet parameter file, with corner_factor = 1
@@ -624,7 +567,7 @@ proc fit::check {path} {
     set params [size::load $path]
     set cell [dict get [size::derive $params] cell]
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set corners [read_corners [file join $root signoff sram.limits.toml]]
+    set corners [limits::corners [file join $root signoff sram.limits.toml]]
     set sizes [list pass_width [dict get $cell pass_width] down_width [dict get $cell down_width] \
         down_length [dict get $cell down_length] up_width [dict get $cell up_width] \
         up_length [dict get $cell up_length]]
@@ -709,7 +652,7 @@ proc fit::main {argv} {
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set models [file join $pdk sky130A libs.tech combined continuous]
     set deck [file join $root benches fit_fet.sp]
-    set corners [read_corners [file join $root signoff sram.limits.toml]]
+    set corners [limits::corners [file join $root signoff sram.limits.toml]]
 
     set block [list "$marker (make size-fit) from the dc sweeps of" \
         "# benches/fit_fet.sp at each corner of signoff/sram.limits.toml: vt and body in V, the" \

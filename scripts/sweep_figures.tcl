@@ -555,63 +555,6 @@ proc sweep::csv_read {path} {
     return $reads
 }
 
-# the corners of a limits file: a list of dicts name process vdd temp, from its [[corner]] tables
-proc sweep::corners {path} {
-    if {![file readable $path]} {
-        error "sweep: no readable file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set corners {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "\["} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$line eq "\[\[corner\]\]"}]
-            set current [dict create]
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "sweep: $path: can't read '$line'"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> string]} {
-            set value $string
-        } elseif {$key in {name process}} {
-            error "sweep: $path: $key is not a string in '$line'"
-        }
-        if {$key in {vdd temp}} {
-            if {![string is double -strict $value]} {
-                error "sweep: $path: $key is not a number in '$line'"
-            }
-        }
-        dict set current $key $value
-    }
-    if {$inside} {
-        lappend corners $current
-    }
-    if {![llength $corners]} {
-        error "sweep: $path has no corners"
-    }
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "sweep: $path: a corner has no $key"
-            }
-        }
-    }
-    return $corners
-}
-
 # the sweep's points: every corner as it stands, and each process (at its first corner) at the low
 # extreme (least supply, least temperature) and the high one (largest supply, largest
 # temperature) of the corners, a point that equals a corner once. A list of dicts

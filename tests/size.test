@@ -341,14 +341,6 @@ test fit-10 "a table with other columns, or a current that does not flow, fails"
         [catch {fit::points $dead {0.15 0.5 2.0} 0.42}] [rounded [lindex [fit::points $swapped {0.15 0.5 2.0} 0.42 pfet] 0]]
 } -result {6 {1.8000 1.8000 0.0000 0.1500 0.4200 100.0000} 1 1 {0.0000 1.8000 0.0000 0.1500 0.4200 100.0000}}
 
-test fit-5 "corners from a limits file, and a corner without its temperature fails" -body {
-    set text "kind = \"models\"\n\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n\n\[\[corner\]\]\nname = \"ss_cold\"   # slow\nprocess = \"ss\"\nvdd = 1.62\ntemp = -40\nres = \"high\"\n\n\[\[spec\]\]\nname = \"x\"\n"
-    set corners [fit::read_corners [write_case fit_limits.toml $text]]
-    set names [lmap corner $corners {list [dict get $corner name] [dict get $corner process] [dict get $corner temp]}]
-    set failed [catch {fit::read_corners [write_case fit_no_temp.toml [string map {"temp = -40\n" ""} $text]]} message]
-    list $names $failed [string match "*corner at line * has no temp" $message]
-} -result {{{tt tt 25} {ss_cold ss -40}} 1 1}
-
 test fit-6 "a corner parameter of the kit's file with corner_factor 1, and a missing one fails" -body {
     set path [write_case fit_parameters.spice ".param sw_nsd_pw_cj = {0.00135+corner_factor*0.00027} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)\n"]
     list [format %.5f [fit::kit_parameter $path sw_nsd_pw_cj]] [catch {fit::kit_parameter $path sw_psd_nw_cj}]

@@ -506,62 +506,13 @@ test csv-8 {the reader fails on a missing file, a missing column and a line with
     string map [list [file join [temporaryDirectory] rows.csv] TABLE] $out
 } -result {{sweep: no readable file /nonexistent/rows.csv} {sweep: TABLE has no column c} {sweep: TABLE line 3 has 3 fields, not 2}}
 
-set limits {kind = "models"
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.8
-temp = 25
-
-[[corner]]
-name = "ss_cold"          # slow and cold
-process = "ss"
-vdd = 1.62
-temp = -40
-res = "high"
-
-[[corner]]
-name = "fs_hot"
-process = "fs"
-vdd = 1.62
-temp = 85
-
-[[corner]]
-name = "ff_hot"
-process = "ff"
-vdd = 1.98
-temp = 85
-
-[[spec]]
-name = "x"
-}
-
-test corners-1 {the corners of a limits file} -body {
-    lmap corner [sweep::corners [makeFile $limits limits.toml]] {dict values $corner}
-} -result {{tt tt 1.8 25} {ss_cold ss 1.62 -40 high} {fs_hot fs 1.62 85} {ff_hot ff 1.98 85}}
-
-test corners-2 {a corner without a temperature fails} -body {
-    sweep::corners [makeFile [string map [list "temp = 85\n\n\[\[corner\]\]" "\n\[\[corner\]\]"] $limits] limits.toml]
-} -returnCodes error -match glob -result {*a corner has no temp*}
-
-test corners-3 {a supply that is no number fails} -body {
-    sweep::corners [makeFile [string map {"vdd = 1.8" "vdd = high"} $limits] limits.toml]
-} -returnCodes error -match glob -result {*vdd is not a number*}
-
-test corners-4 {a line that is no key and value fails} -body {
-    sweep::corners [makeFile [string map {"vdd = 1.8" "vdd 1.8"} $limits] limits.toml]
-} -returnCodes error -match glob -result {*can't read 'vdd 1.8'*}
-
-test corners-6 {a process that is no string fails} -body {
-    sweep::corners [makeFile [string map {{process = "tt"} {process = tt}} $limits] limits.toml]
-} -returnCodes error -match glob -result {*process is not a string*}
-
-test corners-5 {a file with no corner fails} -body {
-    sweep::corners [makeFile "kind = \"models\"\n" limits.toml]
-} -returnCodes error -match glob -result {*no corners*}
+# four corners as limits::corners reads them (scripts/limits.tcl, tests/limits.test)
+set corners [list [dict create name tt process tt vdd 1.8 temp 25] \
+    [dict create name ss_cold process ss vdd 1.62 temp -40 res high] \
+    [dict create name fs_hot process fs vdd 1.62 temp 85] [dict create name ff_hot process ff vdd 1.98 temp 85]]
 
 test points-1 {every corner, and each process at both extremes once} -body {
-    lmap point [sweep::points [sweep::corners [makeFile $limits limits.toml]]] {dict values $point}
+    lmap point [sweep::points $corners] {dict values $point}
 } -result {{tt tt 1.8 25 {}} {ss_cold ss 1.62 -40 low} {fs_hot fs 1.62 85 {}} {ff_hot ff 1.98 85 high} {tt tt 1.62 -40 low} {tt tt 1.98 85 high} {ss_cold ss 1.98 85 high} {fs_hot fs 1.62 -40 low} {fs_hot fs 1.98 85 high} {ff_hot ff 1.62 -40 low}}
 
 # points of one process: calibrated at code 8 at the high extreme (first pass 6) and code 11 at

@@ -60,6 +60,16 @@ proc netnames::storage {style column row side} {
     }
 }
 
+# a storage node's name read back: {style column row side} for NODE as netnames::storage spells it
+# under a column instance xcolN (xm.xcore.xcol3.x7.q is hierarchical xm.xcore.xcol3 7 q), or {} for
+# a node that is no bitcell's storage node
+proc netnames::parse_storage {node} {
+    if {![regexp -nocase {^(.*\mxcol[0-9]+)\.x([0-9]+)([._])(qb?)$} $node -> column row mark side]} {
+        return {}
+    }
+    return [list [expr {$mark eq "." ? "hierarchical" : "flat"}] $column $row $side]
+}
+
 # the column subcircuit of each column instance of the core: a dict of column number to subcircuit,
 # from the xcolN lines of CORE (spice/sram_core.spice); an error for a missing file or no columns
 proc netnames::core_columns {core} {

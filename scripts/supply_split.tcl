@@ -4,6 +4,7 @@
 #   tclsh scripts/supply_split.tcl               as a signoff command bench (benches/supply_split.toml)
 #   tclsh scripts/supply_split.tcl levels DIR    the split levels only, written to DIR
 source [file join [file dirname [info script]] macro_figures.tcl]
+source [file join [file dirname [info script]] netnames.tcl]
 
 namespace eval split {
     # group, what it holds, and the subcircuits placed in it; a level's own subcircuits are
@@ -313,6 +314,21 @@ proc split::write_levels {root dir} {
     return [split::parse $texts]
 }
 
+# the text with every flat storage node named in brackets, v(xm.xcore.xcol15.x7_q), spelt as in a
+# level of bitcells, v(xm.xcore.xcol15.x7.q)
+proc split::level_nodes {text} {
+    set out ""
+    set at 0
+    foreach {whole name} [regexp -all -inline -indices {\(([^()\s]+)\)} $text] {
+        lassign [netnames::parse_storage [string range $text {*}$name]] style column row side
+        if {$style eq "flat"} {
+            append out [string range $text $at [expr {[lindex $name 0] - 1}]] [netnames::storage hierarchical $column $row $side]
+            set at [expr {[lindex $name 1] + 1}]
+        }
+    }
+    return $out[string range $text $at end]
+}
+
 # the macro bench's deck on split supplies: its own supply source becomes one source a group, the
 # macro instance takes them, the top level comes from the split copy, and the control block
 # saves, averages and writes each group's current (to the table file) and the clock beside the
@@ -320,7 +336,7 @@ proc split::write_levels {root dir} {
 proc split::deck {text circuits top_level table waves} {
     # the macro bench spells the extracted column's storage nodes flat (xcol15.x7_q); in the copy
     # every column is column_load, a level of bitcells (xcol15.x7.q)
-    regsub -all -nocase {(\.xcol[0-9]+\.x[0-9]+)_(qb?)\)} $text {\1.\2)} text
+    set text [split::level_nodes $text]
     set groups [split::used_groups $circuits jasper_sram]
     set currents [lmap group $groups {format "i(%s)" [split::net $group]}]
     set lines {}

@@ -46,4 +46,19 @@ test netnames-6 "a core without columns, a missing core and an unknown column su
     list $empty [string match "*no column instances*" $m1] $missing [string match "*can't read*" $m2] $unknown [string match "*no .subckt column_other*" $m3]
 } -result {1 1 1 1 1 1}
 
+test netnames-7 "a storage node read back in either spelling, as netnames::storage writes it" -body {
+    set out {}
+    foreach node {xm.xcore.xcol15.x7.q xm.xcore.xcol15.x7_qb xc.xcol3.x12_q xcol0.x0.qb} {
+        lassign [netnames::parse_storage $node] style column row side
+        lappend out [list $style $column $row $side] [netnames::storage $style $column $row $side]
+    }
+    set out
+} -result {{hierarchical xm.xcore.xcol15 7 q} xm.xcore.xcol15.x7.q {flat xm.xcore.xcol15 7 qb} xm.xcore.xcol15.x7_qb {flat xc.xcol3 12 q} xc.xcol3.x12_q {hierarchical xcol0 0 qb} xcol0.x0.qb}
+
+test netnames-8 "a node that is no bitcell's storage node reads as none" -body {
+    lmap node {xm.xcore.xcol15.bl xm.xcore.xla0.x xm.xcore.xcol15.x7_qq xm.xcore.xcol15.x7-q xm.xcore.xwl.x7.q xm.xcore.xcol.x7.q xm.xcore.xcol15.xa.q ""} {
+        netnames::parse_storage $node
+    }
+} -result {{} {} {} {} {} {} {} {}}
+
 cleanupTests

@@ -121,6 +121,12 @@ test split-2.4 {the copy spells the storage nodes of every column as a level of 
     regexp -all -inline -line {^\.ic .*$} $text
 } -result {{.ic v(xm.xcore.xcol15.x7.q)=1.8} {.ic v(xm.xcore.xcol15.x7.qb)=0} {.ic v(xm.xcore.xcol3.x7.q)=0}}
 
+test split-2.5 {two cells on a line are both respelt; other nodes, in a column or not, are left as they were} -body {
+    set ics ".ic v(xm.xcore.xcol15.x12_qb)=0 v(xm.xcore.xcol15.x0_q)=1.8\n.ic v(xm.xcore.xcol15.bl)=1.8 v(xm.xcore.xla0.x)=0\n"
+    set text [split::deck [string map [list "vdd vdd 0 1.8\n" "vdd vdd 0 1.8\n$ics"] $deck] $top /s/jasper_sram.spice /d/supply.txt /d/split_waves.txt]
+    regexp -all -inline -line {^\.ic .*$} $text
+} -result {{.ic v(xm.xcore.xcol15.x12.qb)=0 v(xm.xcore.xcol15.x0.q)=1.8} {.ic v(xm.xcore.xcol15.bl)=1.8 v(xm.xcore.xla0.x)=0}}
+
 test split-2.2 {a bench whose supply current is not saved fails} -body {
     split::deck [string map {"v(b) i(vdd)" "v(b)"} $deck] $top /s/jasper_sram.spice /d/supply.txt /d/split_waves.txt
 } -returnCodes error -result {split: the deck's save line has no i(vdd)}

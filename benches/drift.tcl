@@ -3,23 +3,22 @@
 # usage (as a signoff command bench): tclsh benches/drift.tcl [record]
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
+source [file join $root scripts deck.tcl]
 set record [expr {[llength $argv] ? [lindex $argv 0] : [file join $root doc records calsweep_drift.csv]}]
 
-foreach name {SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "drift: $name is not set (run through signoff)"
-        exit 2
-    }
+if {[catch {deck::need SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} values]} {
+    puts stderr "drift: $values"
+    exit 2
 }
+lassign $values process vdd temp
 if {[catch {sweep::recorded_worst $record} pair]} {
     puts stderr "drift: $pair"
     exit 1
 }
 # the run must stand where the record's worst pair reads: the bench's corner and at name it
-set here "$env(SIGNOFF_PROCESS) at $env(SIGNOFF_VDD) V, $env(SIGNOFF_TEMP) C"
+set here "$process at $vdd V, $temp C"
 set there "[dict get $pair process] at [dict get $pair to_vdd] V, [dict get $pair to_temp] C"
-if {$env(SIGNOFF_PROCESS) ne [dict get $pair process] || $env(SIGNOFF_VDD) != [dict get $pair to_vdd] \
-        || $env(SIGNOFF_TEMP) != [dict get $pair to_temp]} {
+if {$process ne [dict get $pair process] || $vdd != [dict get $pair to_vdd] || $temp != [dict get $pair to_temp]} {
     puts stderr "drift: the run is at $here, the worst pair of $record reads at $there"
     exit 1
 }

@@ -6,15 +6,7 @@
 set root [pwd]
 source [file join $root scripts macro_figures.tcl]
 source [file join $root scripts sweep_figures.tcl]
-source [file join $root scripts netnames.tcl]
-
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "macro: $name is not set (run through signoff)"
-        exit 2
-    }
-    return $::env($name)
-}
+source [file join $root scripts deck.tcl]
 
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "pattern"}]
 if {$mode ni {pattern lockup drift}} {
@@ -29,10 +21,11 @@ if {$mode eq "drift"} {
         exit 2
     }
 }
-set dir [need SIGNOFF_DIR]
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
-set vdd [need SIGNOFF_VDD]
+if {[catch {deck::need SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} values]} {
+    puts stderr "macro: $values"
+    exit 2
+}
+lassign $values dir header netlist vdd
 set library [file join $root build ctrl sram_ctrl.so]
 if {![file exists $library]} {
     puts stderr "macro: $library is missing (make ctrl)"
@@ -52,20 +45,6 @@ set hold 0.5e-9
 set ramp 0.1e-9
 proc at {edge} {
     return [expr {[pattern::edge_time $edge] + $::hold}]
-}
-
-# a pin's waveform: {time level} changes, each a ramp of 100 ps
-proc pwl {initial changes} {
-    set points [list 0 [expr {$initial * $::vdd}]]
-    set level $initial
-    foreach {time value} $changes {
-        if {$value == $level} {
-            continue
-        }
-        lappend points [format %.4e $time] [expr {$level * $::vdd}] [format %.4e [expr {$time + $::ramp}]] [expr {$value * $::vdd}]
-        set level $value
-    }
-    return "pwl([join $points { }])"
 }
 
 if {$mode eq "pattern"} {
@@ -135,11 +114,11 @@ set first [pattern::edge_time 0]
 puts $deck "vclk clk_src 0 pulse(0 $vdd [expr {$first - $ramp / 2}] $ramp $ramp [expr {$pattern::period / 2 - $ramp}] $pattern::period)"
 puts $deck "xdclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4"
 # reset asserted after time zero, so that the controller sees a clean falling edge
-puts $deck "vrst rst_src 0 [pwl 1 [list $pattern::reset_assert 0 [at $pattern::release_edge] 1]]"
+puts $deck "vrst rst_src 0 [deck::pwl 1 [list $pattern::reset_assert 0 [at $pattern::release_edge] 1] $vdd $ramp]"
 puts $deck "xdrst rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2"
 dict for {pin changes} $pins {
     set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
-    puts $deck "v$pin ${pin}_src 0 [pwl $start $changes]"
+    puts $deck "v$pin ${pin}_src 0 [deck::pwl $start $changes $vdd $ramp]"
     puts $deck "xd$pin ${pin}_src 0 0 vbench vbench $pin sky130_fd_sc_hd__buf_2"
 }
 set outputs {}
@@ -159,18 +138,15 @@ puts $deck "xm clk rst_n cen we a0 a1 a2 a3 [join $data] tm tc0 tc1 tc2 tc3 [joi
 
 # initial state: every bitcell and input latch set, the access off (or, for lockup, latched off with
 # wordline 15 up)
-set ic {}
-if {[catch {netnames::core_styles $netlist [file join $root spice sram_core.spice]} styles]} {
-    puts stderr "macro: $styles"
-    exit 1
-}
+set words {}
 for {set row 0} {$row < 16} {incr row} {
-    for {set column 0} {$column < 16} {incr column} {
-        set bit [expr {([initial_word $row] >> $column) & 1}]
-        set style [dict get $styles $column]
-        lappend ic "v([netnames::storage $style xm.xcore.xcol$column $row q])=[expr {$bit * $vdd}]" \
-            "v([netnames::storage $style xm.xcore.xcol$column $row qb])=[expr {(1 - $bit) * $vdd}]"
-    }
+    lappend words [initial_word $row]
+}
+if {[catch {
+    deck::storage_ics [netnames::core_styles $netlist [file join $root spice sram_core.spice]] xm.xcore $words $vdd
+} ic]} {
+    puts stderr "macro: $ic"
+    exit 1
 }
 foreach latch {xlwe xla0 xla1 xla2 xla3 xlc0 xlc1 xlc2 xlc3} {
     lappend ic "v(xm.xcore.$latch.x)=0"
@@ -220,30 +196,18 @@ if {[llength $window]} {
     set to [pattern::edge_time [expr {[tcl::mathfunc::max {*}$window] + 1}]]
     puts $deck "meas tran supply_avg avg i(vdd) from=[format %.4e $from] to=[format %.4e $to]"
 }
-puts $deck "set wr_singlescale"
-puts $deck "set wr_vecnames"
-puts $deck "option numdgt=7"
-puts $deck "wrdata [file join $dir waves.txt] [join [dict values $columns]]"
+puts $deck [join [deck::wrdata [file join $dir waves.txt] [dict values $columns]] \n]
 puts $deck "quit"
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
 
-cd $dir
-set status [catch {exec bash -c {ngspice -b macro.sp > macro.log 2>&1; code=$?; times > cpu.txt; exit $code} 2>@1} message]
-cd $root
-set log [file join $dir macro.log]
-set text ""
-if {[file exists $log]} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-}
-set problems [regexp -all -inline -line {^.*(?:Error|ERROR|error:|Fatal|fatal error|Timestep too small|simulation\(s\) aborted|Unable to open|no such).*$} $text]
-if {$status || [llength $problems]} {
-    puts stderr "macro: ngspice failed ([join [lrange $problems 0 3] {; }]) $message; see $log"
+if {[catch {deck::run $dir macro.sp} run]} {
+    puts stderr "macro: $run"
     exit 1
 }
+set text [dict get $run log]
+set log [file join $dir macro.log]
 
 set table [waves::read [file join $dir waves.txt]]
 if {$mode eq "pattern"} {
@@ -267,14 +231,7 @@ if {$mode eq "pattern"} {
 } else {
     set result [figures::calibration $table $columns $vdd [pattern::edge_time $sample_edge]]
 }
-set channel [open [file join $dir cpu.txt]]
-set times [split [string trim [read $channel]] \n]
-close $channel
-if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
-    puts stderr "macro: can't read the simulator's CPU time from '[lindex $times 1]'"
-    exit 1
-}
-dict set result cpu_s [format %.1f [expr {60 * $um + $us + 60 * $sm + $ss}]]
+dict set result cpu_s [format %.1f [dict get $run cpu_s]]
 dict for {name value} $result {
     puts "$name = $value"
 }

@@ -9,7 +9,7 @@
 #   RECORD: default doc/records/calsweep_points.csv
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
-source [file join $root scripts netnames.tcl]
+source [file join $root scripts deck.tcl]
 
 set short 0
 set record [file join $root doc records calsweep_points.csv]
@@ -23,21 +23,12 @@ if {[llength $argv] && [lindex $argv 0] eq "short" && [llength $argv] <= 2} {
     exit 2
 }
 
-proc need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "sweep: $name is not set (run through signoff)"
-        exit 2
-    }
-    return $::env($name)
+if {[catch {deck::need SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_PROCESS \
+        SIGNOFF_TEMP} values]} {
+    puts stderr "sweep: $values"
+    exit 2
 }
-
-set dir [need SIGNOFF_DIR]
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
-set vdd [need SIGNOFF_VDD]
-set corner [need SIGNOFF_CORNER]
-set process [need SIGNOFF_PROCESS]
-set temp [need SIGNOFF_TEMP]
+lassign $values dir header netlist vdd corner process temp
 
 set chosen {}
 if {$short} {
@@ -60,20 +51,6 @@ for {set edge 0} {$edge <= $last} {incr edge} {
     lappend planned [sweep::edge_time $edge]
 }
 set stop [expr {[sweep::edge_time $last] + 0.5e-9}]
-
-# a pin's waveform: {time level} changes, each a ramp of 100 ps
-proc pwl {initial changes} {
-    set points [list 0 [expr {$initial * $::vdd}]]
-    set level $initial
-    foreach {time value} $changes {
-        if {$value == $level} {
-            continue
-        }
-        lappend points [format %.4e $time] [expr {$level * $::vdd}] [format %.4e [expr {$time + $::ramp}]] [expr {$value * $::vdd}]
-        set level $value
-    }
-    return "pwl([join $points { }])"
-}
 
 # pin schedules: an operation executed at edge x is presented after edge x-1; the code with it
 set pins [dict create cen {} we {} de {} do {} c0 {} c1 {} c2 {} c3 {}]
@@ -104,7 +81,7 @@ puts $deck "vclk clk_src 0 pulse(0 $vdd [expr {$sweep::first_edge - $ramp / 2}] 
 puts $deck "xdclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4"
 dict for {pin changes} $pins {
     set start [expr {[dict exists $initial $pin] ? [dict get $initial $pin] : 0}]
-    puts $deck "v$pin ${pin}_src 0 [pwl $start $changes]"
+    puts $deck "v$pin ${pin}_src 0 [deck::pwl $start $changes $vdd $ramp]"
 }
 puts $deck "xdcen cen_src 0 0 vbench vbench cen sky130_fd_sc_hd__buf_2"
 puts $deck "xdwe we_src 0 0 vbench vbench we sky130_fd_sc_hd__buf_2"
@@ -129,18 +106,19 @@ foreach pin $outputs {
 
 # initial state: every bitcell (word 15 holds 5555, the others a checkerboard), every input latch,
 # the access off
-if {[catch {netnames::core_styles $netlist [file join $root spice sram_core.spice]} styles]} {
-    puts stderr "sweep: $styles"
+set words {}
+for {set row 0} {$row < 16} {incr row} {
+    lappend words [expr {$row == 15 ? 0x5555 : ($row % 2 ? 0x5555 : 0xAAAA)}]
+}
+if {[catch {
+    deck::storage_ics [netnames::core_styles $netlist [file join $root spice sram_core.spice]] xc $words $vdd
+} ics]} {
+    puts stderr "sweep: $ics"
     exit 1
 }
-for {set row 0} {$row < 16} {incr row} {
-    set word [expr {$row == 15 ? 0x5555 : ($row % 2 ? 0x5555 : 0xAAAA)}]
-    for {set column 0} {$column < 16} {incr column} {
-        set bit [expr {($word >> $column) & 1}]
-        set style [dict get $styles $column]
-        puts $deck ".ic v([netnames::storage $style xc.xcol$column $row q])=[expr {$bit * $vdd}]\
- v([netnames::storage $style xc.xcol$column $row qb])=[expr {(1 - $bit) * $vdd}]"
-    }
+# a cell's two nodes on one line
+foreach {q qb} $ics {
+    puts $deck ".ic $q $qb"
 }
 foreach latch {xlwe xlc0 xlc1 xlc2 xlc3} {
     puts $deck ".ic v(xc.$latch.x)=0"
@@ -162,29 +140,15 @@ puts $deck ".control"
 puts $deck "set num_threads=1"
 puts $deck "save [join [dict values $columns]]"
 puts $deck "tran 0.5n [format %.4e $stop]"
-puts $deck "set wr_singlescale"
-puts $deck "set wr_vecnames"
-puts $deck "option numdgt=7"
-puts $deck "wrdata [file join $dir waves.txt] [join [dict values $columns]]"
+puts $deck [join [deck::wrdata [file join $dir waves.txt] [dict values $columns]] \n]
 puts $deck "quit"
 puts $deck ".endc"
 puts $deck ".end"
 close $deck
 
-cd $dir
-file delete -force waves.txt cpu.txt
-set status [catch {exec bash -c {ngspice -b sweep.sp > sweep.log 2>&1; code=$?; times > cpu.txt; exit $code} 2>@1} message]
-cd $root
-set log [file join $dir sweep.log]
-set text ""
-if {[file exists $log]} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-}
-set problems [regexp -all -inline -line {^.*(?:Error|ERROR|error:|Fatal|fatal error|Timestep too small|simulation\(s\) aborted|Unable to open|no such).*$} $text]
-if {$status || [llength $problems]} {
-    puts stderr "sweep: ngspice failed ([join [lrange $problems 0 3] {; }]) $message; see $log"
+file delete -force [file join $dir waves.txt]
+if {[catch {deck::run $dir sweep.sp} run]} {
+    puts stderr "sweep: $run"
     exit 1
 }
 
@@ -205,14 +169,7 @@ puts $channel "# benches/sweep.tcl: corner $corner, process $process, $vdd V, $t
 puts $channel [join [sweep::csv_lines $reads] \n]
 close $channel
 
-set channel [open [file join $dir cpu.txt]]
-set times [split [string trim [read $channel]] \n]
-close $channel
-if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
-    puts stderr "sweep: can't read the simulator's CPU time from '[lindex $times 1]'"
-    exit 1
-}
-dict set result cpu_s [format %.1f [expr {60 * $um + $us + 60 * $sm + $ss}]]
+dict set result cpu_s [format %.1f [dict get $run cpu_s]]
 if {$short} {
     # the figures that stand for the whole sweep; those that count codes (passing_codes,
     # lowest_pass_code, passes_below_first, fails_above_first) would count the window only

@@ -4,7 +4,7 @@
 #   tclsh scripts/supply_split.tcl               as a signoff command bench (benches/supply_split.toml)
 #   tclsh scripts/supply_split.tcl levels DIR    the split levels only, written to DIR
 source [file join [file dirname [info script]] macro_figures.tcl]
-source [file join [file dirname [info script]] netnames.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval split {
     # group, what it holds, and the subcircuits placed in it; a level's own subcircuits are
@@ -512,17 +512,12 @@ proc split::table {results reference run} {
     return [join $lines \n]
 }
 
-proc split::need {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "split: $name is not set (run through signoff)"
-    }
-    return $::env($name)
-}
-
 # the bench: the macro bench as it is, for its deck and its current on one supply, then the copy
 proc split::bench {root} {
-    set dir [split::need SIGNOFF_DIR]
-    set vdd [split::need SIGNOFF_VDD]
+    if {[catch {deck::need SIGNOFF_DIR SIGNOFF_VDD} values]} {
+        error "split: $values"
+    }
+    lassign $values dir vdd
     set run [file tail $dir]
 
     if {[catch {exec tclsh [file join $root benches macro.tcl] pattern 2>@1} output]} {
@@ -550,14 +545,10 @@ proc split::bench {root} {
     set deck [split::deck [split::read_file [file join $dir macro.sp]] $circuits [file join $levels jasper_sram.spice] \
         $table [file join $dir split_waves.txt]]
     split::write_file [file join $dir split.sp] $deck
-    cd $dir
-    set status [catch {exec bash -c {ngspice -b split.sp > split.log 2>&1; code=$?; times > split_cpu.txt; exit $code} 2>@1} message]
-    cd $root
-    set log [split::read_file [file join $dir split.log]]
-    set problems [regexp -all -inline -line {^.*(?:Error|ERROR|error:|Fatal|fatal error|Timestep too small|simulation\(s\) aborted|Unable to open|no such).*$} $log]
-    if {$status || [llength $problems]} {
-        error "split: ngspice failed on split.sp ([join [lrange $problems 0 3] {; }]) $message"
+    if {[catch {deck::run $dir split.sp split_cpu.txt} simulated]} {
+        error "split: $simulated"
     }
+    set log [dict get $simulated log]
 
     # the data values play no part in the cycles' edges and kinds
     set ops [pattern::operations 0]
@@ -609,11 +600,7 @@ proc split::bench {root} {
     }
     puts [format "split_idd_ma = %.4f" [expr {$sum * 1e3}]]
     puts [format "idd_ma = %.4f" [dict get $figures idd_ma]]
-    set times [split [string trim [split::read_file [file join $dir split_cpu.txt]]] \n]
-    if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
-        error "split: can't read the simulator's CPU time from '[lindex $times 1]'"
-    }
-    puts [format "split_cpu_s = %.1f" [expr {60 * $um + $us + 60 * $sm + $ss}]]
+    puts [format "split_cpu_s = %.1f" [dict get $simulated cpu_s]]
 }
 
 # the macro bench's waveform columns by role, as benches/macro.tcl names them

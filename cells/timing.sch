@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {core timing: PCLK = CLK and not CEN_L; WLENB = not (PCLK and PD and TAPB); SAE = TAP and DLIN; ISO = SAE or WDEN} -200 -560 0 0 0.3 0.3 {}
+T {core timing: PCLK = CLK and not CEN_L; WLENB = not (PCLK and PD and TAPB); SAE = TAP and DLIN; ISO = SAE or WDEN; SAE and ISO lag the tap that closes the wordline} -200 -560 0 0 0.3 0.3 {}
 T {ACC_OFF = not (PCLK or WLANY or WDEN) releases precharge (PRE_B low) and opens the input latches (with CLK low)} -200 -510 0 0 0.3 0.3 {}
-T {nothing here holds state: the wordline needs PCLK and the head, and the selected tap ends it (TAPB falls as SAE rises)} -200 -460 0 0 0.3 0.3 {}
+T {nothing here holds state: the wordline needs PCLK and the head, and the selected tap ends it (TAPB falls, and SAE rises about 70 ps later at tt)} -200 -460 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -500 -640 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -500 -610 0 0 {name=p2 lab=CEN_L}
 C {devices/ipin.sym} -500 -580 0 0 {name=p3 lab=WE_L}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l54 lab=PCLKB}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l56 lab=VSS}
 T {SAE: TAP arrives last, so it has the stack device nearest the output; NAND 5/5 um and a 16/8 um inverter into ~150 fF
-(16 tails of 2 um, 16 output latches): SAE must rise within a few ps of the tap, as one code is about 50 ps} 0 480 0 0 0.2 0.2 {}
+(16 tails of 2 um, 16 output latches); the NAND's output waits two inverters before SAE and ISO (below)} 0 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPSA W=5.0 L=0.15 nf=1 mult=1
 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l57 lab=VDD}
@@ -138,20 +138,47 @@ C {devices/lab_pin.sym} 20 900 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPSE W=16.0 L=0.15 nf=1 mult=1
 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l74 lab=SAEB}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l74 lab=SAEBD}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l75 lab=SAE}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNSE W=8.0 L=0.15 nf=1 mult=1
 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l77 lab=SAE}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l78 lab=SAEB}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l78 lab=SAEBD}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l80 lab=VSS}
-T {ISO: taken from SAEB so isolation opens as the latch fires; 6/4 um, so the 32 isolation gates close before the latch has moved} 800 480 0 0 0.2 0.2 {}
+T {SAEBD: two inverters (2/1, 6/3 um) hold SAE and ISO about 70 ps at tt behind TAPB, which closes the wordline: SO and SOB
+settle to the bitline split through the isolation devices before the latch fires, so the first pass needs a split near the
+latch's offset, not the larger split the bitline runs ahead of SO by (the read swing shrinks with it)} 200 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MPSD W=2.0 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=lMPSDs lab=VDD}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=lMPSDg lab=SAEB}
+C {devices/lab_pin.sym} 220 1130 0 1 {name=lMPSDd lab=SAED}
+C {devices/lab_pin.sym} 220 1100 0 1 {name=lMPSDb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1250 0 0 {name=MNSD W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1220 0 1 {name=lMNSDd lab=SAED}
+C {devices/lab_pin.sym} 180 1250 0 0 {name=lMNSDg lab=SAEB}
+C {devices/lab_pin.sym} 220 1280 0 1 {name=lMNSDs lab=VSS}
+C {devices/lab_pin.sym} 220 1250 0 1 {name=lMNSDb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=MPSF W=6.0 L=0.15 nf=1 mult=1
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=lMPSFs lab=VDD}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=lMPSFg lab=SAED}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=lMPSFd lab=SAEBD}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=lMPSFb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1250 0 0 {name=MNSF W=3.0 L=0.15 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1220 0 1 {name=lMNSFd lab=SAEBD}
+C {devices/lab_pin.sym} 380 1250 0 0 {name=lMNSFg lab=SAED}
+C {devices/lab_pin.sym} 420 1280 0 1 {name=lMNSFs lab=VSS}
+C {devices/lab_pin.sym} 420 1250 0 1 {name=lMNSFb lab=VSS}
+T {ISO: from SAEBD with SAE, so isolation opens as the latch fires; 6/4 um into the 32 isolation gates} 800 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MPIA W=6.0 L=0.15 nf=1 mult=1
 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l81 lab=VDD}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l82 lab=SAEB}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l82 lab=SAEBD}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l83 lab=ISO}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MPIB W=6.0 L=0.15 nf=1 mult=1
@@ -163,7 +190,7 @@ C {devices/lab_pin.sym} 920 600 0 1 {name=l88 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNIA W=4.0 L=0.15 nf=1 mult=1
 ad=1.16 as=0.84 pd=8.58 ps=8.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 1 {name=l89 lab=ISO}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=SAEB}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l90 lab=SAEBD}
 C {devices/lab_pin.sym} 820 830 0 1 {name=l91 lab=ISM}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MNIB W=4.0 L=0.15 nf=1 mult=1
@@ -210,7 +237,7 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=l118 lab=WDENB}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l120 lab=VSS}
 T {WLENB (active low, into the decoder's predecode NORs): PD holds the wordline off for the head; TAPB, the selected tap
-one inverter ahead of SAE, closes it at sense enable (6 um pull-up: the wordline must fall within 120 ps of SAE);
+three stages ahead of SAE, closes it at sense enable (6 um pull-up: at tt the far end falls about as SAE rises);
 2 um pull-down stack, PD nearest the output as it arrives last; the PCLK fall ends a write} 800 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MPEA W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -248,8 +275,9 @@ C {devices/lab_pin.sym} 820 1670 0 1 {name=l173 lab=WLM2}
 C {devices/lab_pin.sym} 780 1700 0 0 {name=l174 lab=TAPB}
 C {devices/lab_pin.sym} 820 1730 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 820 1700 0 1 {name=l176 lab=VSS}
-T {head: the delay line's own step, six times, so it tracks the taps over corners; the wordline rises about
-one step ahead of code 0, so code 0 fails on every cell} 1560 1320 0 0 0.2 0.2 {}
+T {head: the delay line's own step, six times, so it tracks the taps over corners; code 0's tap closes the
+wordline before it has risen at every corner, so code 0 fails on every cell (in the calsweep record, made before
+SAE's two-inverter lag, the rise came 0.4 to 2.6 steps after code 0's SAE, later when hot: the drift after calibration)} 1560 1320 0 0 0.2 0.2 {}
 C {dl_tap.sym} 1600 1400 0 0 {name=xh0}
 C {devices/lab_pin.sym} 1540 1400 0 0 {name=l185 lab=PCLK}
 C {devices/lab_pin.sym} 1660 1400 0 1 {name=l186 lab=PD1}

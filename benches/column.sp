@@ -3,7 +3,7 @@ critical column, drawn and extracted, alone at 125 MHz: every cell written and r
 vdd vdd 0 {vdd}
 
 * controls from kit buffers: cycles of 8 ns from 1 ns, access in the first half; a read
-* opens the wordline, fires SAE and ISO 220 ps after it and closes it at SAE, a write holds the
+* opens the wordline, fires SAE and ISO 260 ps after it and closes it 35 ps before SAE, a write holds the
 * wordline and WDEN for the access phase
 vpre pre_b_src 0 pwl(0 0 1.050n 0 1.100n {vdd} 5.300n {vdd}
 + 5.350n 0 9.050n 0 9.100n {vdd} 13.300n {vdd}
@@ -105,107 +105,107 @@ vwden wden_src 0 pwl(0 0 1.300n 0 1.350n {vdd} 5.100n {vdd}
 + 477.150n 0 489.300n 0 489.350n {vdd} 493.100n {vdd}
 + 493.150n 0 505.300n 0 505.350n {vdd} 509.100n {vdd}
 + 509.150n 0)
-vsae sae_src 0 pwl(0 0 9.520n 0 9.570n {vdd} 13.100n {vdd}
-+ 13.150n 0 25.520n 0 25.570n {vdd} 29.100n {vdd}
-+ 29.150n 0 41.520n 0 41.570n {vdd} 45.100n {vdd}
-+ 45.150n 0 57.520n 0 57.570n {vdd} 61.100n {vdd}
-+ 61.150n 0 73.520n 0 73.570n {vdd} 77.100n {vdd}
-+ 77.150n 0 89.520n 0 89.570n {vdd} 93.100n {vdd}
-+ 93.150n 0 105.520n 0 105.570n {vdd} 109.100n {vdd}
-+ 109.150n 0 121.520n 0 121.570n {vdd} 125.100n {vdd}
-+ 125.150n 0 137.520n 0 137.570n {vdd} 141.100n {vdd}
-+ 141.150n 0 153.520n 0 153.570n {vdd} 157.100n {vdd}
-+ 157.150n 0 169.520n 0 169.570n {vdd} 173.100n {vdd}
-+ 173.150n 0 185.520n 0 185.570n {vdd} 189.100n {vdd}
-+ 189.150n 0 201.520n 0 201.570n {vdd} 205.100n {vdd}
-+ 205.150n 0 217.520n 0 217.570n {vdd} 221.100n {vdd}
-+ 221.150n 0 233.520n 0 233.570n {vdd} 237.100n {vdd}
-+ 237.150n 0 249.520n 0 249.570n {vdd} 253.100n {vdd}
-+ 253.150n 0 257.520n 0 257.570n {vdd} 261.100n {vdd}
-+ 261.150n 0 273.520n 0 273.570n {vdd} 277.100n {vdd}
-+ 277.150n 0 289.520n 0 289.570n {vdd} 293.100n {vdd}
-+ 293.150n 0 305.520n 0 305.570n {vdd} 309.100n {vdd}
-+ 309.150n 0 321.520n 0 321.570n {vdd} 325.100n {vdd}
-+ 325.150n 0 337.520n 0 337.570n {vdd} 341.100n {vdd}
-+ 341.150n 0 353.520n 0 353.570n {vdd} 357.100n {vdd}
-+ 357.150n 0 369.520n 0 369.570n {vdd} 373.100n {vdd}
-+ 373.150n 0 385.520n 0 385.570n {vdd} 389.100n {vdd}
-+ 389.150n 0 401.520n 0 401.570n {vdd} 405.100n {vdd}
-+ 405.150n 0 417.520n 0 417.570n {vdd} 421.100n {vdd}
-+ 421.150n 0 433.520n 0 433.570n {vdd} 437.100n {vdd}
-+ 437.150n 0 449.520n 0 449.570n {vdd} 453.100n {vdd}
-+ 453.150n 0 465.520n 0 465.570n {vdd} 469.100n {vdd}
-+ 469.150n 0 481.520n 0 481.570n {vdd} 485.100n {vdd}
-+ 485.150n 0 497.520n 0 497.570n {vdd} 501.100n {vdd}
-+ 501.150n 0 513.520n 0 513.570n {vdd} 517.100n {vdd}
-+ 517.150n 0 521.520n 0 521.570n {vdd} 525.100n {vdd}
+vsae sae_src 0 pwl(0 0 9.560n 0 9.610n {vdd} 13.100n {vdd}
++ 13.150n 0 25.560n 0 25.610n {vdd} 29.100n {vdd}
++ 29.150n 0 41.560n 0 41.610n {vdd} 45.100n {vdd}
++ 45.150n 0 57.560n 0 57.610n {vdd} 61.100n {vdd}
++ 61.150n 0 73.560n 0 73.610n {vdd} 77.100n {vdd}
++ 77.150n 0 89.560n 0 89.610n {vdd} 93.100n {vdd}
++ 93.150n 0 105.560n 0 105.610n {vdd} 109.100n {vdd}
++ 109.150n 0 121.560n 0 121.610n {vdd} 125.100n {vdd}
++ 125.150n 0 137.560n 0 137.610n {vdd} 141.100n {vdd}
++ 141.150n 0 153.560n 0 153.610n {vdd} 157.100n {vdd}
++ 157.150n 0 169.560n 0 169.610n {vdd} 173.100n {vdd}
++ 173.150n 0 185.560n 0 185.610n {vdd} 189.100n {vdd}
++ 189.150n 0 201.560n 0 201.610n {vdd} 205.100n {vdd}
++ 205.150n 0 217.560n 0 217.610n {vdd} 221.100n {vdd}
++ 221.150n 0 233.560n 0 233.610n {vdd} 237.100n {vdd}
++ 237.150n 0 249.560n 0 249.610n {vdd} 253.100n {vdd}
++ 253.150n 0 257.560n 0 257.610n {vdd} 261.100n {vdd}
++ 261.150n 0 273.560n 0 273.610n {vdd} 277.100n {vdd}
++ 277.150n 0 289.560n 0 289.610n {vdd} 293.100n {vdd}
++ 293.150n 0 305.560n 0 305.610n {vdd} 309.100n {vdd}
++ 309.150n 0 321.560n 0 321.610n {vdd} 325.100n {vdd}
++ 325.150n 0 337.560n 0 337.610n {vdd} 341.100n {vdd}
++ 341.150n 0 353.560n 0 353.610n {vdd} 357.100n {vdd}
++ 357.150n 0 369.560n 0 369.610n {vdd} 373.100n {vdd}
++ 373.150n 0 385.560n 0 385.610n {vdd} 389.100n {vdd}
++ 389.150n 0 401.560n 0 401.610n {vdd} 405.100n {vdd}
++ 405.150n 0 417.560n 0 417.610n {vdd} 421.100n {vdd}
++ 421.150n 0 433.560n 0 433.610n {vdd} 437.100n {vdd}
++ 437.150n 0 449.560n 0 449.610n {vdd} 453.100n {vdd}
++ 453.150n 0 465.560n 0 465.610n {vdd} 469.100n {vdd}
++ 469.150n 0 481.560n 0 481.610n {vdd} 485.100n {vdd}
++ 485.150n 0 497.560n 0 497.610n {vdd} 501.100n {vdd}
++ 501.150n 0 513.560n 0 513.610n {vdd} 517.100n {vdd}
++ 517.150n 0 521.560n 0 521.610n {vdd} 525.100n {vdd}
 + 525.150n 0)
 viso iso_src 0 pwl(0 0 1.300n 0 1.350n {vdd} 5.100n {vdd}
-+ 5.150n 0 9.520n 0 9.570n {vdd} 13.100n {vdd}
++ 5.150n 0 9.560n 0 9.610n {vdd} 13.100n {vdd}
 + 13.150n 0 17.300n 0 17.350n {vdd} 21.100n {vdd}
-+ 21.150n 0 25.520n 0 25.570n {vdd} 29.100n {vdd}
++ 21.150n 0 25.560n 0 25.610n {vdd} 29.100n {vdd}
 + 29.150n 0 33.300n 0 33.350n {vdd} 37.100n {vdd}
-+ 37.150n 0 41.520n 0 41.570n {vdd} 45.100n {vdd}
++ 37.150n 0 41.560n 0 41.610n {vdd} 45.100n {vdd}
 + 45.150n 0 49.300n 0 49.350n {vdd} 53.100n {vdd}
-+ 53.150n 0 57.520n 0 57.570n {vdd} 61.100n {vdd}
++ 53.150n 0 57.560n 0 57.610n {vdd} 61.100n {vdd}
 + 61.150n 0 65.300n 0 65.350n {vdd} 69.100n {vdd}
-+ 69.150n 0 73.520n 0 73.570n {vdd} 77.100n {vdd}
++ 69.150n 0 73.560n 0 73.610n {vdd} 77.100n {vdd}
 + 77.150n 0 81.300n 0 81.350n {vdd} 85.100n {vdd}
-+ 85.150n 0 89.520n 0 89.570n {vdd} 93.100n {vdd}
++ 85.150n 0 89.560n 0 89.610n {vdd} 93.100n {vdd}
 + 93.150n 0 97.300n 0 97.350n {vdd} 101.100n {vdd}
-+ 101.150n 0 105.520n 0 105.570n {vdd} 109.100n {vdd}
++ 101.150n 0 105.560n 0 105.610n {vdd} 109.100n {vdd}
 + 109.150n 0 113.300n 0 113.350n {vdd} 117.100n {vdd}
-+ 117.150n 0 121.520n 0 121.570n {vdd} 125.100n {vdd}
++ 117.150n 0 121.560n 0 121.610n {vdd} 125.100n {vdd}
 + 125.150n 0 129.300n 0 129.350n {vdd} 133.100n {vdd}
-+ 133.150n 0 137.520n 0 137.570n {vdd} 141.100n {vdd}
++ 133.150n 0 137.560n 0 137.610n {vdd} 141.100n {vdd}
 + 141.150n 0 145.300n 0 145.350n {vdd} 149.100n {vdd}
-+ 149.150n 0 153.520n 0 153.570n {vdd} 157.100n {vdd}
++ 149.150n 0 153.560n 0 153.610n {vdd} 157.100n {vdd}
 + 157.150n 0 161.300n 0 161.350n {vdd} 165.100n {vdd}
-+ 165.150n 0 169.520n 0 169.570n {vdd} 173.100n {vdd}
++ 165.150n 0 169.560n 0 169.610n {vdd} 173.100n {vdd}
 + 173.150n 0 177.300n 0 177.350n {vdd} 181.100n {vdd}
-+ 181.150n 0 185.520n 0 185.570n {vdd} 189.100n {vdd}
++ 181.150n 0 185.560n 0 185.610n {vdd} 189.100n {vdd}
 + 189.150n 0 193.300n 0 193.350n {vdd} 197.100n {vdd}
-+ 197.150n 0 201.520n 0 201.570n {vdd} 205.100n {vdd}
++ 197.150n 0 201.560n 0 201.610n {vdd} 205.100n {vdd}
 + 205.150n 0 209.300n 0 209.350n {vdd} 213.100n {vdd}
-+ 213.150n 0 217.520n 0 217.570n {vdd} 221.100n {vdd}
++ 213.150n 0 217.560n 0 217.610n {vdd} 221.100n {vdd}
 + 221.150n 0 225.300n 0 225.350n {vdd} 229.100n {vdd}
-+ 229.150n 0 233.520n 0 233.570n {vdd} 237.100n {vdd}
++ 229.150n 0 233.560n 0 233.610n {vdd} 237.100n {vdd}
 + 237.150n 0 241.300n 0 241.350n {vdd} 245.100n {vdd}
-+ 245.150n 0 249.520n 0 249.570n {vdd} 253.100n {vdd}
-+ 253.150n 0 257.520n 0 257.570n {vdd} 261.100n {vdd}
++ 245.150n 0 249.560n 0 249.610n {vdd} 253.100n {vdd}
++ 253.150n 0 257.560n 0 257.610n {vdd} 261.100n {vdd}
 + 261.150n 0 265.300n 0 265.350n {vdd} 269.100n {vdd}
-+ 269.150n 0 273.520n 0 273.570n {vdd} 277.100n {vdd}
++ 269.150n 0 273.560n 0 273.610n {vdd} 277.100n {vdd}
 + 277.150n 0 281.300n 0 281.350n {vdd} 285.100n {vdd}
-+ 285.150n 0 289.520n 0 289.570n {vdd} 293.100n {vdd}
++ 285.150n 0 289.560n 0 289.610n {vdd} 293.100n {vdd}
 + 293.150n 0 297.300n 0 297.350n {vdd} 301.100n {vdd}
-+ 301.150n 0 305.520n 0 305.570n {vdd} 309.100n {vdd}
++ 301.150n 0 305.560n 0 305.610n {vdd} 309.100n {vdd}
 + 309.150n 0 313.300n 0 313.350n {vdd} 317.100n {vdd}
-+ 317.150n 0 321.520n 0 321.570n {vdd} 325.100n {vdd}
++ 317.150n 0 321.560n 0 321.610n {vdd} 325.100n {vdd}
 + 325.150n 0 329.300n 0 329.350n {vdd} 333.100n {vdd}
-+ 333.150n 0 337.520n 0 337.570n {vdd} 341.100n {vdd}
++ 333.150n 0 337.560n 0 337.610n {vdd} 341.100n {vdd}
 + 341.150n 0 345.300n 0 345.350n {vdd} 349.100n {vdd}
-+ 349.150n 0 353.520n 0 353.570n {vdd} 357.100n {vdd}
++ 349.150n 0 353.560n 0 353.610n {vdd} 357.100n {vdd}
 + 357.150n 0 361.300n 0 361.350n {vdd} 365.100n {vdd}
-+ 365.150n 0 369.520n 0 369.570n {vdd} 373.100n {vdd}
++ 365.150n 0 369.560n 0 369.610n {vdd} 373.100n {vdd}
 + 373.150n 0 377.300n 0 377.350n {vdd} 381.100n {vdd}
-+ 381.150n 0 385.520n 0 385.570n {vdd} 389.100n {vdd}
++ 381.150n 0 385.560n 0 385.610n {vdd} 389.100n {vdd}
 + 389.150n 0 393.300n 0 393.350n {vdd} 397.100n {vdd}
-+ 397.150n 0 401.520n 0 401.570n {vdd} 405.100n {vdd}
++ 397.150n 0 401.560n 0 401.610n {vdd} 405.100n {vdd}
 + 405.150n 0 409.300n 0 409.350n {vdd} 413.100n {vdd}
-+ 413.150n 0 417.520n 0 417.570n {vdd} 421.100n {vdd}
++ 413.150n 0 417.560n 0 417.610n {vdd} 421.100n {vdd}
 + 421.150n 0 425.300n 0 425.350n {vdd} 429.100n {vdd}
-+ 429.150n 0 433.520n 0 433.570n {vdd} 437.100n {vdd}
++ 429.150n 0 433.560n 0 433.610n {vdd} 437.100n {vdd}
 + 437.150n 0 441.300n 0 441.350n {vdd} 445.100n {vdd}
-+ 445.150n 0 449.520n 0 449.570n {vdd} 453.100n {vdd}
++ 445.150n 0 449.560n 0 449.610n {vdd} 453.100n {vdd}
 + 453.150n 0 457.300n 0 457.350n {vdd} 461.100n {vdd}
-+ 461.150n 0 465.520n 0 465.570n {vdd} 469.100n {vdd}
++ 461.150n 0 465.560n 0 465.610n {vdd} 469.100n {vdd}
 + 469.150n 0 473.300n 0 473.350n {vdd} 477.100n {vdd}
-+ 477.150n 0 481.520n 0 481.570n {vdd} 485.100n {vdd}
++ 477.150n 0 481.560n 0 481.610n {vdd} 485.100n {vdd}
 + 485.150n 0 489.300n 0 489.350n {vdd} 493.100n {vdd}
-+ 493.150n 0 497.520n 0 497.570n {vdd} 501.100n {vdd}
++ 493.150n 0 497.560n 0 497.610n {vdd} 501.100n {vdd}
 + 501.150n 0 505.300n 0 505.350n {vdd} 509.100n {vdd}
-+ 509.150n 0 513.520n 0 513.570n {vdd} 517.100n {vdd}
-+ 517.150n 0 521.520n 0 521.570n {vdd} 525.100n {vdd}
++ 509.150n 0 513.560n 0 513.610n {vdd} 517.100n {vdd}
++ 517.150n 0 521.560n 0 521.610n {vdd} 525.100n {vdd}
 + 525.150n 0)
 vd d_src 0 pwl(0 0 16.000n 0 16.050n {vdd} 32.000n {vdd}
 + 32.050n 0 48.000n 0 48.050n {vdd} 64.000n {vdd}
@@ -224,87 +224,87 @@ vd d_src 0 pwl(0 0 16.000n 0 16.050n {vdd} 32.000n {vdd}
 + 472.050n 0 488.000n 0 488.050n {vdd} 504.000n {vdd}
 + 504.050n 0)
 vwl0 wl0_src 0 pwl(0 0 1.300n 0 1.350n {vdd} 5.000n {vdd}
-+ 5.050n 0 25.300n 0 25.350n {vdd} 25.555n {vdd}
-+ 25.605n 0 265.300n 0 265.350n {vdd} 269.000n {vdd}
-+ 269.050n 0 289.300n 0 289.350n {vdd} 289.555n {vdd}
-+ 289.605n 0)
++ 5.050n 0 25.300n 0 25.350n {vdd} 25.525n {vdd}
++ 25.575n 0 265.300n 0 265.350n {vdd} 269.000n {vdd}
++ 269.050n 0 289.300n 0 289.350n {vdd} 289.525n {vdd}
++ 289.575n 0)
 vwl1 wl1_src 0 pwl(0 0 17.300n 0 17.350n {vdd} 21.000n {vdd}
-+ 21.050n 0 41.300n 0 41.350n {vdd} 41.555n {vdd}
-+ 41.605n 0 281.300n 0 281.350n {vdd} 285.000n {vdd}
-+ 285.050n 0 305.300n 0 305.350n {vdd} 305.555n {vdd}
-+ 305.605n 0)
-vwl2 wl2_src 0 pwl(0 0 9.300n 0 9.350n {vdd} 9.555n {vdd}
-+ 9.605n 0 33.300n 0 33.350n {vdd} 37.000n {vdd}
-+ 37.050n 0 57.300n 0 57.350n {vdd} 57.555n {vdd}
-+ 57.605n 0 273.300n 0 273.350n {vdd} 273.555n {vdd}
-+ 273.605n 0 297.300n 0 297.350n {vdd} 301.000n {vdd}
-+ 301.050n 0 321.300n 0 321.350n {vdd} 321.555n {vdd}
-+ 321.605n 0)
++ 21.050n 0 41.300n 0 41.350n {vdd} 41.525n {vdd}
++ 41.575n 0 281.300n 0 281.350n {vdd} 285.000n {vdd}
++ 285.050n 0 305.300n 0 305.350n {vdd} 305.525n {vdd}
++ 305.575n 0)
+vwl2 wl2_src 0 pwl(0 0 9.300n 0 9.350n {vdd} 9.525n {vdd}
++ 9.575n 0 33.300n 0 33.350n {vdd} 37.000n {vdd}
++ 37.050n 0 57.300n 0 57.350n {vdd} 57.525n {vdd}
++ 57.575n 0 273.300n 0 273.350n {vdd} 273.525n {vdd}
++ 273.575n 0 297.300n 0 297.350n {vdd} 301.000n {vdd}
++ 301.050n 0 321.300n 0 321.350n {vdd} 321.525n {vdd}
++ 321.575n 0)
 vwl3 wl3_src 0 pwl(0 0 49.300n 0 49.350n {vdd} 53.000n {vdd}
-+ 53.050n 0 73.300n 0 73.350n {vdd} 73.555n {vdd}
-+ 73.605n 0 313.300n 0 313.350n {vdd} 317.000n {vdd}
-+ 317.050n 0 337.300n 0 337.350n {vdd} 337.555n {vdd}
-+ 337.605n 0)
++ 53.050n 0 73.300n 0 73.350n {vdd} 73.525n {vdd}
++ 73.575n 0 313.300n 0 313.350n {vdd} 317.000n {vdd}
++ 317.050n 0 337.300n 0 337.350n {vdd} 337.525n {vdd}
++ 337.575n 0)
 vwl4 wl4_src 0 pwl(0 0 65.300n 0 65.350n {vdd} 69.000n {vdd}
-+ 69.050n 0 89.300n 0 89.350n {vdd} 89.555n {vdd}
-+ 89.605n 0 329.300n 0 329.350n {vdd} 333.000n {vdd}
-+ 333.050n 0 353.300n 0 353.350n {vdd} 353.555n {vdd}
-+ 353.605n 0)
++ 69.050n 0 89.300n 0 89.350n {vdd} 89.525n {vdd}
++ 89.575n 0 329.300n 0 329.350n {vdd} 333.000n {vdd}
++ 333.050n 0 353.300n 0 353.350n {vdd} 353.525n {vdd}
++ 353.575n 0)
 vwl5 wl5_src 0 pwl(0 0 81.300n 0 81.350n {vdd} 85.000n {vdd}
-+ 85.050n 0 105.300n 0 105.350n {vdd} 105.555n {vdd}
-+ 105.605n 0 345.300n 0 345.350n {vdd} 349.000n {vdd}
-+ 349.050n 0 369.300n 0 369.350n {vdd} 369.555n {vdd}
-+ 369.605n 0)
++ 85.050n 0 105.300n 0 105.350n {vdd} 105.525n {vdd}
++ 105.575n 0 345.300n 0 345.350n {vdd} 349.000n {vdd}
++ 349.050n 0 369.300n 0 369.350n {vdd} 369.525n {vdd}
++ 369.575n 0)
 vwl6 wl6_src 0 pwl(0 0 97.300n 0 97.350n {vdd} 101.000n {vdd}
-+ 101.050n 0 121.300n 0 121.350n {vdd} 121.555n {vdd}
-+ 121.605n 0 361.300n 0 361.350n {vdd} 365.000n {vdd}
-+ 365.050n 0 385.300n 0 385.350n {vdd} 385.555n {vdd}
-+ 385.605n 0)
++ 101.050n 0 121.300n 0 121.350n {vdd} 121.525n {vdd}
++ 121.575n 0 361.300n 0 361.350n {vdd} 365.000n {vdd}
++ 365.050n 0 385.300n 0 385.350n {vdd} 385.525n {vdd}
++ 385.575n 0)
 vwl7 wl7_src 0 pwl(0 0 113.300n 0 113.350n {vdd} 117.000n {vdd}
-+ 117.050n 0 137.300n 0 137.350n {vdd} 137.555n {vdd}
-+ 137.605n 0 377.300n 0 377.350n {vdd} 381.000n {vdd}
-+ 381.050n 0 401.300n 0 401.350n {vdd} 401.555n {vdd}
-+ 401.605n 0)
++ 117.050n 0 137.300n 0 137.350n {vdd} 137.525n {vdd}
++ 137.575n 0 377.300n 0 377.350n {vdd} 381.000n {vdd}
++ 381.050n 0 401.300n 0 401.350n {vdd} 401.525n {vdd}
++ 401.575n 0)
 vwl8 wl8_src 0 pwl(0 0 129.300n 0 129.350n {vdd} 133.000n {vdd}
-+ 133.050n 0 153.300n 0 153.350n {vdd} 153.555n {vdd}
-+ 153.605n 0 393.300n 0 393.350n {vdd} 397.000n {vdd}
-+ 397.050n 0 417.300n 0 417.350n {vdd} 417.555n {vdd}
-+ 417.605n 0)
++ 133.050n 0 153.300n 0 153.350n {vdd} 153.525n {vdd}
++ 153.575n 0 393.300n 0 393.350n {vdd} 397.000n {vdd}
++ 397.050n 0 417.300n 0 417.350n {vdd} 417.525n {vdd}
++ 417.575n 0)
 vwl9 wl9_src 0 pwl(0 0 145.300n 0 145.350n {vdd} 149.000n {vdd}
-+ 149.050n 0 169.300n 0 169.350n {vdd} 169.555n {vdd}
-+ 169.605n 0 409.300n 0 409.350n {vdd} 413.000n {vdd}
-+ 413.050n 0 433.300n 0 433.350n {vdd} 433.555n {vdd}
-+ 433.605n 0)
++ 149.050n 0 169.300n 0 169.350n {vdd} 169.525n {vdd}
++ 169.575n 0 409.300n 0 409.350n {vdd} 413.000n {vdd}
++ 413.050n 0 433.300n 0 433.350n {vdd} 433.525n {vdd}
++ 433.575n 0)
 vwl10 wl10_src 0 pwl(0 0 161.300n 0 161.350n {vdd} 165.000n {vdd}
-+ 165.050n 0 185.300n 0 185.350n {vdd} 185.555n {vdd}
-+ 185.605n 0 425.300n 0 425.350n {vdd} 429.000n {vdd}
-+ 429.050n 0 449.300n 0 449.350n {vdd} 449.555n {vdd}
-+ 449.605n 0)
++ 165.050n 0 185.300n 0 185.350n {vdd} 185.525n {vdd}
++ 185.575n 0 425.300n 0 425.350n {vdd} 429.000n {vdd}
++ 429.050n 0 449.300n 0 449.350n {vdd} 449.525n {vdd}
++ 449.575n 0)
 vwl11 wl11_src 0 pwl(0 0 177.300n 0 177.350n {vdd} 181.000n {vdd}
-+ 181.050n 0 201.300n 0 201.350n {vdd} 201.555n {vdd}
-+ 201.605n 0 441.300n 0 441.350n {vdd} 445.000n {vdd}
-+ 445.050n 0 465.300n 0 465.350n {vdd} 465.555n {vdd}
-+ 465.605n 0)
++ 181.050n 0 201.300n 0 201.350n {vdd} 201.525n {vdd}
++ 201.575n 0 441.300n 0 441.350n {vdd} 445.000n {vdd}
++ 445.050n 0 465.300n 0 465.350n {vdd} 465.525n {vdd}
++ 465.575n 0)
 vwl12 wl12_src 0 pwl(0 0 193.300n 0 193.350n {vdd} 197.000n {vdd}
-+ 197.050n 0 217.300n 0 217.350n {vdd} 217.555n {vdd}
-+ 217.605n 0 457.300n 0 457.350n {vdd} 461.000n {vdd}
-+ 461.050n 0 481.300n 0 481.350n {vdd} 481.555n {vdd}
-+ 481.605n 0)
++ 197.050n 0 217.300n 0 217.350n {vdd} 217.525n {vdd}
++ 217.575n 0 457.300n 0 457.350n {vdd} 461.000n {vdd}
++ 461.050n 0 481.300n 0 481.350n {vdd} 481.525n {vdd}
++ 481.575n 0)
 vwl13 wl13_src 0 pwl(0 0 209.300n 0 209.350n {vdd} 213.000n {vdd}
-+ 213.050n 0 233.300n 0 233.350n {vdd} 233.555n {vdd}
-+ 233.605n 0 473.300n 0 473.350n {vdd} 477.000n {vdd}
-+ 477.050n 0 497.300n 0 497.350n {vdd} 497.555n {vdd}
-+ 497.605n 0)
++ 213.050n 0 233.300n 0 233.350n {vdd} 233.525n {vdd}
++ 233.575n 0 473.300n 0 473.350n {vdd} 477.000n {vdd}
++ 477.050n 0 497.300n 0 497.350n {vdd} 497.525n {vdd}
++ 497.575n 0)
 vwl14 wl14_src 0 pwl(0 0 225.300n 0 225.350n {vdd} 229.000n {vdd}
-+ 229.050n 0 249.300n 0 249.350n {vdd} 249.555n {vdd}
-+ 249.605n 0 489.300n 0 489.350n {vdd} 493.000n {vdd}
-+ 493.050n 0 513.300n 0 513.350n {vdd} 513.555n {vdd}
-+ 513.605n 0)
++ 229.050n 0 249.300n 0 249.350n {vdd} 249.525n {vdd}
++ 249.575n 0 489.300n 0 489.350n {vdd} 493.000n {vdd}
++ 493.050n 0 513.300n 0 513.350n {vdd} 513.525n {vdd}
++ 513.575n 0)
 vwl15 wl15_src 0 pwl(0 0 241.300n 0 241.350n {vdd} 245.000n {vdd}
-+ 245.050n 0 257.300n 0 257.350n {vdd} 257.555n {vdd}
-+ 257.605n 0 505.300n 0 505.350n {vdd} 509.000n {vdd}
-+ 509.050n 0 521.300n 0 521.350n {vdd} 521.555n {vdd}
-+ 521.605n 0)
++ 245.050n 0 257.300n 0 257.350n {vdd} 257.525n {vdd}
++ 257.575n 0 505.300n 0 505.350n {vdd} 509.000n {vdd}
++ 509.050n 0 521.300n 0 521.350n {vdd} 521.525n {vdd}
++ 521.575n 0)
 xbpre_b pre_b_src 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
 xbwden wden_src 0 0 vdd vdd wden sky130_fd_sc_hd__buf_2
 xbsae sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2

@@ -6,8 +6,10 @@ set period 8.0      ;# ns, 125 MHz; the access phase is the first half
 set start 1.0       ;# first cycle
 set edge 0.05       ;# source edges, before the kit buffers
 set t_open 0.30     ;# wordline, and WDEN in a write, after the cycle starts
-set t_sense 0.22    ;# SAE after the wordline: a split of about 185 mV at tt
-set t_close 0.035   ;# wordline off after SAE, at the sources; about 60 ps apart at 50%
+set t_sense 0.26    ;# SAE and ISO after the wordline opens
+set t_close -0.035  ;# wordline off before SAE, at the sources: as in the core, where the tap closes
+                    ;# the wordline and SAE and ISO follow two inverters later, the wordline's 50%
+                    ;# fall comes about 10 ps before SAE's 50% rise and SO and SOB settle first
 set t_end 4.0       ;# access over: wordline of a write off
 set t_off 4.1       ;# WDEN, SAE and ISO off
 set t_pre 4.3       ;# PRE_B low: precharge
@@ -136,7 +138,7 @@ set lines [list \
     "* typed out by benches/column_deck.tcl" \
     "vdd vdd 0 {vdd}" "" \
     "* controls from kit buffers: cycles of [format %g $period] ns from [format %g $start] ns, access in the first half; a read" \
-    "* opens the wordline, fires SAE and ISO [expr {round($t_sense * 1000)}] ps after it and closes it at SAE, a write holds the" \
+    "* opens the wordline, fires SAE and ISO [expr {round($t_sense * 1000)}] ps after it and closes it [expr {round(-$t_close * 1000)}] ps before SAE, a write holds the" \
     "* wordline and WDEN for the access phase"]
 foreach {name node intervals} [list vpre pre_b_src $pre vwden wden_src $wden vsae sae_src $sae \
         viso iso_src $iso vd d_src $d] {

@@ -239,3 +239,15 @@ Sweep points past their time-out under load
    time-out while seven core-level runs shared the machine; alone they took 2099 and 2260 s of CPU.
    Fix: the sweep bench, which only make calsweep runs, allows 90 minutes; the two points were run
    again.
+
+Read swing over 500 mV at sf_cold: the latch pulled the bitline, and SO lagged it
+   At sf_cold both mismatch samples read with 519 to 553 mV of swing (CI run of 3e28170). The
+   waveform of the resolution bench at the calibrated code showed two causes: SO and SOB follow
+   the bitlines through the 1 um isolation devices about 100 ps late, so the first pass needed
+   165 mV of bitline split for 46 mV at the latch; and after SAE the latch pulled SO to ground
+   while ISO was still rising, taking the low bitline with it from 1.37 V to 1.08 V. Closing the
+   isolation before SAE (attempt 2) froze the lagging split and made it worse; a faster ISO
+   (attempt 3) gained nothing (doc/attempts/read_swing.md). Fix: SAE and ISO now fire two
+   inverters after the tap that closes the wordline, so SO and SOB settle to the bitline split
+   before the latch fires: at sf_cold the swing is 290 to 310 mV and the calibrated split 286 to
+   308 mV (resolution bench, 2 samples), at tt 199 and 213 mV (nominal).

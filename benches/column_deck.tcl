@@ -8,8 +8,9 @@ set edge 0.05       ;# source edges, before the kit buffers
 set t_open 0.30     ;# wordline, and WDEN in a write, after the cycle starts
 set t_sense 0.26    ;# SAE and ISO after the wordline opens
 set t_close -0.035  ;# wordline off before SAE, at the sources: as in the core, where the tap closes
-                    ;# the wordline and SAE and ISO follow two inverters later, the wordline's 50%
-                    ;# fall comes about 10 ps before SAE's 50% rise and SO and SOB settle first
+                    ;# the wordline and SAE and ISO follow two inverters later; through the kit
+                    ;# buffers here the wordline's 50% fall comes 8 to 10 ps before SAE's 50% rise
+                    ;# at fs_hot and 42 to 50 ps after it at ss_cold (wl_off_after_sae_ps)
 set t_end 4.0       ;# access over: wordline of a write off
 set t_off 4.1       ;# WDEN, SAE and ISO off
 set t_pre 4.3       ;# PRE_B low: precharge

@@ -49,10 +49,11 @@ part is on the pending list (``signoff/pending``).
      - The wordline closes late after SAE and the delay line runs on writes: read swing and energy
        twice the budget.
      - minor
-     - Delay line input gated by read; SENSED, set from SAEB, clears WLEN.
-     - Macro bench prints ``read_swing_mv``; ``supply_current``. The cell's read current is four
-       times the plan's, so the bitline still reaches ground before the wordline closes (see the
-       design failures).
+     - Delay line input gated by read; the selected tap closes the wordline (WLENB), and SAE and
+       ISO follow it two inverters later, so the latch fires on the split left when the wordline
+       is off (doc/attempts/read_swing.md).
+     - ``read_swing`` (macro) and ``resolution_read_swing`` (short forced-code sweep) at every
+       corner with 2 samples, at most 500 mV; ``supply_current``.
    * - R6
      - A broken compare or no passing code still meets every locked row through the fallback.
      - serious

@@ -4,9 +4,11 @@ jasper-sram is a 256-bit synchronous 6T SRAM hard macro, 16 words of 16 bits, on
 (sky130_fd_pr 1.8 V devices) for 1.62 to 1.98 V and -40 to 85 C at 125 MHz. At reset it tunes its
 own sense-enable delay: a controller searches the 16 taps of a delay line for the shortest one
 that reads both polarities of the word farthest from the sense amplifiers, adds two codes of
-guard and holds that code. The selected tap also closes the wordline, so a read's bitline swing
-ends soon after sense enable: the wordline falls 63 ps after SAE at tt (core bench, extracted
-column, code 15).
+guard and holds that code. The selected tap closes the wordline, and sense enable and the
+isolation of the sense amplifier follow it two inverters later, so the latch fires on the split the
+bitlines hold once the wordline is off and the read swing stays near that split: at tt the
+wordline falls 7 ps before SAE, with a split of 213 mV and a swing of 199 mV at the calibrated
+code (`signoff sim signoff/sram.toml resolution --corner tt --samples 0`, column 15 extracted).
 
 ```
  CLK RST_N CEN WE A[3:0] D[15:0] TM TC[3:0]                 DONE FAIL CODE[3:0] FIRST[4:0]

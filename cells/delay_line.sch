@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sense-enable delay line: 16 non-inverting steps, OUT = tap(code); code is latched, so the selects are static} -100 -620 0 0 0.3 0.3 {}
-T {steps about 50 ps at tt (dl_tap); each tap drives the next tap and one buffer inverter into the mux, and a dummy
+T {steps about 65 ps at tt (dl_tap); each tap drives the next tap and one buffer inverter into the mux, and a dummy
 17th tap loads the last, so every step sees the same load (a pass gate hung on the tap made every 4th step 22 ps long)} -100 -570 0 0 0.2 0.2 {}
 T {two-level pass-gate mux: one-hot selects from the code, an inverter after each level} 400 -120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -700 0 0 {name=p1 lab=IN}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {one delay step, about 50 ps at tt: its delay must track the cell read current over corners,
+T {one delay step, about 65 ps at tt (calsweep record): its delay must track the cell read current over corners,
 so the second stage rises through a long low-vt pull-up (the cell's pass gate is long and n-type,
 the lvt p-device's spread follows it best); I_cell x t_step spreads 0.81 to 1.12 over the corners} -240 -300 0 0 0.2 0.2 {}
-T {N1 0.64 P1 0.42: fast rise of MID, sharp edge into the slow stage} -240 140 0 0 0.2 0.2 {}
-T {P2 lvt 1.5/0.35: the step's delay; N2 0.42: the falling edge is not timed} 160 140 0 0 0.2 0.2 {}
+T {N1 0.64 P1 1.0: fast rise of MID, sharp edge into the slow stage} -240 140 0 0 0.2 0.2 {}
+T {P2 lvt 1.5/0.35: the step's delay; N2 0.64: the falling edge is not timed} 160 140 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -100 -200 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -100 -170 0 0 {name=p3 lab=VDD}

@@ -19,10 +19,12 @@ extracted column and column_load are those of b6f7ba6 in both.
 
 Attempt 3 meets drift_split at ss (196.5 mV at the code it calibrates to cold, 142.7 mV at the
 record's code) and, at tt, every row that the resolution and macro benches print with nominal
-devices. It is kept applied on this branch in its own commit, 24ec511, which changes cells/timing.sch
-only. Attempt 2 is not applied. The calsweep records still describe b6f7ba6 (see Not run): at ff_hot
-the first pass of attempt 3 (code 3) lies below the recorded window (codes 3 to 8), so the
-`resolution` bench fails there, saying so, until `make calsweep` has run on this circuit.
+devices, all on b6f7ba6. It is not in the product yet: the read path has since changed (SAE and ISO
+two inverters after the tap that closes the wordline, commit 99dca17, doc/attempts/read_swing.md),
+and attempt 3 has not been measured with that change at every corner and with a calsweep record of
+its own. Attempt 2 is not applied. At ff_hot the first pass of attempt 3 (code 3) lay below the
+window of the b6f7ba6 record (codes 3 to 8), so the `resolution` bench fails there until
+`make calsweep` has run on the circuit that carries it.
 
 ## Level and conditions of every figure
 
@@ -285,4 +287,4 @@ the head-alone deck above); it stays over 0.35 mA, as listed in signoff/pending.
 |---|---|---|---|
 | attempt 1 (b6f7ba6) | 52.5 mV at code 4 (drift bench); 53.4 mV in the record | 2 | drift_split |
 | attempt 2 | 110.6 mV at code 5 (drift bench); 114.9 mV in the sweep | 1 | none at the two ss points; its split at sense enable cold is 273 mV and its swing 451 mV; fs_hot's code split estimated below 45 mV |
-| attempt 3 (applied) | 196.5 mV at code 5 (drift bench); 196.7 mV in the sweep; 142.7 mV at the record's code 4 | 0 | none at ss (both extremes), tt or ff_hot, nominal; the resolution bench's ff_hot window fails until `make calsweep` runs |
+| attempt 3 (on b6f7ba6, not yet in the product) | 196.5 mV at code 5 (drift bench); 196.7 mV in the sweep; 142.7 mV at the record's code 4 | 0 | none at ss (both extremes), tt or ff_hot, nominal; the resolution bench's ff_hot window fails until `make calsweep` runs |

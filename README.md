@@ -52,13 +52,13 @@ read-path model is not built yet.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
-| first passing code and calibrated code (first + 2) | first in 1 to 13 | tt 4 and 6, ss_cold 2 and 4, ff_hot 5 and 7, sf_cold 3 and 5, fs_hot 4 and 6 | `make calsweep`, nominal devices (doc/records) | extracted column |
-| bitline split at SAE at the calibrated code | 100 to 350 mV | tt 185, ss_cold 179, ff_hot 202, sf_cold 253, fs_hot 121 mV | `make calsweep` | extracted column |
-| split added by one code at the calibrated code | at most 100 mV | tt 58.7, ss_cold 68.3, ff_hot 55.9, sf_cold 79.9, fs_hot 43.1 mV | `make calsweep` | extracted column |
-| split at the first passing code | at most one code's split plus 30 mV | tt 62.0 (88.7), ss_cold 39.8 (98.3), ff_hot 85.1 (85.9), sf_cold 91.9 (109.9), fs_hot 31.2 (73.1) mV, bound in brackets | `make calsweep` | extracted column |
-| read swing at the calibrated code | at most 500 mV | tt 337, ss_cold 338, ff_hot 342, sf_cold 453, fs_hot 219 mV | `make calsweep` | extracted column |
-| SAE 50% to wordline 50% fall | at most 120 ps at tt | 63 ps at tt (42 to 79 ps over the corners) | `make calsweep` | extracted column |
-| read access, clock to Q, word 15 at the calibrated code | at most 4.0 ns | tt 1.35, ss_cold 1.87, ff_hot 1.09, sf_cold 1.64, fs_hot 1.74 ns | `make calsweep` | extracted column |
+| first passing code and calibrated code (first + 2) | first in 1 to 13 | tt 3 and 5, ss_cold 1 and 3, ff_hot 4 and 6, sf_cold 2 and 4, fs_hot 3 and 5 | `make calsweep`, nominal devices (doc/records) | extracted column |
+| bitline split at SAE at the calibrated code | 100 to 350 mV | tt 213, ss_cold 207, ff_hot 230, sf_cold 281, fs_hot 142 mV | `make calsweep` | extracted column |
+| split added by one code at the calibrated code | at most 100 mV | tt 57.7, ss_cold 66.5, ff_hot 58.8, sf_cold 84.2, fs_hot 42.7 mV | `make calsweep` | extracted column |
+| split at the first passing code | at most one code's split plus 30 mV | tt 79.9 (87.7), ss_cold 40.5 (96.5), ff_hot **100.6 (88.8), not met**, sf_cold 93.1 (114.2), fs_hot 41.2 (72.7) mV, bound in brackets | `make calsweep` | extracted column |
+| read swing at the calibrated code | at most 500 mV | tt 199, ss_cold 197, ff_hot 206, sf_cold 282, fs_hot 120 mV | `make calsweep` | extracted column |
+| SAE 50% to wordline 50% fall | at most 120 ps at tt | -7.9 ps at tt: the wordline falls first (-19.0 to -4.5 ps over the corners) | `make calsweep` | extracted column |
+| read access, clock to Q, word 15 at the calibrated code | at most 4.0 ns | tt 1.35, ss_cold 1.88, ff_hot 1.09, sf_cold 1.66, fs_hot 1.74 ns | `make calsweep` | extracted column |
 | whole macro at tt: errors, access, split, swing, calibration | as above; 40 cycles | 0 errors, 1.356 ns, 184 mV, 338 mV, first 4, final 6, DONE in 25 cycles | `signoff sim signoff/sram.toml macro --corner tt --samples 0` | column 15 extracted, 0 to 14 column_load |
 | whole macro, every corner, 2 samples each: errors, access, split at SAE, read swing, calibration | 0; 4.0 ns; 100 to 350 mV; 500 mV; 40 cycles | 0 errors; 1.10 to 1.93 ns (ss_cold); 158 (fs_hot) to 300 mV (sf_cold); 278 to 553 mV, **519 and 553 mV not met** at sf_cold; first pass 3 to 5, DONE in 24 or 25 cycles | CI, macro bench | column 15 extracted, 0 to 14 column_load |
 | short forced-code sweep, every corner, 2 samples each: split a code, split at the calibrated code, read swing | 100 mV; 100 to 350 mV; 500 mV | 33.2 to 93.7 mV; 126.6 to 337.5 mV; 222 to 545 mV, **540 and 545 mV not met** at sf_cold | CI, resolution bench | column 15 extracted, 0 to 14 column_load |
@@ -102,13 +102,13 @@ um, drawn under the kit's logic rules; DRC and LVS clean through signoff):
 The calibration record of the forced-code sweep at every corner and at both supply and
 temperature extremes of each process is in doc/records (`make calsweep`; see
 doc/records/calsweep.md), the crossings of the ranges in doc/records/crossings.md (`make crossings`).
-All 12 points calibrate, with the first pass between codes 2 and 5.
+All 12 points calibrate, with the first pass between codes 1 and 4.
 
 A code calibrated at one extreme of supply and temperature reads without error at the other in
-every process (calsweep record, nominal devices), but where calibration was done cold at the low
-supply and the macro then runs hot at the high supply the split at SAE falls below 100 mV: 53.4 mV
-for ss (code 4, found at 1.62 V and -40 C, read at 1.98 V and 85 C) and 89.4 mV for fs. The other
-eight directions keep 104 to 408 mV. Recalibrate (pulse RST_N) after the supply or the temperature
+every process (calsweep record, nominal devices), but where calibration was done at ss cold at the
+low supply and the macro then runs hot at the high supply the split at SAE falls below 100 mV:
+78.9 mV (code 3, found at 1.62 V and -40 C, read at 1.98 V and 85 C). The other nine directions
+keep 115 to 434 mV. Recalibrate (pulse RST_N) after the supply or the temperature
 has risen since the last calibration. CI runs this worst pair on the whole macro in test mode
 (`drift` bench).
 

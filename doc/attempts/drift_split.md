@@ -269,6 +269,25 @@ the calsweep record's at tt, and its CPU time is signoff/pending's macro_cpu row
 were not kept. The supply current falls by 10.4 uA, of which about 8 uA is the head's own charge (from
 the head-alone deck above); it stays over 0.35 mA, as listed in signoff/pending.
 
+## Attempt 3 with the SAE lag of 99dca17 (measured at ss only)
+
+Attempt 3's head (the timing.sch of 24ec511) merged into commit 546a256, which carries the SAE and
+ISO lag, and run with the full forced-code sweep at the two ss extremes, nominal devices, column 15
+extracted (`signoff sim signoff/sram.toml sweep --corner ss_cold --samples 0 -j 1` and the same with
+`--at vdd=1.98 --at temp=85`):
+
+| ss point | first pass / calibrated code | split at first pass | split at calibrated code | one code adds | read swing | SAE to WL fall | access |
+|---|---|---|---|---|---|---|---|
+| 1.62 V, -40 C | 2 / 4 | 97.0 mV | 247.6 mV | 64.9 mV | 246.2 mV | -13.1 ps | 1.950 ns |
+| 1.98 V, 85 C | 2 / 4 | 116.6 mV | 226.2 mV | 52.3 mV | 220.6 mV | -4.3 ps | 1.373 ns |
+
+Both extremes calibrate to code 4, so the code found cold reads hot with 226.2 mV (and the code
+found hot reads cold with 247.6 mV), both words without error; codes 0 and 1 fail cold, as the
+wordline has not risen when their tap closes it. The present circuit (99dca17, without attempt 3)
+gives 78.9 mV for the same pair in the calsweep record. Not run yet with this combination: the other
+corners, mismatch samples, the macro bench and `make calsweep`; until they have, attempt 3 stays
+out of the product and drift_split stays listed.
+
 ## Not run
 
 - Attempt 2 at tt and at the other corners; attempt 3 at sf_cold, fs_hot and the calsweep points

@@ -15,16 +15,12 @@ rows in `signoff/sram.toml`: at 18 to 25 CPU minutes a run it is too long for CI
 
 ## State of the record
 
-All 12 points ran on the present circuit, nominal devices, word 15 read through the critical
-column 15 as drawn and extracted (capacitance only), the periphery as schematic. The five corners
-ran at commit 6f7a817 and tt 1.98 V, ss 1.98 V, sf 1.98 V and fs 1.62 V at 9fcfd68, with all 16
-columns extracted; fs 1.98 V, tt 1.62 V and ff 1.62 V ran with columns 0 to 14 as column_load (the
-column's level with the drawn wiring lumped), fs 1.98 V from the sources that became fd72c43 while
-its log names 9fcfd68 (the driver then read the commit once, at its start), the other two at
-db488c0. The circuit of column 15 and the periphery is the same in all of them. The two 1.62 V,
--40 C points of tt and ff first passed the bench's 45-minute time-out with seven core-level runs
-on the machine and were run again alone after the limit was raised to 90 minutes; the points took
-1210 to 2260 s of CPU each.
+All 12 points ran on the present circuit (SAE and ISO two inverters after the tap that closes the
+wordline, commit 99dca17), nominal devices, word 15 read through the critical column 15 as drawn and
+extracted (capacitance only), columns 0 to 14 as column_load, the periphery as schematic. The two ss
+points ran at commit 546a256 and the other ten at 546a256 with the two ss points' records written
+into the work tree (no circuit file changed). Eight core-level runs shared the machine; the points
+took 901 to 2196 s of CPU each, 2887 s of wall time for the ten.
 
 ## Running it
 
@@ -153,43 +149,44 @@ pair also moves these rows.
 
 | point | first pass | calibrated | dv_first_mv | dv_cal_mv | code_split_mv | read_swing_mv | wl_close_ps | access_ns | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 C | 4 | 6 | 62.0 | 184.6 | 58.7 | 337.4 | 63.4 | 1.349 | 1803 |
-| ss, 1.62 V, -40 C | 2 | 4 | 39.8 | 179.1 | 68.3 | 338.2 | 87.7 | 1.867 | 1903 |
-| ff, 1.98 V, 85 C | 5 | 7 | 85.1 | 202.4 | 55.9 | 342.4 | 42.1 | 1.095 | 1771 |
-| sf, 1.62 V, -40 C | 3 | 5 | 91.9 | 253.3 | 79.9 | 452.6 | 78.8 | 1.642 | 2082 |
-| fs, 1.62 V, 85 C | 4 | 6 | 31.2 | 121.1 | 43.1 | 219.0 | 77.5 | 1.744 | 1695 |
-| tt, 1.62 V, -40 C | 4 | 6 | 118.6 | 245.3 | 62.4 | 426.1 | 77.6 | 1.612 | 2099 |
-| tt, 1.98 V, 85 C | 4 | 6 | 32.9 | 156.7 | 58.3 | 300.9 | 55.6 | 1.228 | 1664 |
-| ss, 1.98 V, 85 C | 4 | 6 | 53.4 | 167.4 | 54.9 | 309.5 | 65.6 | 1.461 | 1550 |
-| ff, 1.62 V, -40 C | 4 | 6 | 77.3 | 204.4 | 61.0 | 359.0 | 58.5 | 1.316 | 2260 |
-| sf, 1.98 V, 85 C | 5 | 7 | 104.2 | 233.1 | 62.0 | 407.7 | 54.1 | 1.279 | 1458 |
-| fs, 1.62 V, -40 C | 3 | 5 | 37.1 | 154.8 | 58.0 | 293.1 | 76.2 | 1.538 | 1520 |
-| fs, 1.98 V, 85 C | 5 | 7 | 89.4 | 195.9 | 52.6 | 331.4 | 58.5 | 1.307 | 1210 |
+| tt, 1.8 V, 25 C | 3 | 5 | 79.9 | 213.4 | 57.7 | 198.8 | -7.9 | 1.352 | 924 |
+| ss, 1.62 V, -40 C | 1 | 3 | 40.5 | 206.8 | 66.5 | 197.2 | -15.7 | 1.880 | 1117 |
+| ff, 1.98 V, 85 C | 4 | 6 | 100.6 | 229.6 | 58.8 | 205.9 | -11.8 | 1.094 | 901 |
+| sf, 1.62 V, -40 C | 2 | 4 | 93.1 | 281.0 | 84.2 | 282.3 | -19.0 | 1.664 | 1306 |
+| fs, 1.62 V, 85 C | 3 | 5 | 41.2 | 141.8 | 42.7 | 120.3 | -4.5 | 1.737 | 1016 |
+| tt, 1.62 V, -40 C | 2 | 4 | 60.2 | 216.1 | 69.5 | 209.9 | -13.3 | 1.567 | 2196 |
+| tt, 1.98 V, 85 C | 3 | 5 | 35.1 | 185.9 | 59.5 | 165.6 | -7.2 | 1.225 | 947 |
+| ss, 1.98 V, 85 C | 3 | 5 | 78.9 | 196.8 | 53.4 | 184.2 | -5.0 | 1.457 | 1033 |
+| ff, 1.62 V, -40 C | 3 | 5 | 89.3 | 234.4 | 66.2 | 215.4 | -21.4 | 1.335 | 1970 |
+| sf, 1.98 V, 85 C | 4 | 6 | 130.6 | 267.6 | 64.0 | 263.2 | -9.7 | 1.279 | 909 |
+| fs, 1.62 V, -40 C | 2 | 4 | 42.2 | 180.8 | 56.8 | 167.5 | -6.8 | 1.550 | 1035 |
+| fs, 1.98 V, 85 C | 3 | 5 | 33.9 | 168.5 | 52.5 | 144.7 | -3.9 | 1.244 | 909 |
 
-Every point finds its first pass between codes 2 and 5, and the two codes of guard add 90 to 161 mV.
-At the five corners the split at the first pass is within one code's split plus 30 mV; at three
-extremes it is not: tt at 1.62 V and -40 C (118.6 mV against 92.4), sf at 1.98 V and 85 C (104.2
-against 92.0) and fs at 1.98 V and 85 C (89.4 against 82.6). There the code below the first pass
-already has 28 to 49 mV of split and still reads wrong, and the first pass comes a whole code later;
-why that code fails has not been looked into. The read swing is at most 453 mV (sf, 1.62 V, -40 C) and
-the wordline closes 42 to 88 ps after SAE.
+Every point finds its first pass between codes 1 and 4, and the two codes of guard add 101 to 188 mV.
+The wordline now falls 4 to 21 ps before SAE. The split at the first pass is within one code's
+split plus 30 mV at four corners and six extremes, and not at ff_hot (100.6 mV against 88.8) and at
+sf at 1.98 V and 85 C (130.6 against 94.0): there the code below the first pass closes the wordline
+before it has risen (no split at all), and the next code's tap comes 130 to 162 ps after the
+wordline's rise. Where the wordline's rise falls between two taps decides that figure, which
+signoff/pending lists. The read swing is at most 282 mV (sf, 1.62 V, -40 C).
 
 Drift (calsweep_drift.csv):
 
 | process | calibrated at | code | read at | result | least split (mV) |
 |---|---|---|---|---|---|
-| ss | 1.98 V, 85 C | 6 | 1.62 V, -40 C | pass, 0 errors | 302.8 |
-| ss | 1.62 V, -40 C | 4 | 1.98 V, 85 C | pass, 0 errors | 53.4 (worst) |
-| ff | 1.98 V, 85 C | 7 | 1.62 V, -40 C | pass, 0 errors | 265.7 |
-| ff | 1.62 V, -40 C | 6 | 1.98 V, 85 C | pass, 0 errors | 146.3 |
-| sf | 1.98 V, 85 C | 7 | 1.62 V, -40 C | pass, 0 errors | 407.6 |
-| sf | 1.62 V, -40 C | 5 | 1.98 V, 85 C | pass, 0 errors | 104.2 |
-| tt | 1.98 V, 85 C | 6 | 1.62 V, -40 C | pass, 0 errors | 245.3 |
-| tt | 1.62 V, -40 C | 6 | 1.98 V, 85 C | pass, 0 errors | 156.7 |
-| fs | 1.98 V, 85 C | 7 | 1.62 V, -40 C | pass, 0 errors | 263.2 |
-| fs | 1.62 V, -40 C | 5 | 1.98 V, 85 C | pass, 0 errors | 89.4 |
+| ss | 1.98 V, 85 C | 5 | 1.62 V, -40 C | pass, 0 errors | 340.2 |
+| ss | 1.62 V, -40 C | 3 | 1.98 V, 85 C | pass, 0 errors | 78.9 (worst) |
+| ff | 1.98 V, 85 C | 6 | 1.62 V, -40 C | pass, 0 errors | 298.6 |
+| ff | 1.62 V, -40 C | 5 | 1.98 V, 85 C | pass, 0 errors | 170.8 |
+| sf | 1.98 V, 85 C | 6 | 1.62 V, -40 C | pass, 0 errors | 434.4 |
+| sf | 1.62 V, -40 C | 4 | 1.98 V, 85 C | pass, 0 errors | 130.6 |
+| tt | 1.98 V, 85 C | 5 | 1.62 V, -40 C | pass, 0 errors | 279.4 |
+| tt | 1.62 V, -40 C | 4 | 1.98 V, 85 C | pass, 0 errors | 126.3 |
+| fs | 1.98 V, 85 C | 5 | 1.62 V, -40 C | pass, 0 errors | 238.1 |
+| fs | 1.62 V, -40 C | 4 | 1.98 V, 85 C | pass, 0 errors | 115.3 |
 
-Every pair reads without error. Two pairs keep less than 100 mV: a code found cold at the low supply
-and used hot at the high supply leaves 53.4 mV at ss (code 4, the first pass at 1.98 V and 85 C)
-and 89.4 mV at fs, so the macro must be calibrated again (RST_N) after such a rise; the README
-states the condition. The drift rows stand at the worst pair, ss at 1.98 V and 85 C.
+Every pair reads without error. One pair keeps less than 100 mV: the code found at ss cold at the
+low supply (3) and used hot at the high supply leaves 78.9 mV, as 3 is the first pass there, so the
+macro must be calibrated again (RST_N) after such a rise; the README states the condition. The
+drift rows stand at that pair, ss at 1.98 V and 85 C. The previous record (before the SAE lag)
+gave 53.4 mV there and 89.4 mV at fs.

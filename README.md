@@ -101,7 +101,8 @@ um, drawn under the kit's logic rules; DRC and LVS clean through signoff):
 
 The calibration record of the forced-code sweep at every corner and at both supply and
 temperature extremes of each process is in doc/records (`make calsweep`; see
-doc/records/calsweep.md), the crossings of the ranges in doc/records/crossings.md (`make crossings`).
+doc/records/calsweep.md), the crossings of the ranges in doc/records/crossings.md (`make crossings`, made at db488c0: its
+core-bench sections predate the SAE lag of 99dca17 and are listed in signoff/pending).
 All 12 points calibrate, with the first pass between codes 1 and 4.
 
 A code calibrated at one extreme of supply and temperature reads without error at the other in

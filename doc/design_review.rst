@@ -88,7 +88,8 @@ part is on the pending list (``signoff/pending``).
      - Only measured nodes saved, no forced small step, delay line idle on writes, device bypass,
        and ``trtol`` kept at 7 where XSPICE would cut it to 1. Only the critical column is simulated
        extracted; columns 0 to 14 take its level with the drawn wiring lumped, as 16 extracted
-       columns cost 2399 s of CPU at tt against 1723 s. Still over the 12-minute gate.
+       columns cost 2399 s of CPU at tt against 1723 s (before the SAE lag; 1526 s for each tt sample
+       in CI since). Still over the 12-minute gate.
      - Every macro run prints its CPU time (``cpu_s``); ``macro_cpu`` on ``signoff/pending``.
    * - S1
      - WLEN is cleared only by SAE or the PCLK fall, and the latches open only with the wordline
@@ -167,5 +168,5 @@ calibration, which the first cut did not answer.
        runs one short forced-code macro run at the worst pair.
      - doc/records/calsweep_drift.csv; ``drift_errors`` and ``drift_split`` on the ``drift`` bench.
        The worst pair (ss, calibrated at 1.62 V and -40 C, read at 1.98 V and 85 C) reads without
-       error with 52.5 mV; the README asks for a recalibration after a rise of supply or
+       error with 78.0 mV (CI drift bench; 52.5 mV before SAE followed the wordline's closing); the README asks for a recalibration after a rise of supply or
        temperature, and ``drift_split`` stays on ``signoff/pending``.

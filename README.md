@@ -59,18 +59,18 @@ read-path model is not built yet.
 | read swing at the calibrated code | at most 500 mV | tt 199, ss_cold 197, ff_hot 206, sf_cold 282, fs_hot 120 mV | `make calsweep` | extracted column |
 | SAE 50% to wordline 50% fall | at most 120 ps at tt | -7.9 ps at tt: the wordline falls first (-19.0 to -4.5 ps over the corners) | `make calsweep` | extracted column |
 | read access, clock to Q, word 15 at the calibrated code | at most 4.0 ns | tt 1.35, ss_cold 1.88, ff_hot 1.09, sf_cold 1.66, fs_hot 1.74 ns | `make calsweep` | extracted column |
-| whole macro at tt: errors, access, split, swing, calibration | as above; 40 cycles | 0 errors, 1.356 ns, 184 mV, 338 mV, first 4, final 6, DONE in 25 cycles | `signoff sim signoff/sram.toml macro --corner tt --samples 0` | column 15 extracted, 0 to 14 column_load |
-| whole macro, every corner, 2 samples each: errors, access, split at SAE, read swing, calibration | 0; 4.0 ns; 100 to 350 mV; 500 mV; 40 cycles | 0 errors; 1.10 to 1.93 ns (ss_cold); 158 (fs_hot) to 300 mV (sf_cold); 278 to 553 mV, **519 and 553 mV not met** at sf_cold; first pass 3 to 5, DONE in 24 or 25 cycles | CI, macro bench | column 15 extracted, 0 to 14 column_load |
-| short forced-code sweep, every corner, 2 samples each: split a code, split at the calibrated code, read swing | 100 mV; 100 to 350 mV; 500 mV | 33.2 to 93.7 mV; 126.6 to 337.5 mV; 222 to 545 mV, **540 and 545 mV not met** at sf_cold | CI, resolution bench | column 15 extracted, 0 to 14 column_load |
-| drift: ss calibrated at 1.62 V, -40 C (code 4), read at 1.98 V, 85 C | 0 errors, 100 mV | 0 errors, **52.5 mV** | CI, drift bench | column 15 extracted, 0 to 14 column_load |
-| supply current at 125 MHz, tt | at most 0.35 mA (project target 0.30) | 0.4392 and 0.4384 mA, **not met**; 0.4389 mA with nominal devices | CI, macro bench, 2 samples | column 15 extracted, 0 to 14 column_load |
+| whole macro at tt, 2 samples: errors, access, split, swing, calibration | as above; 40 cycles | 0 errors, 1.364 and 1.369 ns, 218 and 213 mV, 227 and 222 mV, first 3, final 5, DONE in 25 cycles | CI, macro bench | column 15 extracted, 0 to 14 column_load |
+| whole macro, every corner, 2 samples each: errors, access, split at SAE, read swing, calibration | 0; 4.0 ns; 100 to 350 mV; 500 mV; 40 cycles | 0 errors; 1.10 (ff_hot) to 1.97 ns (ss_cold); 175 (fs_hot) to 288 mV (sf_cold); 182 (fs_hot) to 322 mV (sf_cold); first pass 1 to 4, DONE in 24 to 28 cycles | CI, macro bench | column 15 extracted, 0 to 14 column_load |
+| short forced-code sweep, every corner, 2 samples each: split a code, split at the calibrated code, read swing, SAE to wordline fall | 100 mV; 100 to 350 mV; 500 mV; 120 ps at tt | 35.9 to 93.1 mV; 169.8 to 308.3 mV; 157 to 314 mV; -11.0 and -5.2 ps at tt (the wordline falls first); first pass 2 to 4 | CI, resolution bench | column 15 extracted, 0 to 14 column_load |
+| drift: ss calibrated at 1.62 V, -40 C (code 3), read at 1.98 V, 85 C | 0 errors, 100 mV | 0 errors, **78.0 mV** (SO - SOB 11.4 mV at SAE) | CI, drift bench | column 15 extracted, 0 to 14 column_load |
+| supply current at 125 MHz, tt | at most 0.35 mA (project target 0.30) | 0.4389 and 0.4392 mA, **not met** | CI, macro bench, 2 samples | column 15 extracted, 0 to 14 column_load |
 | read SNM, worst of 16 mismatched cells | at least 120 mV | 397.0 mV (sf_cold), 455.9 mV (fs_hot) | `signoff sim ... cell_snm --corner C`, 16 samples | schematic |
 | write margin, worst of 16 mismatched cells | at least 300 mV | 458.3 mV (fs_hot), 616.3 mV (sf_cold) | `signoff sim ... cell_write --corner C`, 16 samples | schematic |
 | sense amplifier offset, worst of 256 | at most 30 mV | 20.5 mV (ff_hot) | CI, sense_amp bench, 16 samples a corner | schematic |
 | bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
-| CPU time of one macro run | at most 12 min of one core at tt | 1723 s at tt, **not met**; 2399 s with all 16 columns extracted | the tt macro runs above, with six to eight core-level runs on the machine | as run |
-| bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1241 mV (ss_cold), 1776 mV at tt; split at SAE 69 mV (fs_hot) to 198 mV (ff_hot) with SAE 209 to 220 ps after the wordline | signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
-| SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 337 mV (fs_hot) and 480 mV (ss_cold), **not met**; 915 mV (sf_cold), 1413 mV (tt), 1802 mV (ff_hot) | signoff run on signoff/column.toml, column bench (sep_budget_min_mv), 2 samples a corner | extracted column |
+| CPU time of one macro run | at most 12 min of one core at tt | 1526 s for each tt sample, 1362 to 2248 s over the corners, **not met**; 2399 s at tt with all 16 columns extracted (before the SAE lag) | CI (six core-level runs on the machine); the 16-column run had eight | as run |
+| bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1505 mV (ss_cold), 1784 mV at tt; split at SAE 115 mV (fs_hot) to 275 mV (ff_hot) with SAE 250 to 259 ps after the wordline, which the bench closes 35 ps earlier at the sources | CI, signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
+| SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 847 mV (fs_hot), 959 mV (ss_cold), 1162 mV (sf_cold), 1518 mV (tt), 1839 mV (ff_hot), least of 2 samples | CI, signoff run on signoff/column.toml, column bench (sep_budget_min_mv) | extracted column |
 
 Charge a cycle and mean current by block group, in phase 2 of the macro bench (a write then a read
 each two cycles), tt sample 1, from `make supply-split CORNER=tt` (a copy of the macro bench with
@@ -145,12 +145,12 @@ make cells CORNER=ss_cold
 make size             # the bitcell sizing rule
 make column           # draw the critical column in Magic, then DRC, LVS, extraction and its bench
 make column-png       # doc/column.png from the drawn column (KLayout)
-make calsweep JOBS=4  # forced-code sweep at 12 points into doc/records, 20 to 38 CPU minutes a point
+make calsweep JOBS=4  # forced-code sweep at 12 points into doc/records, 15 to 37 CPU minutes a point
 make crossings JOBS=2 # each block's shortest bench at the crossings of the ranges
 make supply-split CORNER=tt   # the macro bench with one supply a block group
 ```
 
-`make test` is the test command that CI (`.ci/run`) calls; on a clean clone `.ci/run` took 5238 s of wall time on 8 cores, most of it the ten macro runs of about 30 CPU minutes each. It needs `signoff`, the project's
+`make test` is the test command that CI (`.ci/run`) calls; on a clean clone `.ci/run` took 4757 s of wall time on 8 cores (commit 45da6e8), most of it the ten macro runs of 23 to 37 CPU minutes each. It needs `signoff`, the project's
 sign-off command on this machine (see `signoff help`), with ngspice 45, xschem, Verilator, Magic,
 netgen, KLayout, Icarus Verilog and Yosys, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, and the macro is not signed off.

@@ -237,7 +237,8 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=l118 lab=WDENB}
 C {devices/lab_pin.sym} 1620 830 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l120 lab=VSS}
 T {WLENB (active low, into the decoder's predecode NORs): PD holds the wordline off for the head; TAPB, the selected tap
-three stages ahead of SAE, closes it at sense enable (6 um pull-up: at tt the far end falls about as SAE rises);
+five stages ahead of SAE (TAP, the SAE NAND and three inverters), closes it at sense enable (6 um pull-up: at tt the
+far end falls about as SAE rises);
 2 um pull-down stack, PD nearest the output as it arrives last; the PCLK fall ends a write} 800 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=MPEA W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

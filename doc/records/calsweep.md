@@ -166,7 +166,7 @@ Every point finds its first pass between codes 1 and 4, and the two codes of gua
 The wordline now falls 4 to 21 ps before SAE. The split at the first pass is within one code's
 split plus 30 mV at four corners and six extremes, and not at ff_hot (100.6 mV against 88.8) and at
 sf at 1.98 V and 85 C (130.6 against 94.0): there the code below the first pass closes the wordline
-before it has risen (no split at all), and the next code's tap comes 130 to 162 ps after the
+before it has risen (no split at all), and SAE at the next code comes 130 to 163 ps after the
 wordline's rise. Where the wordline's rise falls between two taps decides that figure, which
 signoff/pending lists. The read swing is at most 282 mV (sf, 1.62 V, -40 C).
 

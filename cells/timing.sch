@@ -147,9 +147,10 @@ C {devices/lab_pin.sym} 420 770 0 1 {name=l77 lab=SAE}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l78 lab=SAEBD}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l80 lab=VSS}
-T {SAEBD: two inverters (2/1, 6/3 um) hold SAE and ISO about 70 ps at tt behind TAPB, which closes the wordline: SO and SOB
-settle to the bitline split through the isolation devices before the latch fires, so the first pass needs a split near the
-latch's offset, not the larger split the bitline runs ahead of SO by (the read swing shrinks with it)} 200 1000 0 0 0.2 0.2 {}
+T {SAEBD: two inverters (2/1, 6/3 um) hold SAE and ISO about 70 ps at tt behind TAPB, which closes the wordline: the bitline
+split stops growing as SAE rises while SO and SOB keep following it (at SAE they hold about half of it, 125 to 134 mV of 308
+to 313 mV at sf_cold), and the latch pulls the low bitline only about 40 mV through the isolation, so the read swing stays
+near the split at SAE} 200 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MPSD W=2.0 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=lMPSDs lab=VDD}

@@ -248,6 +248,7 @@ Read swing over 500 mV at sf_cold: the latch pulled the bitline, and SO lagged i
    while ISO was still rising, taking the low bitline with it from 1.37 V to 1.08 V. Closing the
    isolation before SAE (attempt 2) froze the lagging split and made it worse; a faster ISO
    (attempt 3) gained nothing (doc/attempts/read_swing.md). Fix: SAE and ISO now fire two
-   inverters after the tap that closes the wordline, so SO and SOB settle to the bitline split
-   before the latch fires: at sf_cold the swing is 290 to 310 mV and the calibrated split 286 to
+   inverters after the tap that closes the wordline, so the bitline stops moving as the latch fires
+   and the latch pulls it only about 40 mV further (SO and SOB still hold only about half of the
+   bitline split at SAE): at sf_cold the swing is 290 to 310 mV and the calibrated split 286 to
    308 mV (resolution bench, 2 samples), at tt 199 and 213 mV (nominal).

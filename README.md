@@ -5,8 +5,8 @@ jasper-sram is a 256-bit synchronous 6T SRAM hard macro, 16 words of 16 bits, on
 own sense-enable delay: a controller searches the 16 taps of a delay line for the shortest one
 that reads both polarities of the word farthest from the sense amplifiers, adds two codes of
 guard and holds that code. The selected tap closes the wordline, and sense enable and the
-isolation of the sense amplifier follow it two inverters later, so the latch fires on the split the
-bitlines hold once the wordline is off and the read swing stays near that split: at tt the
+isolation of the sense amplifier follow it two inverters later, so the bitlines stop moving as
+the latch fires and the read swing stays near the split at SAE: at tt the
 wordline falls 7 ps before SAE, with a split of 213 mV and a swing of 199 mV at the calibrated
 code (`signoff sim signoff/sram.toml resolution --corner tt --samples 0`, column 15 extracted).
 
@@ -74,7 +74,8 @@ read-path model is not built yet.
 
 Charge a cycle and mean current by block group, in phase 2 of the macro bench (a write then a read
 each two cycles), tt sample 1, from `make supply-split CORNER=tt` (a copy of the macro bench with
-one supply a group; schematic column without wire loads inside the columns):
+one supply a group; schematic column without wire loads inside the columns; run before SAE and ISO
+were moved after the wordline's closing tap, 99dca17, and not run since):
 
 | group | holds | read (pC) | write (pC) | mean current (uA) |
 |---|---|---|---|---|

@@ -73,8 +73,12 @@ so the isolation devices were not widened (the drawn column keeps 1 um).
 
 What: the two inverters of attempt 2 drive both the SAE driver and the ISO gate (net SAEBD), so
 SAE and ISO rise together about 70 ps (tt) after TAPB has started to close the wordline. The
-bitline split stops growing as the wordline falls, SO and SOB settle to it through the isolation
-devices, and the latch then fires on a split close to the bitlines'.
+bitline split stops growing as the wordline falls while SO and SOB keep following it through the
+isolation devices, and the latch, firing as the wordline is already off, pulls the low bitline
+only a little. SO and SOB still do not reach the bitline split: in the CI run of 45da6e8
+(resolution, sf_cold sample 2, calibrated code 5) SO - SOB at SAE was 125 to 134 mV of a 308 to
+313 mV bitline split, and the low bitline fell from 1.35 V at SAE to 1.31 V, about 40 mV (about
+290 mV in attempt 1).
 
 | run | first pass | cal code | split at first pass (mV) | split at cal (mV) | code split (mV) | swing (mV) | SAE to WL fall (ps) | access (ns) |
 |---|---|---|---|---|---|---|---|---|

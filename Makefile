@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all column-load netlists ctrl size size-fit size-check cells macro supply-split crossings test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
+.PHONY: all column-load netlists ctrl size size-fit size-check cells macro supply-split crossings test calsweep column column-layout column-lvs column-png model datasheet logic logic-lint flow clean
 
 all: netlists ctrl column-layout column-lvs column-load
 
@@ -140,7 +140,18 @@ PYTHON_EXE ?= python3
 column-png: column-layout
 	$(PYTHON_EXE) scripts/column_png.py build/column/column.gds doc/column.png
 
-model datasheet logic flow:
+# the controller's logic bench around the read-path model and its reset test, in Icarus, into
+# build/logic; the model's parameter files come from make model
+logic:
+	tclsh benches/logic.tcl
+
+# the controller alone, linted with every warning and compiled in Icarus
+logic-lint:
+	verilator --lint-only -Wall rtl/sram_ctrl.sv rtl/sram_ctrl_cosim.sv --top-module sram_ctrl_cosim
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/sram_ctrl.vvp rtl/sram_ctrl.sv
+
+model datasheet flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -214,7 +214,7 @@ module logic_bench;
       check(hit[k], $sformatf("%s has no %s", from, change_name[k]));
   endtask
 
-  // the model's own verdict, read through the probe: a word of word 0 at code c
+  // the model's own verdict, read through the probe: word 0 holding w, read at code c
   task automatic probe_read(input logic [3:0] c, input logic [15:0] w, output logic [15:0] got);
     probe.mem[0] = w;
     probe_cen_n = 1'b0;

@@ -140,7 +140,12 @@ PYTHON_EXE ?= python3
 column-png: column-layout
 	$(PYTHON_EXE) scripts/column_png.py build/column/column.gds doc/column.png
 
-model datasheet logic flow:
+# the read-path model bench at every point of the calsweep record, JOBS at a time (about 3 GB
+# each); writes doc/records/model*.{csv,md} and the corners' parameters in tests/cases
+model: all
+	tclsh scripts/model_record.tcl -j $(JOBS)
+
+datasheet logic flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

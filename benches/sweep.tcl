@@ -4,22 +4,34 @@
 # short: the same reads at the codes from two below to three above the first pass that the record
 # (calsweep_points.csv of make calsweep) gives for this run's process, supply and temperature, and
 # the calibration found within them; fails where the record or the window can't give it.
+# codes: the same reads at the codes given only, with no calibration drawn from them (the read-path
+# model's transistor read).
 # usage (as a signoff command bench): tclsh benches/sweep.tcl
 #                                     tclsh benches/sweep.tcl short [RECORD]
+#                                     tclsh benches/sweep.tcl codes CODE ...
 #   RECORD: default doc/records/calsweep_points.csv
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
 source [file join $root scripts deck.tcl]
 
 set short 0
+set given {}
 set record [file join $root doc records calsweep_points.csv]
 if {[llength $argv] && [lindex $argv 0] eq "short" && [llength $argv] <= 2} {
     set short 1
     if {[llength $argv] == 2} {
         set record [lindex $argv 1]
     }
+} elseif {[llength $argv] > 1 && [lindex $argv 0] eq "codes"} {
+    set given [lrange $argv 1 end]
+    foreach code $given {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            puts stderr "sweep: code $code is not 0 to 15"
+            exit 2
+        }
+    }
 } elseif {[llength $argv]} {
-    puts stderr "sweep: usage: tclsh benches/sweep.tcl \[short \[RECORD\]\]"
+    puts stderr "sweep: usage: tclsh benches/sweep.tcl \[short \[RECORD\] | codes CODE ...\]"
     exit 2
 }
 
@@ -30,7 +42,7 @@ if {[catch {deck::need SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SI
 }
 lassign $values dir header netlist vdd corner process temp
 
-set chosen {}
+set chosen $given
 if {$short} {
     if {[catch {
         set window [sweep::window [sweep::recorded_first $record $process $vdd $temp]]
@@ -70,7 +82,7 @@ dict lappend pins cen [expr {[sweep::edge_time [expr {$last - 1}]] + $hold}] 1
 set initial [dict create cen 1]
 
 set deck [open [file join $dir sweep.sp] w]
-puts $deck "* jasper-sram core, forced-code sweep of word 15 ($corner, $vdd V, $temp C)[expr {$short ? ", codes $low to $high" : ""}]"
+puts $deck "* jasper-sram core, forced-code sweep of word 15 ($corner, $vdd V, $temp C)[expr {$short ? ", codes $low to $high" : ""}][expr {[llength $given] ? ", codes [join $given {, }]" : ""}]"
 puts $deck ".include \"$header\""
 puts $deck ".include \"$netlist\""
 puts $deck ".include \"[file join $root spice sram_core.spice]\""
@@ -157,6 +169,11 @@ if {[catch {
     set reads [sweep::reads $table $columns $ops $vdd $planned]
     if {$short} {
         set result [sweep::windowed $reads $low $high]
+    } elseif {[llength $given]} {
+        set result [dict create reads [llength $reads] errors 0]
+        foreach read $reads {
+            dict incr result errors [dict get $read errors]
+        }
     } else {
         set result [sweep::calibration $reads]
     }
@@ -165,7 +182,7 @@ if {[catch {
     exit 1
 }
 set channel [open [file join $dir sweep.csv] w]
-puts $channel "# benches/sweep.tcl: corner $corner, process $process, $vdd V, $temp C[expr {$short ? ", codes $low to $high (short, first pass from $record)" : ""}]"
+puts $channel "# benches/sweep.tcl: corner $corner, process $process, $vdd V, $temp C[expr {$short ? ", codes $low to $high (short, first pass from $record)" : ""}][expr {[llength $given] ? ", codes [join $given {, }]" : ""}]"
 puts $channel [join [sweep::csv_lines $reads] \n]
 close $channel
 

@@ -451,7 +451,21 @@ test bench-2 {the short bench: a missing record exits non-zero} -body {
 
 test bench-3 {the bench takes short and a record, nothing else} -body {
     short_bench [list points.csv extra]
-} -result {2 {sweep: usage: tclsh benches/sweep.tcl [short [RECORD]]}}
+} -result {2 {sweep: usage: tclsh benches/sweep.tcl [short [RECORD] | codes CODE ...]}}
+
+proc codes_bench {codes} {
+    set status [catch {exec env SIGNOFF_DIR=[file join [temporaryDirectory] none] SIGNOFF_HEADER=h SIGNOFF_NETLIST=n \
+        SIGNOFF_VDD=1.62 SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_TEMP=-40 tclsh benches/sweep.tcl codes {*}$codes} out options]
+    list [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}] $out
+}
+
+test bench-4 {codes: a code outside 0..15 or not a number exits with a usage error} -body {
+    list [codes_bench {5 16}] [codes_bench {-1}] [codes_bench {5 x}]
+} -result {{2 {sweep: code 16 is not 0 to 15}} {2 {sweep: code -1 is not 0 to 15}} {2 {sweep: code x is not 0 to 15}}}
+
+test bench-5 {codes with no code is a usage error} -body {
+    codes_bench {}
+} -result {2 {sweep: usage: tclsh benches/sweep.tcl [short [RECORD] | codes CODE ...]}}
 
 test csv-1 {the table reads back as it was written, absent figures absent} -body {
     set reads [fake {6 7}]

@@ -151,7 +151,12 @@ logic-lint:
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/sram_ctrl.vvp rtl/sram_ctrl.sv
 
-model datasheet flow:
+# the read-path model bench at every point of the calsweep record, JOBS at a time (about 3 GB
+# each); writes doc/records/model*.{csv,md} and the corners' parameters in tests/cases
+model: all
+	tclsh scripts/model_record.tcl -j $(JOBS)
+
+datasheet flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -158,17 +158,23 @@ proc model::error_pct {model transistors} {
     return [expr {abs($model - $transistors) / abs($transistors) * 100.0}]
 }
 
-# the figures that signoff sim prints for a bench at a corner: "BENCH CORNER: name=value, ..."
-proc model::printed {output bench} {
-    if {![regexp -line "^$bench \\S+: (.*)\$" $output -> list]} {
-        error "model: no line of figures from $bench"
-    }
+# the figures that a bench printed as "name = number" lines; at least one, each once
+proc model::figures {text} {
     set figures [dict create]
-    foreach pair [split $list ,] {
-        if {![regexp {^\s*(\w+)=([-+0-9.eE]+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
-            error "model: '$pair' is not name=number"
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "model: '$line' is not name = number"
+        }
+        if {[dict exists $figures $name]} {
+            error "model: $name printed twice"
         }
         dict set figures $name $value
+    }
+    if {![dict size $figures]} {
+        error "model: no figures printed"
     }
     return $figures
 }

@@ -3,16 +3,23 @@
 # (doc/records/model_sweep.csv), each point's search and agreement (doc/records/model_points.csv),
 # the disagreements (doc/records/model.md), and each corner's fitted parameters for the logic bench
 # (tests/cases/model_CORNER.params)
-# usage: tclsh scripts/model_record.tcl [-j JOBS]
+# usage: tclsh scripts/model_record.tcl [-j JOBS] [-gather]
+#   -gather: no runs; gather the run folders that an earlier call left in build/model
 set root [pwd]
 source [file join $root scripts sweep_figures.tcl]
 source [file join $root scripts limits.tcl]
 source [file join $root scripts model_fit.tcl]
 
 set jobs 4
-foreach {option value} $argv {
+set gather 0
+set arguments $argv
+if {"-gather" in $arguments} {
+    set gather 1
+    set arguments [lsearch -all -inline -not -exact $arguments -gather]
+}
+foreach {option value} $arguments {
     if {$option ne "-j" || ![string is integer -strict $value] || $value < 1} {
-        puts stderr "model: usage: tclsh scripts/model_record.tcl \[-j JOBS\]"
+        puts stderr "model: usage: tclsh scripts/model_record.tcl \[-j JOBS\] \[-gather\]"
         exit 2
     }
     set jobs $value
@@ -21,7 +28,9 @@ set records [file join $root doc records]
 set calsweep [file join $records calsweep.csv]
 set points [sweep::points [limits::corners signoff/sram.limits.toml]]
 set work [file join $root build model]
-file delete -force $work
+if {!$gather} {
+    file delete -force $work
+}
 file mkdir $work
 
 proc label {point} {
@@ -69,8 +78,15 @@ proc collect {channel label} {
     launch
 }
 
-launch
-vwait finished
+if {$gather} {
+    foreach point $points {
+        set ::failed([label $point]) [expr {![file isdirectory [file join $work [label $point] spec model]]}]
+        set ::output([label $point]) "no run folder"
+    }
+} else {
+    launch
+    vwait finished
+}
 
 # the transistors' reads of every code at each point, from the calsweep record
 set transistors [dict create]
@@ -90,13 +106,15 @@ foreach point $points {
     set label [label $point]
     set place [list [dict get $point corner] [dict get $point process] [dict get $point vdd] [dict get $point temp]]
     if {$::failed($label) || [catch {
-        set figures [model::printed $::output($label) model]
         set runs [glob -directory [file join $work $label spec model] */model.txt]
         if {[llength $runs] != 1} {
             error "[llength $runs] model tables in the run folder"
         }
         set channel [open [lindex $runs 0]]
         set codes [model::codes [read $channel]]
+        close $channel
+        set channel [open [file join [file dirname [lindex $runs 0]] command.log]]
+        set figures [model::figures [read $channel]]
         close $channel
         set params [file join [file dirname [lindex $runs 0]] model.params]
     } problem]} {

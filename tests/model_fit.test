@@ -129,17 +129,21 @@ test model-6.2 {nothing to compare with fails} -body {
     model::error_pct 1.0 0
 } -returnCodes error -match glob -result {*can't compare*}
 
-test model-7.1 {figures that signoff sim prints} -body {
-    model::printed "row x\nmodel tt: access_error_pct=0.88914, first_code_error=0, dv_mv=213.1\nNot a sign-off." model
+test model-7.1 {figures that a bench printed} -body {
+    model::figures "ngspice says hello\naccess_error_pct = 0.88914\nfirst_code_error = 0\ndv_mv = 213.1\n"
 } -result {access_error_pct 0.88914 first_code_error 0 dv_mv 213.1}
 
-test model-7.2 {no line of figures fails} -body {
-    model::printed "row model_agreement, not measured" model
-} -returnCodes error -match glob -result {*no line of figures*}
+test model-7.2 {no figures fails} -body {
+    model::figures "row model_agreement, not measured"
+} -returnCodes error -match glob -result {*no figures*}
 
 test model-7.3 {a garbled figure fails} -body {
-    model::printed "model tt: access_error_pct=0.8, dv_mv=lots" model
-} -returnCodes error -match glob -result {*not name=number*}
+    model::figures "access_error_pct = 0.8\ndv_mv = lots"
+} -returnCodes error -match glob -result {*not name = number*}
+
+test model-7.4 {a figure printed twice fails} -body {
+    model::figures "dv_mv = 1\ndv_mv = 2"
+} -returnCodes error -match glob -result {*printed twice*}
 
 proc code_lines {skip} {
     set lines {}

@@ -140,7 +140,11 @@ PYTHON_EXE ?= python3
 column-png: column-layout
 	$(PYTHON_EXE) scripts/column_png.py build/column/column.gds doc/column.png
 
-model datasheet logic flow:
+# the controller through the stock OpenROAD flow at $(FLOW_HOME), read back at slow, fast and typical
+flow:
+	tclsh flow/flow.tcl
+
+model datasheet logic:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

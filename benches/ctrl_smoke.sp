@@ -3,7 +3,7 @@ controller smoke: d_cosim loads sram_ctrl, calibrates against a stuck read bus, 
 * no core: q is held at 0xc003, so no code passes (fail, first = 16, code 15) and the restore writes 0xc003
 * tm 0, tcode 6; the clock is not gated here, so clk_en is read, not applied
 .param vdd=1.8 tcq=335p tq=80p
-* tcq: dfxtp_1 clock-to-q at tt (tclsh scripts/liberty.tcl clk2q); tq: its output ramp
+* tcq: dfxtp_1 clock-to-q at tt (tclsh scripts/clk2q.tcl tt 1.8 25); tq: its output ramp
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 * rst_n falls at 0.2 ns, so the model resets before the first clock edge, and rises at 30 ns;

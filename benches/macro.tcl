@@ -31,7 +31,7 @@ if {![file exists $library]} {
     puts stderr "macro: $library is missing (make ctrl)"
     exit 2
 }
-if {[catch {exec tclsh [file join $root scripts liberty.tcl] clk2q} clk2q]} {
+if {[catch {exec tclsh [file join $root scripts clk2q.tcl]} clk2q]} {
     puts stderr "macro: no clock-to-Q for this corner: $clk2q"
     exit 2
 }

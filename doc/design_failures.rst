@@ -252,3 +252,16 @@ Read swing over 500 mV at sf_cold: the latch pulled the bitline, and SO lagged i
    and the latch pulls it only about 40 mV further (SO and SOB still hold only about half of the
    bitline split at SAE): at sf_cold the swing is 290 to 310 mV and the calibrated split 286 to
    308 mV (resolution bench, 2 samples), at tt 199 and 213 mV (nominal).
+
+Controller misses setup at the slow corner after the stock flow
+   Through the stock OpenROAD flow at 125 MHz (``make flow``), the controller and its clock gate
+   route without violations and hold with 0.120 ns to spare, but miss setup by 2.634 ns at
+   ss_n40C_1v60 with the 5% derate (+1.968 ns at ff_100C_1v95; routed layout, OpenRCX
+   parasitics). The read data enters at the specification's 4.0 ns access plus the and gate
+   (4.5 ns in the constraints), then passes the 16-bit compare, the search update and the next
+   code in the same cycle, about 6.5 ns of logic at the slow corner; register to register the
+   worst path (lo and hi to first) misses by 0.30 ns. With the kit's full adders mapped in, the
+   miss was 3.7 ns after clock tree synthesis, so the flow maps adders to plain gates. The macro
+   bench does not show this, because d_cosim evaluates the logic at once and delays only its
+   outputs. Not fixed: the controller needs fewer logic levels behind q, for example the compare
+   result registered before the search update (signoff/pending).

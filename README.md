@@ -69,6 +69,7 @@ read-path model is not built yet.
 | sense amplifier offset, worst of 256 | at most 30 mV | 20.5 mV (ff_hot) | CI, sense_amp bench, 16 samples a corner | schematic |
 | bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
 | CPU time of one macro run | at most 12 min of one core at tt | 1526 s for each tt sample, 1362 to 2248 s over the corners, **not met**; 2399 s at tt with all 16 columns extracted (before the SAE lag) | CI (six core-level runs on the machine); the 16-column run had eight | as run |
+| controller and its clock gate through the stock OpenROAD flow at 125 MHz (sky130_fd_sc_hd): routing violations, worst setup and hold slack with a 5% derate | 0; at least 0 ns at the slow and fast corners | 0 violations; setup **-2.634 ns at ss_n40C_1v60, not met**, +1.968 ns at ff_100C_1v95; hold 0.120 and 0.226 ns; 560 cells, 5630 um2 of cells, 909 uW at tt with OpenSTA's default activity and the clock running | `make flow` (flow/flow.tcl), 165 s wall and 229 s CPU on 2 cores | routed layout, OpenRCX parasitics |
 | bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1505 mV (ss_cold), 1784 mV at tt; split at SAE 115 mV (fs_hot) to 275 mV (ff_hot) with SAE 250 to 259 ps after the wordline, which the bench closes 35 ps earlier at the sources | CI, signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
 | SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 847 mV (fs_hot), 959 mV (ss_cold), 1162 mV (sf_cold), 1518 mV (tt), 1839 mV (ff_hot), least of 2 samples | CI, signoff run on signoff/column.toml, column bench (sep_budget_min_mv) | extracted column |
 
@@ -149,11 +150,13 @@ make column-png       # doc/column.png from the drawn column (KLayout)
 make calsweep JOBS=4  # forced-code sweep at 12 points into doc/records, 15 to 37 CPU minutes a point
 make crossings JOBS=2 # each block's shortest bench at the crossings of the ranges
 make supply-split CORNER=tt   # the macro bench with one supply a block group
+make flow             # the controller through the stock OpenROAD flow, timed at slow and fast
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls; on a clean clone `.ci/run` took 4757 s of wall time on 8 cores (commit 45da6e8), most of it the ten macro runs of 23 to 37 CPU minutes each. It needs `signoff`, the project's
 sign-off command on this machine (see `signoff help`), with ngspice 45, xschem, Verilator, Magic,
-netgen, KLayout, Icarus Verilog and Yosys, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, and the macro is not signed off.
 
 ## Design files
@@ -163,8 +166,9 @@ that everything that failed is on the pending list, and the macro is not signed 
 | cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, timing, in_latch |
 | spice/ | column (the drawn column's own level), sram_core and jasper_sram, hand-written SPICE |
 | layout/ | column.tcl, the Magic script that draws the critical column into build/column |
-| rtl/ | sram_ctrl and its d_cosim wrapper |
+| rtl/ | sram_ctrl, its d_cosim wrapper, and sram_ctrl_gated (the controller behind its clock gate, for the flow) |
+| flow/ | the stock flow's configuration, constraints and post-CTS step, and flow.tcl, which runs it and reads the routed result back |
 | benches/ | ngspice decks and the macro bench; `benches/cell_decks.tcl` writes cell_snm.sp and cell_write.sp, `benches/column_deck.tcl` writes column.sp |
-| scripts/ | sizing rule and waveform measurements |
+| scripts/ | sizing rule, waveform measurements, and clk2q.tcl (the kit flip-flop's clock-to-Q by OpenSTA for the d_cosim delay) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |

@@ -145,7 +145,11 @@ column-png: column-layout
 model: all
 	tclsh scripts/model_record.tcl -j $(JOBS)
 
-datasheet logic flow:
+# the controller through the stock OpenROAD flow at $(FLOW_HOME), read back at slow, fast and typical
+flow:
+	tclsh flow/flow.tcl
+
+datasheet logic:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

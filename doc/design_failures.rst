@@ -265,3 +265,14 @@ Controller misses setup at the slow corner after the stock flow
    bench does not show this, because d_cosim evaluates the logic at once and delays only its
    outputs. Not fixed: the controller needs fewer logic levels behind q, for example the compare
    result registered before the search update (signoff/pending).
+
+Read-path model: low codes passed, and the split was fitted over the wrong range
+   The first fit at tt let code 2 pass on the model (split 15.8 mV at SAE) where the transistors
+   read it wrong, because the tap there closes the wordline before it has reached half supply,
+   and the model opened the cells for any positive width between the wordline's 50% points. A
+   bitline slew fitted between 25% and 75% of code 15's split also ran low for the calibrated
+   splits. Fix: a wordline pulse narrower than its own 10-90% edge (114 ps at tt, from the same
+   core read) opens no cell, and the slew is fitted between 5% and 40% of code 15's split. The
+   model's first pass at tt then equals the record's (3), and at the 12 points of the record it
+   is within one code.
+

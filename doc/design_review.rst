@@ -158,8 +158,12 @@ calibration, which the first cut did not answer.
        resolve time comes from the same block runs.
      - serious
      - Project rows on the model's split at SAE (within 20%) and first passing code (within one
-       code) against the transistors.
-     - Belongs to the read-path model, which is built next; not covered yet (``signoff/pending``).
+       code) against the transistors; the model's planted fault (one isolation device of the sense
+       amplifier at the least width) aims at the first-pass row.
+     - ``model`` bench rows model_agreement, model_split and model_first_pass at every corner;
+       ``make model`` at the calsweep record's 12 points (doc/records/model.md); the fault
+       tests/faults/sense_amp_iso_narrow.patch, which moves the model's first pass at tt from 3 to
+       5 (``signoff sim`` on a patched copy).
    * - S2
      - A chip calibrated at 1.98 V and 85 C runs at 1.62 V and -40 C without a reset (or the reverse);
        head, taps and cell current do not scale alike, and every bench calibrates where it measures.

@@ -47,8 +47,7 @@ simulate the critical column 15 as drawn and extracted (capacitance only) and co
 (scripts/column_load.tcl), with the periphery as schematic. A macro run on 16 extracted columns
 costs about 1.4 times the CPU, too much for CI's ten macro runs (signoff/pending). The figures
 measured on the critical column (access, split, swing) therefore come from its extraction. The
-forced-code sweeps of `make calsweep` read word 15 through the same extracted column. The
-read-path model is not built yet.
+forced-code sweeps of `make calsweep` read word 15 through the same extracted column.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
@@ -115,6 +114,42 @@ keep 115 to 434 mV. Recalibrate (pulse RST_N) after the supply or the temperatur
 has risen since the last calibration. CI runs this worst pair on the whole macro in test mode
 (`drift` bench).
 
+## Read-path model
+
+model/ holds a real-number SystemVerilog model of a read of word 15, one block a file:
+
+```
+t_access = t_sae(code) + t_resolve(dv_so) + t_latch
+dv_bl(t) = I_cell / C_bit * (t - t_on)            from t_on = t_wl + t_bl_start to the wordline's fall
+dv_so    = first-order lag of k_iso * dv_bl with time constant t_iso
+t_resolve = t_sa + tau_sa * ln(v_sa_ref / dv_so)
+```
+
+The wordline rises t_clk_wl after CLK and falls t_wl_close after SAE; a pulse narrower than its
+10-90% edge opens no cell, so low codes give no split. A read passes when dv_so exceeds the sense
+amplifier's offset v_os; a failed read returns 0 on every bit. The model bench (`model`, through
+signoff at each corner) fits every parameter to short transistor runs of its own: the delay
+line's 16 taps (`delay_line` cells, each from its own kit buffer), the sense amplifier and output
+latch from held splits (resolve time against SO - SOB, and the offset by splits of both signs from
+0.5 to 192 mV), the cell's read current, and one core read of word 15 at code 15, whose long
+wordline gives CLK to wordline and SAE, the bitline's slew and the isolation's lag (C_bit is the
+cell current over that slew). It then runs the model in Icarus, and reads word 15 both ways on
+the transistors (column 15 extracted) at the calibrated code that the calsweep record gives for
+the run's point. Its rows: access within 10% (locked), split at SAE within 20%, and the model's
+first passing code, found by the controller's search on the model, within one code of the
+record's.
+
+`make model` runs the bench at the 12 points of the calsweep record (doc/records/model.md,
+model_points.csv and model_sweep.csv, commit ea398e8 with the record script's figure reader
+then uncommitted; model, bench and circuit as committed in ceaa283). The model's access is within
+0.3 to 2.3% of the transistors' at every point and its split within 1.9 to 16.9%; its first pass
+equals the record's at 9 points and is one code higher at ss_cold, sf_cold and tt at 1.98 V and
+85 C. The model's split is low at every point, because it leaves out how the bitlines keep parting
+in the last 40 ps before SAE's 50% point, while SAE and ISO rise and the wordline falls (at tt the
+split grows from 158 to 212 mV between 1.10 and 1.13 ns after CLK in the bench's code-5 read).
+The corners' fitted parameters are in tests/cases/model_CORNER.params, which the logic bench
+loads.
+
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Pins
@@ -151,6 +186,7 @@ make calsweep JOBS=4  # forced-code sweep at 12 points into doc/records, 15 to 3
 make crossings JOBS=2 # each block's shortest bench at the crossings of the ranges
 make supply-split CORNER=tt   # the macro bench with one supply a block group
 make flow             # the controller through the stock OpenROAD flow, timed at slow and fast
+make model JOBS=4     # the read-path model bench at the calsweep record's 12 points, about 3 CPU minutes a point
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls; on a clean clone `.ci/run` took 4757 s of wall time on 8 cores (commit 45da6e8), most of it the ten macro runs of 23 to 37 CPU minutes each. It needs `signoff`, the project's
@@ -166,6 +202,7 @@ that everything that failed is on the pending list, and the macro is not signed 
 | cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, timing, in_latch |
 | spice/ | column (the drawn column's own level), sram_core and jasper_sram, hand-written SPICE |
 | layout/ | column.tcl, the Magic script that draws the critical column into build/column |
+| model/ | the read-path model, real-number SystemVerilog, one block a file |
 | rtl/ | sram_ctrl, its d_cosim wrapper, and sram_ctrl_gated (the controller behind its clock gate, for the flow) |
 | flow/ | the stock flow's configuration, constraints and post-CTS step, and flow.tcl, which runs it and reads the routed result back |
 | benches/ | ngspice decks and the macro bench; `benches/cell_decks.tcl` writes cell_snm.sp and cell_write.sp, `benches/column_deck.tcl` writes column.sp |

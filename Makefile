@@ -156,7 +156,11 @@ logic-lint:
 model: all
 	tclsh scripts/model_record.tcl -j $(JOBS)
 
-datasheet flow:
+# the controller through the stock OpenROAD flow at $(FLOW_HOME), read back at slow, fast and typical
+flow:
+	tclsh flow/flow.tcl
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -252,3 +252,27 @@ Read swing over 500 mV at sf_cold: the latch pulled the bitline, and SO lagged i
    and the latch pulls it only about 40 mV further (SO and SOB still hold only about half of the
    bitline split at SAE): at sf_cold the swing is 290 to 310 mV and the calibrated split 286 to
    308 mV (resolution bench, 2 samples), at tt 199 and 213 mV (nominal).
+
+Controller misses setup at the slow corner after the stock flow
+   Through the stock OpenROAD flow at 125 MHz (``make flow``), the controller and its clock gate
+   route without violations and hold with 0.120 ns to spare, but miss setup by 2.634 ns at
+   ss_n40C_1v60 with the 5% derate (+1.968 ns at ff_100C_1v95; routed layout, OpenRCX
+   parasitics). The read data enters at the specification's 4.0 ns access plus the and gate
+   (4.5 ns in the constraints), then passes the 16-bit compare, the search update and the next
+   code in the same cycle, about 6.5 ns of logic at the slow corner; register to register the
+   worst path (lo and hi to first) misses by 0.30 ns. With the kit's full adders mapped in, the
+   miss was 3.7 ns after clock tree synthesis, so the flow maps adders to plain gates. The macro
+   bench does not show this, because d_cosim evaluates the logic at once and delays only its
+   outputs. Not fixed: the controller needs fewer logic levels behind q, for example the compare
+   result registered before the search update (signoff/pending).
+
+Read-path model: low codes passed, and the split was fitted over the wrong range
+   The first fit at tt let code 2 pass on the model (split 15.8 mV at SAE) where the transistors
+   read it wrong, because the tap there closes the wordline before it has reached half supply,
+   and the model opened the cells for any positive width between the wordline's 50% points. A
+   bitline slew fitted between 25% and 75% of code 15's split also ran low for the calibrated
+   splits. Fix: a wordline pulse narrower than its own 10-90% edge (114 ps at tt, from the same
+   core read) opens no cell, and the slew is fitted between 5% and 40% of code 15's split. The
+   model's first pass at tt then equals the record's (3), and at the 12 points of the record it
+   is within one code.
+

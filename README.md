@@ -47,8 +47,7 @@ simulate the critical column 15 as drawn and extracted (capacitance only) and co
 (scripts/column_load.tcl), with the periphery as schematic. A macro run on 16 extracted columns
 costs about 1.4 times the CPU, too much for CI's ten macro runs (signoff/pending). The figures
 measured on the critical column (access, split, swing) therefore come from its extraction. The
-forced-code sweeps of `make calsweep` read word 15 through the same extracted column. The
-read-path model is not built yet.
+forced-code sweeps of `make calsweep` read word 15 through the same extracted column.
 
 | figure | limit | result | run | source |
 |---|---|---|---|---|
@@ -69,6 +68,7 @@ read-path model is not built yet.
 | sense amplifier offset, worst of 256 | at most 30 mV | 20.5 mV (ff_hot) | CI, sense_amp bench, 16 samples a corner | schematic |
 | bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
 | CPU time of one macro run | at most 12 min of one core at tt | 1526 s for each tt sample, 1362 to 2248 s over the corners, **not met**; 2399 s at tt with all 16 columns extracted (before the SAE lag) | CI (six core-level runs on the machine); the 16-column run had eight | as run |
+| controller and its clock gate through the stock OpenROAD flow at 125 MHz (sky130_fd_sc_hd): routing violations, worst setup and hold slack with a 5% derate | 0; at least 0 ns at the slow and fast corners | 0 violations; setup **-2.634 ns at ss_n40C_1v60, not met**, +1.968 ns at ff_100C_1v95; hold 0.120 and 0.226 ns; 560 cells, 5630 um2 of cells, 909 uW at tt with OpenSTA's default activity and the clock running | `signoff sim signoff/sram.toml flow` at ed7b132 (flow/flow.tcl), 172 s wall and 231 s CPU on 2 cores | routed layout, OpenRCX parasitics |
 | bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1505 mV (ss_cold), 1784 mV at tt; split at SAE 115 mV (fs_hot) to 275 mV (ff_hot) with SAE 250 to 259 ps after the wordline, which the bench closes 35 ps earlier at the sources | CI, signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
 | SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 847 mV (fs_hot), 959 mV (ss_cold), 1162 mV (sf_cold), 1518 mV (tt), 1839 mV (ff_hot), least of 2 samples | CI, signoff run on signoff/column.toml, column bench (sep_budget_min_mv) | extracted column |
 
@@ -114,6 +114,42 @@ keep 115 to 434 mV. Recalibrate (pulse RST_N) after the supply or the temperatur
 has risen since the last calibration. CI runs this worst pair on the whole macro in test mode
 (`drift` bench).
 
+## Read-path model
+
+model/ holds a real-number SystemVerilog model of a read of word 15, one block a file:
+
+```
+t_access = t_sae(code) + t_resolve(dv_so) + t_latch
+dv_bl(t) = I_cell / C_bit * (t - t_on)            from t_on = t_wl + t_bl_start to the wordline's fall
+dv_so    = first-order lag of k_iso * dv_bl with time constant t_iso
+t_resolve = t_sa + tau_sa * ln(v_sa_ref / dv_so)
+```
+
+The wordline rises t_clk_wl after CLK and falls t_wl_close after SAE; a pulse narrower than its
+10-90% edge opens no cell, so low codes give no split. A read passes when dv_so exceeds the sense
+amplifier's offset v_os; a failed read returns 0 on every bit. The model bench (`model`, through
+signoff at each corner) fits every parameter to short transistor runs of its own: the delay
+line's 16 taps (`delay_line` cells, each from its own kit buffer), the sense amplifier and output
+latch from held splits (resolve time against SO - SOB, and the offset by splits of both signs from
+0.5 to 192 mV), the cell's read current, and one core read of word 15 at code 15, whose long
+wordline gives CLK to wordline and SAE, the bitline's slew and the isolation's lag (C_bit is the
+cell current over that slew). It then runs the model in Icarus, and reads word 15 both ways on
+the transistors (column 15 extracted) at the calibrated code that the calsweep record gives for
+the run's point. Its rows: access within 10% (locked), split at SAE within 20%, and the model's
+first passing code, found by the controller's search on the model, within one code of the
+record's.
+
+`make model` runs the bench at the 12 points of the calsweep record (doc/records/model.md,
+model_points.csv and model_sweep.csv, commit ea398e8 with the record script's figure reader
+then uncommitted; model, bench and circuit as committed in ceaa283). The model's access is within
+0.3 to 2.3% of the transistors' at every point and its split within 1.9 to 16.9%; its first pass
+equals the record's at 9 points and is one code higher at ss_cold, sf_cold and tt at 1.98 V and
+85 C. The model's split is low at every point, because it leaves out how the bitlines keep parting
+in the last 40 ps before SAE's 50% point, while SAE and ISO rise and the wordline falls (at tt the
+split grows from 158 to 212 mV between 1.10 and 1.13 ns after CLK in the bench's code-5 read).
+The corners' fitted parameters are in tests/cases/model_CORNER.params, which the logic bench
+loads.
+
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Pins
@@ -149,12 +185,15 @@ make column-png       # doc/column.png from the drawn column (KLayout)
 make calsweep JOBS=4  # forced-code sweep at 12 points into doc/records, 15 to 37 CPU minutes a point
 make crossings JOBS=2 # each block's shortest bench at the crossings of the ranges
 make supply-split CORNER=tt   # the macro bench with one supply a block group
+make flow             # the controller through the stock OpenROAD flow, timed at slow and fast
+make model JOBS=4     # the read-path model bench at the calsweep record's 12 points, about 3 CPU minutes a point
 make logic            # the controller's Icarus bench around the read-path model, and its reset test
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls; on a clean clone `.ci/run` took 4757 s of wall time on 8 cores (commit 45da6e8), most of it the ten macro runs of 23 to 37 CPU minutes each. It needs `signoff`, the project's
 sign-off command on this machine (see `signoff help`), with ngspice 45, xschem, Verilator, Magic,
-netgen, KLayout, Icarus Verilog and Yosys, and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`,
+and the SKY130 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, and the macro is not signed off.
 
 ## Design files
@@ -164,8 +203,10 @@ that everything that failed is on the pending list, and the macro is not signed 
 | cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, timing, in_latch |
 | spice/ | column (the drawn column's own level), sram_core and jasper_sram, hand-written SPICE |
 | layout/ | column.tcl, the Magic script that draws the critical column into build/column |
-| rtl/ | sram_ctrl and its d_cosim wrapper |
+| model/ | the read-path model, real-number SystemVerilog, one block a file |
+| rtl/ | sram_ctrl, its d_cosim wrapper, and sram_ctrl_gated (the controller behind its clock gate, for the flow) |
+| flow/ | the stock flow's configuration, constraints and post-CTS step, and flow.tcl, which runs it and reads the routed result back |
 | benches/ | ngspice decks and the macro bench; `benches/cell_decks.tcl` writes cell_snm.sp and cell_write.sp, `benches/column_deck.tcl` writes column.sp |
-| scripts/ | sizing rule and waveform measurements |
+| scripts/ | sizing rule, waveform measurements, and clk2q.tcl (the kit flip-flop's clock-to-Q by OpenSTA for the d_cosim delay) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |

@@ -150,6 +150,35 @@ split grows from 158 to 212 mV between 1.10 and 1.13 ns after CLK in the bench's
 The corners' fitted parameters are in tests/cases/model_CORNER.params, which the logic bench
 loads.
 
+## Controller benches
+
+The logic bench (`logic`, `make logic`) runs sram_ctrl in Icarus with the read-path model as its
+core, behind a model of the kit's clock gate and the port muxes. A second model instance, on a
+clock of its own, reads which codes pass at the loaded parameters, and the bench checks every
+calibration against the controller's search on those passes: the calibrated code, the first pass,
+FAIL, the cycle of DONE, every operation at the core's pins and word 15 afterwards. It calibrates
+once at each corner's parameters, and at the tt parameters also with no code passing (the cell
+current a ten-thousandth), with a failed verify (the guard code's tap at tap 0's time), with the
+first pass at 14 (taps 1 to 13 at tap 0's time), with word 15 holding each pattern, 0 and FFFF,
+then user traffic, CEN high, the clock gate, a reset at each of edges 0 to 32 and test mode. The
+variant parameter files are written into the run's folder. The reset test starts sram_ctrl with
+every register unknown, then counts each unknown output bit 0.5 ns after every clock edge from
+the assertion of RST_N to four edges past DONE: from power-up with and without test mode, with no
+code passing, with a reset pulse inside one clock-high phase, and with a reset that ends before
+the shut clock gate opens again.
+
+| model parameters | passing codes | first pass | calibrated code |
+|---|---|---|---|
+| tt | 3 to 15 | 3 | 5 |
+| ss_cold | 2 to 15 | 2 | 4 |
+| ff_hot | 4 to 15 | 4 | 6 |
+| sf_cold | 3 to 15 | 3 | 5 |
+| fs_hot | 3 to 15 | 3 | 5 |
+
+From `signoff sim signoff/sram.toml logic --corner tt` on b33293d, on the model with the
+committed parameters: 51 cases, 8116 checks, 0 failures; no unknown output bit in 446 samples of
+the reset test. DONE comes at edge 25 at every corner.
+
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Pins

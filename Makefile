@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CELL_BENCHES := cell_iread precharge sense_amp write_driver out_latch in_latch wl_decoder delay_line core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all column-load netlists ctrl size size-fit size-check cells macro supply-split crossings test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
+.PHONY: all column-load netlists ctrl size size-fit size-check cells macro supply-split crossings setup-hold test calsweep column column-layout column-lvs column-png model datasheet logic flow clean
 
 all: netlists ctrl column-layout column-lvs column-load
 
@@ -82,6 +82,11 @@ supply-split: all
 	signoff sim benches/supply_split.toml supply_split --corner $(CORNER) --out build/supply-split-$(CORNER)
 	@cat build/supply_split_$(CORNER)*.md
 
+# setup and hold of the input latches against CLK (setup_hold bench) at tt and ss_cold, JOBS runs
+# at a time; writes doc/records/setup_hold.md
+setup-hold: netlists
+	tclsh scripts/setup_hold_record.tcl -j $(JOBS)
+
 # one core-level ngspice run holds about 3 GB (kit models per device): 6 at a time fit in 24 GB
 SIGNOFF_JOBS ?= 6
 
@@ -140,7 +145,13 @@ PYTHON_EXE ?= python3
 column-png: column-layout
 	$(PYTHON_EXE) scripts/column_png.py build/column/column.gds doc/column.png
 
-model datasheet logic flow:
+# doc/datasheet.md from doc/datasheet.in.md, the last signoff run of each configuration
+# (build/signoff/NAME), the records in doc/records and nominal cell_snm and cell_write runs at tt;
+# its plots go to doc/datasheet/
+datasheet: netlists column-layout
+	tclsh scripts/datasheet.tcl
+
+model logic flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -70,7 +70,13 @@ for {set i 0} {$i < $cells} {incr i} {
     lappend lines ".meas tran flip$i find v(bl$i) when v(x$i.q)=v(x$i.qb)"
 }
 lappend lines ".meas tran write_margin_mv param='1000*[nested min $flips]'" \
-    ".meas tran write_margin_mean_mv param='1000*([join $flips +])/$cells'" ".end"
+    ".meas tran write_margin_mean_mv param='1000*([join $flips +])/$cells'" ""
+set columns {}
+for {set i 0} {$i < $cells} {incr i} {
+    lappend columns "v(bl$i)" "v(x$i.q)" "v(x$i.qb)"
+}
+lappend lines "* the sweep itself, for the datasheet's plot" ".control" "set num_threads=1" "run" \
+    "set wr_singlescale" "set wr_vecnames" "wrdata write_sweep.dat $columns" "quit" ".endc" ".end"
 deck cell_write.sp $lines
 
 # read current

@@ -81,4 +81,14 @@ x15 bl15 blb15 wl vdd 0 bitcell
 .meas tran flip15 find v(bl15) when v(x15.q)=v(x15.qb)
 .meas tran write_margin_mv param='1000*min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(flip0,flip1),flip2),flip3),flip4),flip5),flip6),flip7),flip8),flip9),flip10),flip11),flip12),flip13),flip14),flip15)'
 .meas tran write_margin_mean_mv param='1000*(flip0+flip1+flip2+flip3+flip4+flip5+flip6+flip7+flip8+flip9+flip10+flip11+flip12+flip13+flip14+flip15)/16'
+
+* the sweep itself, for the datasheet's plot
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata write_sweep.dat v(bl0) v(x0.q) v(x0.qb) v(bl1) v(x1.q) v(x1.qb) v(bl2) v(x2.q) v(x2.qb) v(bl3) v(x3.q) v(x3.qb) v(bl4) v(x4.q) v(x4.qb) v(bl5) v(x5.q) v(x5.qb) v(bl6) v(x6.q) v(x6.qb) v(bl7) v(x7.q) v(x7.qb) v(bl8) v(x8.q) v(x8.qb) v(bl9) v(x9.q) v(x9.qb) v(bl10) v(x10.q) v(x10.qb) v(bl11) v(x11.q) v(x11.qb) v(bl12) v(x12.q) v(x12.qb) v(bl13) v(x13.q) v(x13.qb) v(bl14) v(x14.q) v(x14.qb) v(bl15) v(x15.q) v(x15.qb)
+quit
+.endc
 .end

@@ -136,3 +136,61 @@ proc deck::run {dir deck {cpu cpu.txt}} {
     }
     return [dict create log $text cpu_s [deck::cpu_seconds [file join $dir $cpu]]]
 }
+
+# ngspice kept open on DECK (a file name in DIR) in pipe mode, for many analyses of one expanded
+# netlist: the kit's subcircuits take most of a small bench's time to expand. A dict channel, dir and
+# cpu; an error when the deck does not load
+proc deck::session_open {dir deck {cpu cpu.txt}} {
+    file delete -force [file join $dir $cpu]
+    set here [pwd]
+    cd $dir
+    try {
+        set channel [open |[list bash -c "ngspice -p '$deck' 2>&1; times > '$cpu'"] r+]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -buffering line -translation lf
+    set session [dict create channel $channel dir $dir cpu $cpu]
+    deck::session_send $session {}
+    return $session
+}
+
+# COMMANDS (a list of control lines) sent to a session; the output they printed. An error when
+# ngspice stops before it has done them or prints a line that names a problem
+proc deck::session_send {session commands} {
+    variable problems
+    set channel [dict get $session channel]
+    set mark "@@deck-session-[clock microseconds]"
+    if {[catch {
+        foreach command $commands {
+            puts $channel $command
+        }
+        puts $channel "echo $mark"
+    } message]} {
+        error "ngspice failed: it stopped before '[lindex $commands 0]' ($message)"
+    }
+    set text {}
+    while 1 {
+        if {[gets $channel line] < 0} {
+            catch {close $channel}
+            error "ngspice failed: it stopped during '[join $commands {; }]' ([lrange [split [string trim $text] \n] end-3 end])"
+        }
+        if {[string trim $line] eq $mark} {
+            break
+        }
+        append text $line \n
+    }
+    set found [regexp -all -inline -line $problems $text]
+    if {[llength $found]} {
+        error "ngspice failed ([join [lrange $found 0 3] {; }]) on '[join $commands {; }]'"
+    }
+    return $text
+}
+
+# the session ended; the CPU seconds of its simulator
+proc deck::session_close {session} {
+    set channel [dict get $session channel]
+    catch {puts $channel quit}
+    catch {close $channel}
+    return [deck::cpu_seconds [file join [dict get $session dir] [dict get $session cpu]]]
+}

@@ -149,6 +149,8 @@ make column-png       # doc/column.png from the drawn column (KLayout)
 make calsweep JOBS=4  # forced-code sweep at 12 points into doc/records, 15 to 37 CPU minutes a point
 make crossings JOBS=2 # each block's shortest bench at the crossings of the ranges
 make supply-split CORNER=tt   # the macro bench with one supply a block group
+make setup-hold       # input latch setup and hold at tt and ss_cold into doc/records/setup_hold.md
+make datasheet        # doc/datasheet.md from the last signoff runs, the records and two cell runs at tt
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls; on a clean clone `.ci/run` took 4757 s of wall time on 8 cores (commit 45da6e8), most of it the ten macro runs of 23 to 37 CPU minutes each. It needs `signoff`, the project's

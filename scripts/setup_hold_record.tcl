@@ -1,7 +1,8 @@
 # make setup-hold: the setup_hold bench (benches/setup_hold.tcl) at each corner named, JOBS runs at a
 # time, nominal devices; writes the record doc/records/setup_hold.md, and exits non-zero after
 # writing it when a run failed
-# usage: tclsh scripts/setup_hold_record.tcl [-j JOBS] [-corners tt,ss_cold] [-record PATH]
+# usage: tclsh scripts/setup_hold_record.tcl [-j JOBS] [-corners tt,ss_cold] [-record PATH] [-gather]
+#   -gather: no runs; the record from the run folders that an earlier call left in build/setup_hold
 set root [pwd]
 source [file join $root scripts setup_hold.tcl]
 
@@ -9,7 +10,8 @@ set jobs 2
 set corners {tt ss_cold}
 set record [file join $root doc records setup_hold.md]
 set config signoff/sram.toml
-foreach {option value} $argv {
+set gather [expr {"-gather" in $argv}]
+foreach {option value} [lsearch -all -inline -not -exact $argv -gather] {
     switch -- $option {
         -j {set jobs $value}
         -corners {set corners [split $value ,]}
@@ -68,10 +70,25 @@ proc collect {channel corner} {
     }
     fconfigure $channel -blocking 1
     set failed [catch {close $channel} message]
-    set channel [open [file join $work $corner.log] w]
-    puts -nonewline $channel $::output($corner)
-    close $channel
     set run [dict get $results $corner]
+    set channel [open [file join $work $corner.log] w]
+    puts $channel "setup_hold_record: commit [dict get $run commit]"
+    puts -nonewline $channel $::output($corner)
+    if {$failed} {
+        puts $channel "setup_hold_record: the run failed"
+    }
+    close $channel
+    dict set results $corner [judge $run $failed $::output($corner)]
+    puts "setup_hold_record: $corner [expr {[dict exists [dict get $results $corner] failed] ? "failed: [dict get $results $corner failed]" : "done"}]"
+    incr running -1
+    launch
+}
+
+# a run with its figures, read from the bench's own output in its run folder, or with the reason
+# that it failed
+proc judge {run failed output} {
+    global work
+    set corner [dict get $run corner]
     if {$failed} {
         dict set run failed [lindex [split [string trim $::output($corner)] \n] end]
     } elseif {[catch {
@@ -83,14 +100,30 @@ proc collect {channel corner} {
     } problem]} {
         dict set run failed $problem
     }
-    dict set results $corner $run
-    puts "setup_hold_record: $corner [expr {[dict exists $run failed] ? "failed: [dict get $run failed]" : "done"}]"
-    incr running -1
-    launch
+    return $run
 }
 
-launch
-vwait finished
+if {$gather} {
+    foreach corner $corners {
+        set path [file join $work $corner.log]
+        if {[catch {open $path} channel]} {
+            puts stderr "setup_hold_record: no run of $corner to gather ($path)"
+            exit 1
+        }
+        set output [read $channel]
+        close $channel
+        if {![regexp -line {^setup_hold_record: commit (.*)$} $output -> commit]} {
+            puts stderr "setup_hold_record: $path names no commit"
+            exit 1
+        }
+        set command [list signoff sim $config setup_hold --corner $corner --samples 0 -j 1 --out [file join $work $corner]]
+        dict set results $corner [judge [dict create corner $corner command [join $command] commit $commit] \
+            [string match "*setup_hold_record: the run failed*" $output] $output]
+    }
+} else {
+    launch
+    vwait finished
+}
 
 set runs [lmap corner $corners {dict get $results $corner}]
 set stamp "[clock format [clock seconds] -format %Y-%m-%d -gmt 1], commit [join [lsort -unique [lmap run $runs {dict get $run commit}]] { and }]"

@@ -123,4 +123,36 @@ test deck-run-4 {a missing deck fails on ngspice's exit status} -body {
     removeDirectory deck_run
 } -result {1 {ngspice failed () child process exited abnormally; see RUN/none.log}}
 
+# a session on a short deck in the scratch run folder
+proc open_session {text} {
+    set dir [makeDirectory deck_run]
+    set channel [open [file join $dir run.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    return [deck::session_open $dir run.sp]
+}
+
+test deck-session-1 {analyses one after another on one loaded deck, a source altered between them, and the CPU time at the end} -body {
+    set session [open_session "* divider\nv1 in 0 1.8\nr1 in out 1k\nr2 out 0 2k\n.end\n"]
+    set first [deck::session_send $session {op "print v(out)"}]
+    set second [deck::session_send $session {"alter v1 dc = 0.9" op "print v(out)"}]
+    set cpu [deck::session_close $session]
+    regexp -line {^v\(out\) = (\S+)$} $first -> one
+    regexp -line {^v\(out\) = (\S+)$} $second -> two
+    list [format %.3f $one] [format %.3f $two] [expr {$cpu >= 0}]
+} -cleanup {
+    removeDirectory deck_run
+} -result {1.200 0.600 1}
+
+test deck-session-2 {a command that ngspice refuses fails the session's call, and a deck that names an unknown subcircuit fails to open} -body {
+    set session [open_session "* divider\nv1 in 0 1.8\nr1 in 0 1k\n.end\n"]
+    set refused [catch {deck::session_send $session {"nosuchcommand 1"}} problem]
+    deck::session_close $session
+    set found [list $refused [string match "ngspice failed (*) on 'nosuchcommand 1'" $problem]]
+    removeDirectory deck_run
+    lappend found [catch {open_session "* garbled\nv1 in 0 1.8\nx1 in 0 nosuchcell\n.end\n"} problem] [string match "ngspice failed*" $problem]
+} -cleanup {
+    removeDirectory deck_run
+} -result {1 1 1 1}
+
 cleanupTests

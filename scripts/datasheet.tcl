@@ -745,12 +745,17 @@ proc datasheet::main {argv} {
 
     # access against code, nominal, from the forced-code sweep
     set rows {}
+    set gaps {}
+    set savings {}
     foreach corner $limits {
         set point [lindex [datasheet::point_at $points $corner] 0]
         set longest [tcl::mathfunc::max {*}[lmap read [datasheet::point_at $sweep $corner 15] {datasheet::number $read access_ns}]]
-        lappend rows [list [dict get $corner name] [dict get $point cal_code] [datasheet::shown [datasheet::number $point access_ns]] [datasheet::shown $longest]]
+        set calibrated [datasheet::number $point access_ns]
+        lappend rows [list [dict get $corner name] [dict get $point cal_code] [datasheet::shown $calibrated] [datasheet::shown $longest]]
+        lappend gaps [expr {abs($calibrated - [dict get $access [dict get $corner name]])}]
+        lappend savings [expr {$longest - $calibrated}]
     }
-    dict set fills access_sweep "The forced-code sweep reads word 15 at every code with nominal devices, column 15 extracted. At the calibrated code its access is close to the whole macro's. At the longest code (15), which a fixed sense-enable delay would need, it is up to [datasheet::shown [tcl::mathfunc::max {*}[lmap row $rows {expr {[lindex $row 3] - [lindex $row 2]}}]]] ns longer.\n\n[datasheet::table {corner {calibrated code} {access at it (ns)} {access at code 15 (ns)}} $rows]"
+    dict set fills access_sweep "The forced-code sweep reads word 15 at every code with nominal devices, column 15 extracted. At the calibrated code its access lies within [datasheet::shown [tcl::mathfunc::max {*}$gaps] 2] ns of the whole macro's worst sample at each corner. At the longest code (15), which a fixed sense-enable delay would need, it is up to [datasheet::shown [tcl::mathfunc::max {*}$savings]] ns longer.\n\n[datasheet::table {corner {calibrated code} {access at it (ns)} {access at code 15 (ns)}} $rows]"
 
     # setup and hold
     set shcorners [dict keys $times]

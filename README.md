@@ -217,6 +217,8 @@ make supply-split CORNER=tt   # the macro bench with one supply a block group
 make flow             # the controller through the stock OpenROAD flow, timed at slow and fast
 make model JOBS=4     # the read-path model bench at the calsweep record's 12 points, about 3 CPU minutes a point
 make logic            # the controller's Icarus bench around the read-path model, and its reset test
+make setup-hold       # input latch setup and hold at tt and ss_cold into doc/records/setup_hold.md
+make datasheet        # doc/datasheet.md from the last signoff runs, the records and two cell runs at tt
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls; on a clean clone `.ci/run` took 4757 s of wall time on 8 cores (commit 45da6e8), most of it the ten macro runs of 23 to 37 CPU minutes each. It needs `signoff`, the project's

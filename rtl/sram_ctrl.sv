@@ -5,6 +5,10 @@
 // and the code changes there: the next step's first write still carries the old code (writes
 // work at any code). the search stops when lo = hi (4 or 5 steps); the verify is one more step
 // at min(first + 2, 15); then the restore write, then done.
+// while the search runs the code is its midpoint (lo + hi) / 2. the next code and the end of the
+// search for a pass and for a fail are registered at the edge after lo, hi and the code change,
+// at least three edges before the compare that picks one, so q drives only a 16-bit compare and
+// the final select.
 // the port mux sits outside (kit mux cells selected by done), and so does the clock gate that
 // clk_en drives: after done, outside test mode, this block gets no clock edge until a reset.
 module sram_ctrl (
@@ -40,12 +44,15 @@ module sram_ctrl (
   state_t      st, st_n;
   kind_t       rk1, rk2, rk_n;
   logic        vfy, vfy_n;
-  logic [4:0]  lo, hi, lo_n, hi_n, lo_d, hi_d, mid;
+  logic [4:0]  lo, hi, lo_n, hi_n;
   logic [3:0]  code, code_n;
+  logic [4:0]  above;                 // code + 1, lo after a fail
+  logic [3:0]  next_pass, next_fail;  // code after the step
+  logic        end_pass, end_fail;    // lo = hi after the step
   logic        en_q, en_d, we_q, we_d;  // core enable kept high-true: a zeroed model idles
   logic [15:0] d_q, d_d, save;
   logic        pass_a, pass;
-  logic        tm_q, done_q, fail_q, fail_n;
+  logic        tm_q, done_q, done_n, fail_q, fail_n;
   logic [4:0]  first_q, first_n;
 
   // async assert, sync release
@@ -59,18 +66,17 @@ module sram_ctrl (
     end
   end
 
-  assign mid  = 5'((6'(lo) + 6'(hi)) >> 1);
   assign pass = pass_a && (q == PAT_5);
 
-  // search update at the edge that sees a step's second read
-  always_comb begin
-    if (pass) begin
-      lo_d = lo;
-      hi_d = mid;
-    end else begin
-      lo_d = mid + 5'd1;
-      hi_d = hi;
-    end
+  // both outcomes of the step under test
+  always_ff @(posedge clk) begin
+    above     <= 5'(code) + 5'd1;
+    end_pass  <= lo == 5'(code);
+    end_fail  <= 5'(code) + 5'd1 == hi;
+    next_pass <= (lo == 5'(code)) ? ((lo > 5'd13) ? 4'd15 : 4'(lo + 5'd2))
+                                  : 4'((lo + 5'(code)) >> 1);
+    next_fail <= (5'(code) + 5'd1 == hi) ? ((code > 4'd12) ? 4'd15 : code + 4'd3)
+                                         : 4'((6'(code) + 6'(hi) + 6'd1) >> 1);
   end
 
   always_comb begin
@@ -83,12 +89,14 @@ module sram_ctrl (
     en_d    = 1'b0;
     we_d    = 1'b0;
     d_d     = d_q;
+    done_n  = done_q;
     fail_n  = fail_q;
     first_n = first_q;
     unique case (st)
       S_IDLE: begin
         if (tm) begin
           st_n   = S_DONE;
+          done_n = 1'b1;
           code_n = tcode;
         end else begin
           st_n  = S_SAVE;
@@ -98,7 +106,7 @@ module sram_ctrl (
       end
       S_SAVE: begin
         st_n   = S_WA;
-        code_n = mid[3:0];
+        code_n = 4'd8;  // (0 + 16) / 2
         en_d   = 1'b1;
         we_d   = 1'b1;
         d_d    = PAT_A;
@@ -107,14 +115,19 @@ module sram_ctrl (
         st_n  = S_RA;
         en_d  = 1'b1;
         rk_n  = K_A;
-        if (rk2 == K_5) begin
-          lo_n = lo_d;
-          hi_n = hi_d;
-          if (lo_d != hi_d) begin
-            code_n = 4'((6'(lo_d) + 6'(hi_d)) >> 1);
-          end else begin
-            first_n = lo_d;
-            if (lo_d[4]) begin
+        if (rk2 == K_5 && pass) begin
+          hi_n   = 5'(code);
+          code_n = next_pass;
+          if (end_pass) begin
+            vfy_n   = 1'b1;
+            first_n = lo;
+          end
+        end else if (rk2 == K_5) begin
+          lo_n   = above;
+          code_n = next_fail;
+          if (end_fail) begin
+            first_n = above;
+            if (above[4]) begin
               // no code passes: restore now, fail
               st_n   = S_REST;
               rk_n   = K_NONE;
@@ -123,8 +136,7 @@ module sram_ctrl (
               d_d    = save;
               fail_n = 1'b1;
             end else begin
-              vfy_n  = 1'b1;
-              code_n = (lo_d > 5'd13) ? 4'd15 : 4'(lo_d + 5'd2);
+              vfy_n = 1'b1;
             end
           end
         end
@@ -152,13 +164,15 @@ module sram_ctrl (
         end
       end
       S_REST: begin
-        st_n = S_DONE;
+        st_n   = S_DONE;
+        done_n = 1'b1;
         if (vfy && !pass) begin
           fail_n = 1'b1;
           code_n = 4'd15;
         end
       end
       S_DONE: begin
+        done_n = 1'b1;
         if (tm_q) code_n = tcode;
       end
       default: st_n = S_IDLE;
@@ -197,7 +211,7 @@ module sram_ctrl (
       fail_q  <= fail_n;
       first_q <= first_n;
       if (st == S_IDLE) tm_q <= tm;
-      if (st_n == S_DONE) done_q <= 1'b1;
+      done_q  <= done_n;
       if (rk2 == K_SAVE) save <= q;
       if (rk2 == K_A) pass_a <= (q == PAT_A);
     end

@@ -253,15 +253,26 @@ Read swing over 500 mV at sf_cold: the latch pulled the bitline, and SO lagged i
    bitline split at SAE): at sf_cold the swing is 290 to 310 mV and the calibrated split 286 to
    308 mV (resolution bench, 2 samples), at tt 199 and 213 mV (nominal).
 
-Controller misses setup at the slow corner after the stock flow
+Controller missed setup at the slow corner after the stock flow
    Through the stock OpenROAD flow at 125 MHz (``make flow``), the controller and its clock gate
-   route without violations and hold with 0.120 ns to spare, but miss setup by 2.634 ns at
-   ss_n40C_1v60 with the 5% derate (+1.968 ns at ff_100C_1v95; routed layout, OpenRCX
-   parasitics). The read data enters at the specification's 4.0 ns access plus the and gate
-   (4.5 ns in the constraints), then passes the 16-bit compare, the search update and the next
-   code in the same cycle, about 6.5 ns of logic at the slow corner; register to register the
-   worst path (lo and hi to first) misses by 0.30 ns. With the kit's full adders mapped in, the
-   miss was 3.7 ns after clock tree synthesis, so the flow maps adders to plain gates. The macro
-   bench does not show this, because d_cosim evaluates the logic at once and delays only its
-   outputs. Not fixed: the controller needs fewer logic levels behind q, for example the compare
-   result registered before the search update (signoff/pending).
+   routed without violations and held with 0.120 ns to spare, but missed setup by 2.634 ns at
+   ss_n40C_1v60 with the 5% derate (+1.968 ns at ff_100C_1v95; ``signoff sim signoff/sram.toml
+   flow`` at ed7b132, routed layout, OpenRCX parasitics). The read data enters at the
+   specification's 4.0 ns access plus the and gate (4.5 ns in the constraints), and then passed the
+   16-bit compare, the search update (lo, hi and their midpoint), the next code and the first pass
+   in the same cycle, about 6.5 ns of logic at the slow corner. Register to register, the worst path
+   (lo and hi to first) missed by 0.30 ns through a chain of adders. With the kit's full adders
+   mapped in, the miss was 3.7 ns after clock tree synthesis, so the flow maps adders to plain
+   gates. The macro bench did not show this, because d_cosim evaluates the logic at once and delays
+   only its outputs. Fix: while the search runs, the code is the midpoint, and the next code, the
+   end of the search and the new lower bound for a pass and for a fail are registered at the edge
+   after lo, hi and the code change, at least three edges before the compare that picks one. The
+   read data then drives only the 16-bit compare and the final select, and each path between
+   registers holds at most one short adder. The behaviour at the ports is kept. Outside the
+   project's tests, a lockstep Verilator simulation of the two versions compared every output after
+   each of 10.3 million edges of random inputs (resets at any time, test mode, every first code and
+   each failure) and found no difference, and a k-induction proof in SymbiYosys (depth 40, the
+   asynchronous reset taken at clock edges) found every output of the two equal at every edge. The
+   same flow now gives setup slack 0.273 ns at ss_n40C_1v60 and 2.643 ns at ff_100C_1v95, and hold
+   slack 0.284 and 0.223 ns, with 0 routing violations (``signoff sim signoff/sram.toml flow`` at
+   4b00bec).

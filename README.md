@@ -69,7 +69,7 @@ read-path model is not built yet.
 | sense amplifier offset, worst of 256 | at most 30 mV | 20.5 mV (ff_hot) | CI, sense_amp bench, 16 samples a corner | schematic |
 | bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
 | CPU time of one macro run | at most 12 min of one core at tt | 1526 s for each tt sample, 1362 to 2248 s over the corners, **not met**; 2399 s at tt with all 16 columns extracted (before the SAE lag) | CI (six core-level runs on the machine); the 16-column run had eight | as run |
-| controller and its clock gate through the stock OpenROAD flow at 125 MHz (sky130_fd_sc_hd): routing violations, worst setup and hold slack with a 5% derate | 0; at least 0 ns at the slow and fast corners | 0 violations; setup **-2.634 ns at ss_n40C_1v60, not met**, +1.968 ns at ff_100C_1v95; hold 0.120 and 0.226 ns; 560 cells, 5630 um2 of cells, 909 uW at tt with OpenSTA's default activity and the clock running | `signoff sim signoff/sram.toml flow` at ed7b132 (flow/flow.tcl), 172 s wall and 231 s CPU on 2 cores | routed layout, OpenRCX parasitics |
+| controller and its clock gate through the stock OpenROAD flow at 125 MHz (sky130_fd_sc_hd): routing violations, worst setup and hold slack with a 5% derate | 0; at least 0 ns at the slow and fast corners | 0 violations; setup 0.273 ns at ss_n40C_1v60, 2.643 ns at ff_100C_1v95; hold 0.284 and 0.223 ns; 453 cells, 5157 um2 of cells, 813 uW at tt with OpenSTA's default activity and the clock running | `signoff sim signoff/sram.toml flow` at 4b00bec (flow/flow.tcl), 99 s wall and 138 s CPU on 2 cores | routed layout, OpenRCX parasitics |
 | bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1505 mV (ss_cold), 1784 mV at tt; split at SAE 115 mV (fs_hot) to 275 mV (ff_hot) with SAE 250 to 259 ps after the wordline, which the bench closes 35 ps earlier at the sources | CI, signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
 | SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 847 mV (fs_hot), 959 mV (ss_cold), 1162 mV (sf_cold), 1518 mV (tt), 1839 mV (ff_hot), least of 2 samples | CI, signoff run on signoff/column.toml, column bench (sep_budget_min_mv) | extracted column |
 

@@ -68,7 +68,7 @@ module sram_ctrl (
 
   assign pass = pass_a && (q == PAT_5);
 
-  // both outcomes of the step under test
+  // both outcomes of the step under test; no reset, since they are loaded at every edge
   always_ff @(posedge clk) begin
     above     <= 5'(code) + 5'd1;
     end_pass  <= lo == 5'(code);

@@ -655,7 +655,7 @@ proc datasheet::main {argv} {
     set charge [datasheet::markdown_table $readme {group holds {read (pC)} {write (pC)} {mean current (uA)}}]
     lassign [datasheet::pin_block [datasheet::slurp doc/datasheet.in.md template]] template described
     set ports [datasheet::ports spice/jasper_sram.spice jasper_sram]
-    set models [lsort [glob -nocomplain -directory $records model*.csv]]
+    set models [glob -nocomplain -directory $records model_points.csv]
     set layout_log [datasheet::slurp build/column/magic.log "layout log (make column-layout)"]
     if {![regexp -line {^column: ([0-9.]+) x ([0-9.]+) um} $layout_log -> layout_width layout_height]} {
         error "datasheet: build/column/magic.log gives no size of the column"
@@ -884,10 +884,10 @@ proc datasheet::main {argv} {
 
     # read-path model
     if {[llength $models]} {
-        set text "The read-path model's records:"
+        set text "The read-path model (model/, real-number SystemVerilog) is fitted at each point to short transistor runs of its blocks and compared with a transistor read of word 15 at the calibrated code, column 15 extracted. Each point of the calsweep record, from \`make model\` (doc/records/model_points.csv; the model's 16 codes beside the transistors' are in model_sweep.csv, and the disagreements in model.md):"
         foreach path $models {
             set record [datasheet::record $path]
-            append text "\n\n[file tail $path], [dict get $record source]:\n\n"
+            append text "\n\n[dict get $record source]:\n\n"
             append text [datasheet::table [dict get $record header] [lmap row [dict get $record rows] {dict values $row}]]
         }
     } else {
@@ -895,6 +895,11 @@ proc datasheet::main {argv} {
     }
     if {![catch {datasheet::worst $values model_agreement max} found]} {
         append text "\n\nAgreement of the model with the extracted column's access time, from the sign-off run: [join [lmap {corner value} [lindex $found 0] {string cat "$corner " [datasheet::shown $value] " %"}] {, }] (limit 10%), [datasheet::state [datasheet::item $sram spec model_agreement]]."
+    }
+    foreach {row what limit} {model_split "split at SAE" "20%" model_first_pass "first passing code" "one code"} {
+        if {![catch {datasheet::worst $values $row max} found]} {
+            append text " The model's $what against the transistors': [join [lmap {corner value} [lindex $found 0] {string cat "$corner " [datasheet::shown $value]}] {, }] (limit $limit), [datasheet::state [datasheet::item $sram spec $row]]."
+        }
     }
     dict set fills model $text
 

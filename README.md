@@ -179,6 +179,21 @@ From `signoff sim signoff/sram.toml logic --corner tt` on b33293d, on the model 
 committed parameters: 51 cases, 8116 checks, 0 failures; no unknown output bit in 446 samples of
 the reset test. DONE comes at edge 25 at every corner.
 
+The controller behind its clock gate (rtl/sram_ctrl_gated.sv) goes through the stock OpenROAD
+flow on sky130_fd_sc_hd at 125 MHz by one script, flow/flow.tcl (`make flow`, bench `flow`), with
+CORNERS = slow fast, a hold margin, the constraints again after clock tree synthesis and a 5%
+derate; the script reads routing violations and the worst slack of each corner back from the
+routed database (results table). While the search runs the code register holds the midpoint, and
+both outcomes of a step are registered from lo, hi and the code ahead of the compare, so the read
+data drives only the 16-bit compare and the final select (doc/design_failures.rst).
+
+The d_cosim and bridge delays of the macro bench are the kit's dfxtp_1 clock-to-Q at the run's
+corner, which scripts/clk2q.tcl reads with OpenSTA (`report_dcalc` at a 0.1 ns clock edge into
+5 fF) from the corner's Liberty. It replaced a hand-written Liberty reader and gives the same
+values at every corner (0.335 ns at tt, 0.724 ns at ss_cold and sf_cold, 0.220 ns at ff_hot,
+0.663 ns at fs_hot). The routed controller's own clock-to-output is not used, because every macro
+run would then need the flow's result, and benches share no results.
+
 Rows not met and parts not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Pins

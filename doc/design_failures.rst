@@ -287,3 +287,9 @@ Read-path model: low codes passed, and the split was fitted over the wrong range
    model's first pass at tt then equals the record's (3), and at the 12 points of the record it
    is within one code.
 
+
+Write-margin deck measured twice once it wrote its sweep
+   The cell_write deck gained a control block that runs the transient and writes the bitline sweep
+   for the datasheet's plot. Without a quit at its end, ngspice ran the deck's analysis again after
+   the control block, and the second pass printed every measurement as failed. Fix: the control
+   block ends with quit; the write margin at tt is unchanged (628.68 mV, nominal).

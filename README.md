@@ -40,8 +40,10 @@ buffers are transistors and are counted.
 
 ## Results
 
-"CI" is the run of `.ci/run` on a clean clone, whose `signoff run signoff/sram.toml` leaves its
-table in build/signoff/sram/spec/; the bench named beside each figure made it. The core's benches
+"CI" is the run of `.ci/run` on a clean clone of c7fc951, whose `signoff run signoff/sram.toml`
+leaves its table in build/signoff/sram/spec/; the bench named beside each figure made it. Its
+macro, resolution, drift and cell figures equal those of the run before it (45da6e8), as the core
+did not change between them. The core's benches
 simulate the critical column 15 as drawn and extracted (capacitance only) and columns 0 to 14 as
 `column_load`, the column's level with each net's drawn wiring lumped to VSS
 (scripts/column_load.tcl), with the periphery as schematic. A macro run on 16 extracted columns
@@ -67,8 +69,12 @@ forced-code sweeps of `make calsweep` read word 15 through the same extracted co
 | write margin, worst of 16 mismatched cells | at least 300 mV | 458.3 mV (fs_hot), 616.3 mV (sf_cold) | `signoff sim ... cell_write --corner C`, 16 samples | schematic |
 | sense amplifier offset, worst of 256 | at most 30 mV | 20.5 mV (ff_hot) | CI, sense_amp bench, 16 samples a corner | schematic |
 | bitcell sizes from the rule | `make size` equal to cells/bitcell.sch | pass gate 0.42/1.52, pull-down 0.82/0.15, pull-up 0.42/1.49; 52.7 to 85.0 mV a code by the rule | `make size` | rule |
-| CPU time of one macro run | at most 12 min of one core at tt | 1526 s for each tt sample, 1362 to 2248 s over the corners, **not met**; 2399 s at tt with all 16 columns extracted (before the SAE lag) | CI (six core-level runs on the machine); the 16-column run had eight | as run |
-| controller and its clock gate through the stock OpenROAD flow at 125 MHz (sky130_fd_sc_hd): routing violations, worst setup and hold slack with a 5% derate | 0; at least 0 ns at the slow and fast corners | 0 violations; setup 0.273 ns at ss_n40C_1v60, 2.643 ns at ff_100C_1v95; hold 0.284 and 0.223 ns; 453 cells, 5157 um2 of cells, 813 uW at tt with OpenSTA's default activity and the clock running | `signoff sim signoff/sram.toml flow` at 4b00bec (flow/flow.tcl), 99 s wall and 138 s CPU on 2 cores | routed layout, OpenRCX parasitics |
+| CPU time of one macro run | at most 12 min of one core at tt | 1020 and 1014 s for the tt samples, 873 to 1217 s over the corners, **not met**; 1526 s at tt in the run of 45da6e8, and 2399 s at tt with all 16 columns extracted (before the SAE lag) | CI (six core-level runs on the machine); the 16-column run had eight | as run |
+| controller and its clock gate through the stock OpenROAD flow at 125 MHz (sky130_fd_sc_hd): routing violations, worst setup and hold slack with a 5% derate | 0; at least 0 ns at the slow and fast corners | 0 violations; setup 0.273 ns (ss_n40C_1v60; 2.643 ns at ff_100C_1v95); hold 0.223 ns (ff_100C_1v95; 0.284 ns at ss_n40C_1v60); 453 cells, 5157 um2 of cells, 813 uW at tt with OpenSTA's default activity and the clock running | CI, flow bench (flow/flow.tcl); the split by corner from `signoff sim signoff/sram.toml flow` at 4b00bec, 99 s wall and 138 s CPU on 2 cores | routed layout, OpenRCX parasitics |
+| read-path model against the transistors at the calibrated code: access error, split error, first passing code | 10%; 20%; one code | access 0.32 (ff_hot) to 2.32% (ss_cold); split 9.6 (ss_cold) to 15.7% (fs_hot), the model always low; first pass equal at tt, ff_hot and fs_hot, one code above the record's at ss_cold and sf_cold | CI, model bench at each corner | model against column 15 extracted |
+| the same at the 12 points of the calsweep record | as above | access 0.3 to 2.3%, split 1.9 to 16.9%, first pass within one code (one above at 3 points) | `make model` at ea398e8 (doc/records/model.md) | model against column 15 extracted |
+| controller bench around the read-path model, and the reset test | 0 failures; 0 unknown outputs | 0 failures in 51 cases (8116 checks); 0 unknown output bits in 446 samples | CI, logic bench | RTL in Icarus, model |
+| input setup and hold against CLK, worst class | none (datasheet) | setup -104.7 ps (A, D, code) at tt and -121.0 ps at ss_cold, data may change up to that after CLK; hold 390.0 ps (WE) at tt, 567.8 ps at ss_cold | `make setup-hold` (doc/records/setup_hold.md), nominal devices | schematic |
 | bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1505 mV (ss_cold), 1784 mV at tt; split at SAE 115 mV (fs_hot) to 275 mV (ff_hot) with SAE 250 to 259 ps after the wordline, which the bench closes 35 ps earlier at the sources | CI, signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
 | SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 847 mV (fs_hot), 959 mV (ss_cold), 1162 mV (sf_cold), 1518 mV (tt), 1839 mV (ff_hot), least of 2 samples | CI, signoff run on signoff/column.toml, column bench (sep_budget_min_mv) | extracted column |
 

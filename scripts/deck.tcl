@@ -1,7 +1,7 @@
 # what the core's ngspice benches share (benches/macro.tcl, benches/sweep.tcl and the supply split of
 # scripts/supply_split.tcl): the run folder's settings from signoff, a pin's waveform, the bitcells'
-# initial conditions, the waveform table's control lines, and the ngspice run with its log read for
-# errors
+# initial conditions, the waveform table's control lines, the ngspice run with its log read for
+# errors, and the figures a bench printed
 source [file join [file dirname [file normalize [info script]]] netnames.tcl]
 namespace eval deck {
     # a log line that names any of these fails the run
@@ -95,6 +95,21 @@ proc deck::wrdata {path vectors} {
         error "deck: a table needs a file and vectors, not '$path' and '$vectors'"
     }
     return [list "set wr_singlescale" "set wr_vecnames" "option numdgt=7" "wrdata $path [join $vectors]"]
+}
+
+# the figures that a bench printed, its "name = value" lines with a one-word value, as a dict; the
+# other lines are left out, and a name printed twice is an error naming WHO
+proc deck::printed {text who} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[dict exists $found $name]} {
+                error "$who: $name is printed twice"
+            }
+            dict set found $name $value
+        }
+    }
+    return $found
 }
 
 # CPU seconds of the simulator from the output of bash's times in PATH: its second line holds the

@@ -1,5 +1,6 @@
 # fits of the read-path model's parameters to its blocks' transistor runs
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval model {}
 
@@ -160,21 +161,14 @@ proc model::error_pct {model transistors} {
 
 # the figures that a bench printed as "name = number" lines; at least one, each once
 proc model::figures {text} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "model: '$line' is not name = number"
-        }
-        if {[dict exists $figures $name]} {
-            error "model: $name printed twice"
-        }
-        dict set figures $name $value
-    }
+    set figures [deck::printed $text model]
     if {![dict size $figures]} {
         error "model: no figures printed"
+    }
+    dict for {name value} $figures {
+        if {![string is double -strict $value]} {
+            error "model: '$name = $value' is not name = number"
+        }
     }
     return $figures
 }

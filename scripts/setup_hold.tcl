@@ -2,6 +2,7 @@
 # schedule in a run, the judgement of one run's waveforms, the bisection over the data edge's time,
 # and the record that make setup-hold writes from the runs' printed figures
 source [file join [file dirname [file normalize [info script]]] waves.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 namespace eval setup_hold {
     # classes in the order they are printed
     variable classes {cen we a d code}
@@ -229,15 +230,7 @@ proc setup_hold::worst {rise fall} {
 # garbled
 proc setup_hold::figures {text} {
     variable classes
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[dict exists $found $name]} {
-                error "setup_hold: $name is printed twice"
-            }
-            dict set found $name $value
-        }
-    }
+    set found [deck::printed $text setup_hold]
     set wanted {}
     foreach class $classes {
         foreach kind {setup hold} {

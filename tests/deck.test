@@ -155,4 +155,12 @@ test deck-session-2 {a command that ngspice refuses fails the session's call, an
     removeDirectory deck_run
 } -result {1 1 1 1}
 
+test deck-printed-1 {the figures a bench printed, the other lines left out} -body {
+    deck::printed "ngspice 45\nerrors = 0\n  access_ns=1.364 \nnote: x = y z\ncpu_s = 1020.2" macro
+} -result {errors 0 access_ns 1.364 cpu_s 1020.2}
+
+test deck-printed-2 {a name printed twice fails, naming the caller} -body {
+    deck::printed "errors = 0\nerrors = 1" macro
+} -returnCodes error -result {macro: errors is printed twice}
+
 cleanupTests

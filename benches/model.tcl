@@ -49,6 +49,13 @@ proc deck_end {deck stop step vectors table} {
     close $deck
 }
 
+# ngspice on NAME.sp in the folder BENCH, its CPU time added to the bench's: the table NAME.txt
+proc simulate {bench name} {
+    set run [deck::run $bench $name.sp]
+    set ::cpu [expr {$::cpu + [dict get $run cpu_s]}]
+    return [waves::read [file join $bench $name.txt]]
+}
+
 proc crossing {table name level direction {from -1e30}} {
     set times [waves::column $table time]
     set found [waves::crossings $times [waves::column $table $name] $level $direction $from]
@@ -85,9 +92,7 @@ for {set code 0} {$code < 16} {incr code} {
 }
 deck_end $deck 6n 20p $vectors [file join $bench taps.txt]
 if {[catch {
-    set run [deck::run $bench taps.sp]
-    set cpu [expr {$cpu + [dict get $run cpu_s]}]
-    set table [waves::read [file join $bench taps.txt]]
+    set table [simulate $bench taps]
     set taps {}
     for {set code 0} {$code < 16} {incr code} {
         set start [crossing $table v(dlin$code) [expr {$vdd / 2}] rise]
@@ -134,20 +139,20 @@ foreach split $splits {
 puts $deck ".ic [join $ics]"
 deck_end $deck 3n 10p $vectors [file join $bench sense.txt]
 if {[catch {
-    set run [deck::run $bench sense.sp]
-    set cpu [expr {$cpu + [dict get $run cpu_s]}]
-    set table [waves::read [file join $bench sense.txt]]
+    set table [simulate $bench sense]
     set times [waves::column $table time]
     set half [expr {$vdd / 2}]
     set so_splits {}
     set resolves {}
     set latches {}
     set outcomes [dict create]
-    foreach split $splits index [lrange [sweep::span 0 [llength $splits]] 0 end-1] {
+    set index -1
+    foreach split $splits {
+        incr index
         set sae [crossing $table v(sae$index) $half rise]
         set so [waves::column $table v(so$index)]
         set sob [waves::column $table v(sob$index)]
-        if {[lsearch -exact $resolve_splits $split] >= 0} {
+        if {$index < [llength $resolve_splits]} {
             lappend so_splits [expr {1e3 * ([waves::value_at $times $so $sae] - [waves::value_at $times $sob $sae])}]
             set fall [crossing $table v(sob$index) $half fall $sae]
             lappend resolves [expr {$fall - $sae}]
@@ -176,9 +181,7 @@ puts $deck "xc bl blb wl vdd 0 bitcell"
 puts $deck ".ic v(xc.q)=0 v(xc.qb)=$vdd"
 deck_end $deck 1n 10p {i(vbl)} [file join $bench cell.txt]
 if {[catch {
-    set run [deck::run $bench cell.sp]
-    set cpu [expr {$cpu + [dict get $run cpu_s]}]
-    set table [waves::read [file join $bench cell.txt]]
+    set table [simulate $bench cell]
     set i_cell [expr {-1e6 * [lindex [waves::column $table i(vbl)] end]}]
     if {$i_cell <= 0} {
         error "no read current ($i_cell uA)"

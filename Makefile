@@ -62,7 +62,9 @@ build/ctrl/sram_ctrl.so: $(CTRL_RTL)
 	cd build/ctrl && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u OPT -u OPT_FAST -u OPT_SLOW \
 	  ngspice vlnggen -- --top-module sram_ctrl_cosim +incdir+$(CURDIR)/rtl -Wall -Wno-DECLFILENAME sram_ctrl.v > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
-	@grep -q 'build/ctrl/shim/verilator_shim.cpp' build/ctrl/vlnggen.log || { cat build/ctrl/vlnggen.log; echo "patched shim not used"; exit 1; }
+	@# the compiler's dependency file names the shim it compiled, whether or not make echoed the line
+	@grep -q '^verilator_shim.o: $(CURDIR)/build/ctrl/shim/verilator_shim.cpp' build/ctrl/sram_ctrl_obj_dir/verilator_shim.d \
+	  || { cat build/ctrl/vlnggen.log; echo "patched shim not used"; exit 1; }
 	@! grep -n -e '-march=native' build/ctrl/vlnggen.log
 	@test -s $@ || { cat build/ctrl/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 

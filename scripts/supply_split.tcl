@@ -83,6 +83,12 @@ proc split::wrap {words} {
     return [join $lines \n]
 }
 
+# the name a level takes in the split copy: the deck also includes the levels as signoff assembled
+# them (column_load among the macro bench's cells), and ngspice keeps the first of two definitions
+proc split::level_name {cell} {
+    return "${cell}_split"
+}
+
 proc split::is_supply {word} {
     return [string equal -nocase $word $split::supply]
 }
@@ -210,6 +216,7 @@ proc split::place {circuits owner card trail} {
             }
         }
         set touched [expr {[lsearch -exact -nocase $nodes $split::supply] >= 0}]
+        set rest [lreplace $rest 0 0 [split::level_name $cell]]
         return [list [split::wrap [list $name {*}$out {*}$rest]] [expr {$touched ? $groups : {}}]]
     }
     if {[lsearch -exact -nocase $nodes $split::supply] < 0} {
@@ -245,10 +252,13 @@ proc split::rewrite {texts} {
                         lappend ports $port
                     }
                 }
-                lappend lines [split::wrap [list [lindex $words 0] [lindex $words 1] {*}$ports]]
+                lappend lines [split::wrap [list [lindex $words 0] [split::level_name [lindex $words 1]] {*}$ports]]
                 continue
             }
             if {$first eq ".ends"} {
+                if {[llength $words] > 1} {
+                    set card "[lindex $words 0] [split::level_name [lindex $words 1]]"
+                }
                 set current ""
                 lappend lines $card
                 continue

@@ -23,18 +23,27 @@ xb CLK VSS VSS VDD VDD K sky130_fd_sc_hd__buf_2
 test split-1.1 {each group's instances take its own net, and each level's supply port one per group} {
     split::rewrite [list $column $core]
 } [list {* a column
-.subckt column WL PRE_B SAE D Q vdd_array vdd_sense VSS
+.subckt column_split WL PRE_B SAE D Q vdd_array vdd_sense VSS
 x0 BL BLB WL vdd_array VSS bitcell
 x1 BL BLB WL vdd_array VSS bitcell
 xpre BL BLB PRE_B vdd_array precharge
 xsa BL BLB SAE SO SOB vdd_sense VSS sense_amp
 cbl BL VSS 8.7f
-.ends column} {.include column.spice
-.subckt core CLK WL SAE vdd_array vdd_sense vdd_timing vdd_interface VSS
+.ends column_split} {.include column.spice
+.subckt core_split CLK WL SAE vdd_array vdd_sense vdd_timing vdd_interface VSS
 xtim CLK SAE vdd_timing VSS timing
-xcol0 WL PRE_B SAE D0 Q0 vdd_array vdd_sense VSS column
+xcol0 WL PRE_B SAE D0 Q0 vdd_array vdd_sense VSS column_split
 xb CLK VSS VSS vdd_interface vdd_interface K sky130_fd_sc_hd__buf_2
-.ends core}]
+.ends core_split}]
+
+test split-1.7 {the copy renames every level, so that a level signoff also assembles (column_load) is not shadowed} {
+    set texts [split::read_levels $root]
+    set names {}
+    foreach text [split::rewrite $texts] {
+        lappend names {*}[regexp -all -inline -line -nocase {^\.subckt\s+\S+} $text]
+    }
+    lsort $names
+} {{.subckt column_load_split} {.subckt jasper_sram_split} {.subckt sram_core_split}}
 
 test split-1.2 {an instance of a cell in no group fails} -body {
     split::rewrite [list [string map {"xsa BL" "xnew A B VDD VSS mystery\nxsa BL"} $column] $core]
@@ -101,7 +110,7 @@ vdd_timing vdd_timing 0 1.8
 vdd_interface vdd_interface 0 1.8
 vbench vbench 0 1.8
 xd a_src 0 0 vbench vbench a sky130_fd_sc_hd__buf_2
-xm a b vdd_timing vdd_interface 0 jasper_sram
+xm a b vdd_timing vdd_interface 0 jasper_sram_split
 .control
 set num_threads=1
 save v(clk) v(b) i(vdd_timing) i(vdd_interface)

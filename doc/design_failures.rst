@@ -293,3 +293,15 @@ Write-margin deck measured twice once it wrote its sweep
    for the datasheet's plot. Without a quit at its end, ngspice ran the deck's analysis again after
    the control block, and the second pass printed every measurement as failed. Fix: the control
    block ends with quit; the write margin at tt is unchanged (628.68 mV, nominal).
+
+Write-completion bench: the next word's data reached a latch that had not closed
+   The first cut of the write-completion bench (benches/write_time.tcl) presented each write's
+   data 0.5 ns after the edge before it, as the forced-code sweep does. With 16 mismatch samples at
+   ss_cold, 4 runs failed: a cell of word 15 never flipped. In sample 2 the data latch of bit 9
+   still passed D9 when the next word's data arrived (its output fell 0.6 ns after the pin
+   changed), so the write driver turned to the other bitline 0.2 ns after the wordline rose and the
+   cell was written back. The input latches' hold at ss_cold is 568 ps nominal (WE,
+   doc/records/setup_hold.md), more than the bench left. Fix: the bench changes its inputs 1.5 ns
+   after an edge; the 16 samples at ss_cold then give 1115 to 1147 ps (``signoff sim -j 2
+   signoff/sram.toml write_time --corner ss_cold``). The macro's own inputs come from the
+   controller's registers through kit muxes and are not checked against this hold.

@@ -79,27 +79,27 @@ forced-code sweeps of `make calsweep` read word 15 through the same extracted co
 | SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 847 mV (fs_hot), 959 mV (ss_cold), 1162 mV (sf_cold), 1518 mV (tt), 1839 mV (ff_hot), least of 2 samples | CI, signoff run on signoff/column.toml, column bench (sep_budget_min_mv) | extracted column |
 
 Charge a cycle and mean current by block group, in phase 2 of the macro bench (a write then a read
-each two cycles), tt sample 1, from `make supply-split CORNER=tt` (a copy of the macro bench with
-one supply a group; schematic column without wire loads inside the columns; run before SAE and ISO
-were moved after the wordline's closing tap, 99dca17, and not run since):
+each two cycles), tt sample 1, from `make supply-split CORNER=tt` (a copy of the macro bench with one
+supply a group; every column as column_load, the column's level with the drawn wiring lumped) at
+d868367, the circuit of bc7869e. doc/charge_budget.md holds both samples and each step of the third
+cut.
 
 | group | holds | read (pC) | write (pC) | mean current (uA) |
 |---|---|---|---|---|
-| array | array, precharge and write drivers | 0.660 | 1.063 | 107.7 |
-| sense | sense amplifiers and output latches | 0.780 | 0.225 | 62.8 |
-| decoder | decoder and wordline drivers | 0.417 | 0.443 | 53.8 |
-| delay | delay line | 0.513 | 0.001 | 32.1 |
-| timing | head and timing (clock, PCLK, SAE, ISO, PRE_B, WDEN, latch enables) | 1.067 | 0.893 | 122.5 |
-| latch | input latches | 0.199 | 0.048 | 15.4 |
+| array | array, precharge and write drivers | 0.823 | 1.217 | 127.5 |
+| sense | sense amplifiers and output latches | 0.804 | 0.179 | 61.5 |
+| decoder | decoder and wordline drivers | 0.445 | 0.468 | 57.1 |
+| delay | delay line | 0.514 | 0.001 | 32.2 |
+| timing | head and timing (clock, PCLK, SAE, ISO, PRE_B, WDEN, latch enables) | 1.200 | 0.952 | 134.5 |
+| latch | input latches | 0.223 | 0.048 | 16.9 |
 | interface | clock gate, muxes and kit buffers | 0.124 | 0.019 | 8.9 |
-| total | | 3.760 | 2.691 | 403.2 |
+| total | | 4.133 | 2.884 | 438.6 |
 
-The split's copy runs every column on the column's level without wire loads, so the groups that
-carry the drawn wiring (array and sense) read low here: the whole macro with the drawn wiring draws
-0.4389 mA (table above). The supply current is over the locked 0.35 mA and the project's 0.30 mA
-target: the second cut's long pass gate gives a wordline of about 200 fF, the sense and timing
-groups drive wide gates, and writes still swing a bitline fully. Both rows are on the pending list
-with this breakdown, and doc/attempts/supply_current.md records the attempts at them.
+The macro bench on one supply drew 438.9 uA in the same run. The supply current is over the locked
+0.35 mA and the project's 0.30 mA target: the second cut's long pass gate gives a wordline of about
+216 fF, the sense and timing groups drive wide gates, the delay line runs all 16 taps on every read,
+and writes swing one bitline fully and let the other fall. Both rows are on the pending list, and
+doc/attempts/supply_current.md records the attempts at them.
 
 The drawn critical column (`make column`, layout/column.tcl; 5.26 x 61.60 um, bitcell 5.26 x 2.29
 um, drawn under the kit's logic rules; DRC and LVS clean through signoff):

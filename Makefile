@@ -63,7 +63,8 @@ build/ctrl/sram_ctrl.so: $(CTRL_RTL)
 	  ngspice vlnggen -- --top-module sram_ctrl_cosim +incdir+$(CURDIR)/rtl -Wall -Wno-DECLFILENAME sram_ctrl.v > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@# the compiler's dependency file names the shim it compiled, whether or not make echoed the line
-	@grep -q '^verilator_shim.o: $(CURDIR)/build/ctrl/shim/verilator_shim.cpp' build/ctrl/sram_ctrl_obj_dir/verilator_shim.d \
+	@# (the compiler puts a long source path on a line of its own)
+	@grep -q '^ *\(verilator_shim.o: *\)\?$(CURDIR)/build/ctrl/shim/verilator_shim.cpp' build/ctrl/sram_ctrl_obj_dir/verilator_shim.d \
 	  || { cat build/ctrl/vlnggen.log; echo "patched shim not used"; exit 1; }
 	@! grep -n -e '-march=native' build/ctrl/vlnggen.log
 	@test -s $@ || { cat build/ctrl/vlnggen.log; echo "vlnggen made no $@"; exit 1; }

@@ -4,7 +4,7 @@ CORNER ?= tt
 PARAMS ?= params/sky130.tcl
 CONFIG := signoff/sram.toml
 
-CELLS := bitcell precharge sense_amp write_driver out_latch wl_decoder delay_line timing in_latch
+CELLS := bitcell precharge sense_amp write_driver out_latch wl_decoder delay_line timing in_latch latch_enable
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 # leaf benches run by make cells

@@ -1,5 +1,5 @@
 # setup and hold of the core's input latches against CLK at the core's pins: the timing cell, the
-# delay line and the wordline decoder, every input latch of the core on LEN and LENB, and one latch
+# delay line and the wordline decoder, every input latch of the core with its enables, and one latch
 # of each class (CEN, WE, A0, D0, C0) measured. Each class, data level and kind is a bisection over
 # the data edge's time (scripts/setup_hold.tcl) in one ngspice session. Prints setup_CLASS_ps and
 # hold_CLASS_ps (the worse level), each level's figure (_high where the latch takes or keeps a 1,
@@ -29,8 +29,10 @@ for {set bit 1} {$bit < 16} {incr bit} {
 }
 
 # CEN and WE set what the timing cell does after the edge, so each is measured alone; the address,
-# data and code latches reach nothing that returns to LEN, so they are measured together
+# data and code latches reach nothing that returns to LEN, so they are measured together, in a
+# write, as the data latches open only for one
 set groups {cen we {a d code}}
+set during [dict create {a d code} {we 1}]
 
 set deck [open [file join $dir setup_hold.sp] w]
 puts $deck "* jasper-sram input latch setup and hold ($corner, $vdd V)"
@@ -62,21 +64,22 @@ for {set row 0} {$row < 16} {incr row} {
 }
 puts $deck "xdec AL0 AL1 AL2 AL3 WLENB [join $wordlines] WLANY vdd 0 wl_decoder"
 
-# every input latch of the core; the op sets them, as they are open with CLK low
-set latches [dict create xlcen {cen CEN_L} xlwe {we WE_L}]
+# every input latch of the core and their enables; the op sets them, as they are open with CLK low
+set latches [dict create xlcen {cen CEN_L LEN LENB} xlwe {we WE_L LEN LENB}]
 foreach bit {0 1 2 3} {
-    dict set latches xla$bit [list a$bit AL$bit]
-    dict set latches xlc$bit [list c$bit CL$bit]
+    dict set latches xla$bit [list a$bit AL$bit LEN LENB]
+    dict set latches xlc$bit [list c$bit CL$bit LEN LENB]
 }
 for {set bit 0} {$bit < 16} {incr bit} {
-    dict set latches xld$bit [list d$bit DL$bit]
+    dict set latches xld$bit [list d$bit DL$bit DLEN DLENB]
 }
+puts $deck "xlen LENB we DLEN DLENB vdd 0 latch_enable"
 dict for {name ports} $latches {
-    lassign $ports input output
+    lassign $ports input output enable enable_bar
     if {[dict exists $held $input]} {
         set input [expr {[dict get $held $input] ? "high" : "low"}]
     }
-    puts $deck "$name $input LEN LENB $output vdd 0 in_latch"
+    puts $deck "$name $input $enable $enable_bar $output vdd 0 in_latch"
 }
 
 # column 0's write driver and precharge cell on DL0, WDEN and PRE_B, its bitlines and their 16
@@ -93,22 +96,27 @@ puts $deck "cwden WDEN 0 108f"
 puts $deck "cpre PRE_B 0 54f"
 puts $deck "csae SAE 0 153f"
 puts $deck "ciso ISO 0 47f"
-# wordlines of about 200 fF (the long pass gates), LEN and LENB wire as in the core
+# wordlines of about 200 fF (the long pass gates), latch enable wire as in the core
 for {set row 0} {$row < 16} {incr row} {
     puts $deck "cwl$row WL$row 0 200f"
 }
-puts $deck "clen LEN 0 15f"
-puts $deck "clenb LENB 0 15f"
+puts $deck "clen LEN 0 6.5f"
+puts $deck "clenb LENB 0 6.5f"
+puts $deck "cdlen DLEN 0 9.5f"
+puts $deck "cdlenb DLENB 0 9.5f"
 puts $deck ".end"
 close $deck
 
 # one run of GROUP: each of its classes' data edges at its time in TIMES; a pass flag and the
 # judgement of each. The classes outside the group hold their level
 proc run {group level kind times} {
-    global session dir measured edge stop vdd ramp table
+    global session dir measured edge stop vdd ramp table during
     set commands {}
     dict for {class entry} $measured {
         lassign $entry pin latch held
+        if {[dict exists $during $group $class]} {
+            set held [dict get $during $group $class]
+        }
         set index [lsearch -exact $group $class]
         if {$index < 0} {
             set waveform [deck::pwl $held {} $vdd $ramp]

@@ -14,7 +14,8 @@ xdl DLIN CL0 CL1 CL2 CL3 TAP TAPB VDD VSS delay_line
 xdec AL0 AL1 AL2 AL3 WLENB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLANY VDD VSS wl_decoder
 
-* input latches
+* input latches: data latches open only for writes
+xlen LENB WE DLEN DLENB VDD VSS latch_enable
 xlcen CEN LEN LENB CEN_L VDD VSS in_latch
 xlwe WE LEN LENB WE_L VDD VSS in_latch
 xla0 A0 LEN LENB AL0 VDD VSS in_latch
@@ -25,22 +26,22 @@ xlc0 C0 LEN LENB CL0 VDD VSS in_latch
 xlc1 C1 LEN LENB CL1 VDD VSS in_latch
 xlc2 C2 LEN LENB CL2 VDD VSS in_latch
 xlc3 C3 LEN LENB CL3 VDD VSS in_latch
-xld0 D0 LEN LENB DL0 VDD VSS in_latch
-xld1 D1 LEN LENB DL1 VDD VSS in_latch
-xld2 D2 LEN LENB DL2 VDD VSS in_latch
-xld3 D3 LEN LENB DL3 VDD VSS in_latch
-xld4 D4 LEN LENB DL4 VDD VSS in_latch
-xld5 D5 LEN LENB DL5 VDD VSS in_latch
-xld6 D6 LEN LENB DL6 VDD VSS in_latch
-xld7 D7 LEN LENB DL7 VDD VSS in_latch
-xld8 D8 LEN LENB DL8 VDD VSS in_latch
-xld9 D9 LEN LENB DL9 VDD VSS in_latch
-xld10 D10 LEN LENB DL10 VDD VSS in_latch
-xld11 D11 LEN LENB DL11 VDD VSS in_latch
-xld12 D12 LEN LENB DL12 VDD VSS in_latch
-xld13 D13 LEN LENB DL13 VDD VSS in_latch
-xld14 D14 LEN LENB DL14 VDD VSS in_latch
-xld15 D15 LEN LENB DL15 VDD VSS in_latch
+xld0 D0 DLEN DLENB DL0 VDD VSS in_latch
+xld1 D1 DLEN DLENB DL1 VDD VSS in_latch
+xld2 D2 DLEN DLENB DL2 VDD VSS in_latch
+xld3 D3 DLEN DLENB DL3 VDD VSS in_latch
+xld4 D4 DLEN DLENB DL4 VDD VSS in_latch
+xld5 D5 DLEN DLENB DL5 VDD VSS in_latch
+xld6 D6 DLEN DLENB DL6 VDD VSS in_latch
+xld7 D7 DLEN DLENB DL7 VDD VSS in_latch
+xld8 D8 DLEN DLENB DL8 VDD VSS in_latch
+xld9 D9 DLEN DLENB DL9 VDD VSS in_latch
+xld10 D10 DLEN DLENB DL10 VDD VSS in_latch
+xld11 D11 DLEN DLENB DL11 VDD VSS in_latch
+xld12 D12 DLEN DLENB DL12 VDD VSS in_latch
+xld13 D13 DLEN DLENB DL13 VDD VSS in_latch
+xld14 D14 DLEN DLENB DL14 VDD VSS in_latch
+xld15 D15 DLEN DLENB DL15 VDD VSS in_latch
 
 * columns and their output latches; column 15 is farthest from the wordline drivers
 xcol0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_B SAE ISO WDEN DL0 SO0 SOB0 VDD VSS column_load
@@ -95,11 +96,14 @@ cwl14 WL14 VSS 1.5f
 cwl15 WL15 VSS 1.5f
 
 * column controls: the 20 um from the timing block to column 0 (the columns carry their own);
-* latch enables along 26 latches
+* latch enables at 0.6 fF a latch passed: LEN and LENB along 10 latches and the enable cell, DLEN
+* and DLENB along 16
 csae SAE VSS 3f
 ciso ISO VSS 3f
 cpre PRE_B VSS 3f
 cwden WDEN VSS 3f
-clen LEN VSS 15f
-clenb LENB VSS 15f
+clen LEN VSS 6.5f
+clenb LENB VSS 6.5f
+cdlen DLEN VSS 9.5f
+cdlenb DLENB VSS 9.5f
 .ends sram_core

@@ -68,12 +68,20 @@ puts $deck "xdec AL0 AL1 AL2 AL3 WLENB [join $wordlines] WLANY vdd 0 wl_decoder"
 set latches [dict create xlcen {cen CEN_L LEN LENB} xlwe {we WE_L LEN LENB}]
 foreach bit {0 1 2 3} {
     dict set latches xla$bit [list a$bit AL$bit LEN LENB]
-    dict set latches xlc$bit [list c$bit CL$bit LEN LENB]
+    dict set latches xlc$bit [list c$bit CL$bit CLEN CLENB]
 }
 for {set bit 0} {$bit < 16} {incr bit} {
     dict set latches xld$bit [list d$bit DL$bit DLEN DLENB]
 }
-puts $deck "xlen LENB we DLEN DLENB vdd 0 latch_enable"
+set codes {}
+foreach bit {0 1 2 3} {
+    set code c$bit
+    if {[dict exists $held $code]} {
+        set code [expr {[dict get $held $code] ? "high" : "low"}]
+    }
+    lappend codes $code
+}
+puts $deck "xlen LENB we [join $codes] CL0 CL1 CL2 CL3 DLEN DLENB CLEN CLENB vdd 0 latch_enable"
 dict for {name ports} $latches {
     lassign $ports input output enable enable_bar
     if {[dict exists $held $input]} {
@@ -100,10 +108,12 @@ puts $deck "ciso ISO 0 47f"
 for {set row 0} {$row < 16} {incr row} {
     puts $deck "cwl$row WL$row 0 200f"
 }
-puts $deck "clen LEN 0 6.5f"
-puts $deck "clenb LENB 0 6.5f"
+puts $deck "clen LEN 0 4f"
+puts $deck "clenb LENB 0 4f"
 puts $deck "cdlen DLEN 0 9.5f"
 puts $deck "cdlenb DLENB 0 9.5f"
+puts $deck "cclen CLEN 0 2.5f"
+puts $deck "cclenb CLENB 0 2.5f"
 puts $deck ".end"
 close $deck
 

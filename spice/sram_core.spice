@@ -14,18 +14,18 @@ xdl DLIN CL0 CL1 CL2 CL3 TAP TAPB VDD VSS delay_line
 xdec AL0 AL1 AL2 AL3 WLENB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLANY VDD VSS wl_decoder
 
-* input latches: data latches open only for writes
-xlen LENB WE DLEN DLENB VDD VSS latch_enable
+* input latches: data latches open only for writes, code latches only for a new code
+xlen LENB WE C0 C1 C2 C3 CL0 CL1 CL2 CL3 DLEN DLENB CLEN CLENB VDD VSS latch_enable
 xlcen CEN LEN LENB CEN_L VDD VSS in_latch
 xlwe WE LEN LENB WE_L VDD VSS in_latch
 xla0 A0 LEN LENB AL0 VDD VSS in_latch
 xla1 A1 LEN LENB AL1 VDD VSS in_latch
 xla2 A2 LEN LENB AL2 VDD VSS in_latch
 xla3 A3 LEN LENB AL3 VDD VSS in_latch
-xlc0 C0 LEN LENB CL0 VDD VSS in_latch
-xlc1 C1 LEN LENB CL1 VDD VSS in_latch
-xlc2 C2 LEN LENB CL2 VDD VSS in_latch
-xlc3 C3 LEN LENB CL3 VDD VSS in_latch
+xlc0 C0 CLEN CLENB CL0 VDD VSS in_latch
+xlc1 C1 CLEN CLENB CL1 VDD VSS in_latch
+xlc2 C2 CLEN CLENB CL2 VDD VSS in_latch
+xlc3 C3 CLEN CLENB CL3 VDD VSS in_latch
 xld0 D0 DLEN DLENB DL0 VDD VSS in_latch
 xld1 D1 DLEN DLENB DL1 VDD VSS in_latch
 xld2 D2 DLEN DLENB DL2 VDD VSS in_latch
@@ -96,14 +96,16 @@ cwl14 WL14 VSS 1.5f
 cwl15 WL15 VSS 1.5f
 
 * column controls: the 20 um from the timing block to column 0 (the columns carry their own);
-* latch enables at 0.6 fF a latch passed: LEN and LENB along 10 latches and the enable cell, DLEN
-* and DLENB along 16
+* latch enables at 0.6 fF a latch passed: LEN and LENB along 6 latches and the enable cell, DLEN
+* and DLENB along 16, CLEN and CLENB along 4
 csae SAE VSS 3f
 ciso ISO VSS 3f
 cpre PRE_B VSS 3f
 cwden WDEN VSS 3f
-clen LEN VSS 6.5f
-clenb LENB VSS 6.5f
+clen LEN VSS 4f
+clenb LENB VSS 4f
 cdlen DLEN VSS 9.5f
 cdlenb DLENB VSS 9.5f
+cclen CLEN VSS 2.5f
+cclenb CLENB VSS 2.5f
 .ends sram_core

@@ -293,3 +293,12 @@ Write-margin deck measured twice once it wrote its sweep
    for the datasheet's plot. Without a quit at its end, ngspice ran the deck's analysis again after
    the control block, and the second pass printed every measurement as failed. Fix: the control
    block ends with quit; the write margin at tt is unchanged (628.68 mV, nominal).
+
+Controller build refused its own shim in a long folder
+   ``make ctrl`` in a copy of the project under a folder of about 30 characters stopped with
+   "patched shim not used", although the patched shim had been compiled. Cause: the rule looks for
+   the shim's path on the target's line of the compiler's dependency file, and the compiler moves
+   the first prerequisite to a line of its own once the target's line would pass about 72
+   characters, which happens when the project's path is longer than about 18 characters. The
+   verify-failure bench builds its copy of the controller in a short folder under /tmp. The rule's
+   check itself is unchanged and still fails in such a folder.

@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 720 -330 0 1 {name=l29 lab=DLENB}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l30 lab=DLEN}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l32 lab=VSS}
-T {code: CLEN = LEN and (C differs from CL); all least size, as none of them moves after calibration} -100 -120 0 0 0.2 0.2 {}
+T {code: CLEN = LEN and (C differs from CL); compare and EQ at least size, as none of them moves after calibration} -100 -120 0 0 0.2 0.2 {}
 T {bit 0: X0 = C0 xor CL0} -100 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MCIP0 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -271,15 +271,15 @@ C {devices/lab_pin.sym} 380 410 0 1 {name=l157 lab=EQ}
 C {devices/lab_pin.sym} 340 440 0 0 {name=l158 lab=X3}
 C {devices/lab_pin.sym} 380 470 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 380 440 0 1 {name=l160 lab=VSS}
-T {nor: LENB's rise closes the 4 code latches (about 8 fF)} 600 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 320 0 0 {name=MKPL W=0.42 L=0.15 nf=1 mult=1
-ad=0.0882 as=0.1218 pd=1.26 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {nor: LENB's rise closes the 4 code latches (about 8 fF); 0.84 um pull-up stack and 0.64 um CLENB fall, so that a new code passes within 0.65 ns at ss_cold} 600 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 320 0 0 {name=MKPL W=0.84 L=0.15 nf=1 mult=1
+ad=0.1764 as=0.2436 pd=2.1 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l161 lab=VDD}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l162 lab=LENB}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l163 lab=KP}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l164 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MKPE W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.0882 pd=1.42 ps=1.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MKPE W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 as=0.1764 pd=2.26 ps=2.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l165 lab=KP}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l166 lab=EQ}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l167 lab=CLEN}
@@ -302,8 +302,8 @@ C {devices/lab_pin.sym} 1020 290 0 1 {name=l177 lab=VDD}
 C {devices/lab_pin.sym} 980 320 0 0 {name=l178 lab=CLEN}
 C {devices/lab_pin.sym} 1020 350 0 1 {name=l179 lab=CLENB}
 C {devices/lab_pin.sym} 1020 320 0 1 {name=l180 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 440 0 0 {name=MKBN W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 440 0 0 {name=MKBN W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 410 0 1 {name=l181 lab=CLENB}
 C {devices/lab_pin.sym} 980 440 0 0 {name=l182 lab=CLEN}
 C {devices/lab_pin.sym} 1020 470 0 1 {name=l183 lab=VSS}

@@ -302,3 +302,12 @@ Controller build refused its own shim in a long folder
    characters, which happens when the project's path is longer than about 18 characters. The
    verify-failure bench builds its copy of the controller in a short folder under /tmp. The rule's
    check itself is unchanged and still fails in such a folder.
+
+Code latch opened too slowly for the setup and hold bench at ss_cold
+   With every device of the code latches' enable at the least width, the setup and hold bench at
+   ss_cold stopped with "the output does not follow the data with the latch open": a code moved
+   with the latch open reached CL0 940 ps after the pin (in_latch bench, ss_cold), while the bench's
+   reference pulse lasts 0.9 ns. Cause: the enable's two-high pull-up stack at 0.42 um and the
+   0.42 um fall of CLENB, in series with the compare. Fix: a 0.84 um stack and a 0.64 um fall
+   give 645 ps at ss_cold and 369 ps at tt (in_latch bench), and the bench then measures the code
+   class at both corners.

@@ -305,3 +305,21 @@ Write-completion bench: the next word's data reached a latch that had not closed
    after an edge; the 16 samples at ss_cold then give 1115 to 1147 ps (``signoff sim -j 2
    signoff/sram.toml write_time --corner ss_cold``). The macro's own inputs come from the
    controller's registers through kit muxes and are not checked against this hold.
+
+Controller build refused its own shim in a long folder
+   ``make ctrl`` in a copy of the project under a folder of about 30 characters stopped with
+   "patched shim not used", although the patched shim had been compiled. Cause: the rule looks for
+   the shim's path on the target's line of the compiler's dependency file, and the compiler moves
+   the first prerequisite to a line of its own once the target's line would pass about 72
+   characters, which happens when the project's path is longer than about 18 characters. Fix: the
+   check takes the path on the target's line or on a line of its own; ``make -s ctrl`` then builds
+   in a clone under a 45-character folder.
+
+Code latch opened too slowly for the setup and hold bench at ss_cold
+   With every device of the code latches' enable at the least width, the setup and hold bench at
+   ss_cold stopped with "the output does not follow the data with the latch open": a code moved
+   with the latch open reached CL0 940 ps after the pin (in_latch bench, ss_cold), while the bench's
+   reference pulse lasts 0.9 ns. Cause: the enable's two-high pull-up stack at 0.42 um and the
+   0.42 um fall of CLENB, in series with the compare. Fix: a 0.84 um stack and a 0.64 um fall
+   give 645 ps at ss_cold and 369 ps at tt (in_latch bench), and the bench then measures the code
+   class at both corners.

@@ -59,7 +59,8 @@ build/ctrl/sram_ctrl.so: $(CTRL_RTL)
 	cp -r $(NGSPICE_SCRIPTS)/src/ngspice build/ctrl/shim/
 	echo 'set sourcepath = ( $(CURDIR)/build/ctrl/shim $$sourcepath )' > build/ctrl/.spiceinit
 	printf '`include "%s"\n' $(notdir $(CTRL_RTL)) > build/ctrl/sram_ctrl.v
-	cd build/ctrl && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u OPT -u OPT_FAST -u OPT_SLOW \
+	@# the build's own make runs without this make's flags, so its compile lines reach the log under make -s
+	cd build/ctrl && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u OPT -u OPT_FAST -u OPT_SLOW -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
 	  ngspice vlnggen -- --top-module sram_ctrl_cosim +incdir+$(CURDIR)/rtl -Wall -Wno-DECLFILENAME sram_ctrl.v > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@# the compiler's dependency file names the shim it compiled, whether or not make echoed the line

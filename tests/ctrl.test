@@ -84,9 +84,13 @@ test ctrl-3.1 {make ctrl builds the d_cosim library with an empty HOME} -body {
     set f [open $log]
     set text [read $f]
     close $f
+    set f [open [file join $root build ctrl sram_ctrl_obj_dir verilator_shim.d]]
+    set depends [read $f]
+    close $f
     list [file size [file join $root build ctrl sram_ctrl.so]] \
-        [regexp -- {-march=native} $text] [regexp {c\+\+.*shim/verilator_shim.cpp} $text]
-} -match glob -result {[1-9]* 0 1}
+        [regexp -- {-march=native} $text] [regexp {c\+\+.*shim/verilator_shim.cpp} $text] \
+        [regexp {build/ctrl/shim/verilator_shim.cpp} $depends]
+} -match glob -result {[1-9]* 0 1 1}
 
 # the smoke deck's figures, rounded to 0.1
 proc smoke {deck names} {

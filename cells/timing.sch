@@ -410,3 +410,9 @@ C {devices/lab_pin.sym} 1580 2200 0 0 {name=l270 lab=LENB}
 C {devices/lab_pin.sym} 1620 2230 0 1 {name=l271 lab=VSS}
 C {devices/lab_pin.sym} 1620 2200 0 1 {name=l272 lab=VSS}
 C {devices/ipin.sym} -500 -490 0 0 {name=p16 lab=TAPB}
+C {devices/lab_pin.sym} 1540 1420 0 0 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 1690 1420 0 0 {name=l901 lab=VDD}
+C {devices/lab_pin.sym} 1840 1420 0 0 {name=l902 lab=VDD}
+C {devices/lab_pin.sym} 1990 1420 0 0 {name=l903 lab=VDD}
+C {devices/lab_pin.sym} 2140 1420 0 0 {name=l904 lab=VDD}
+C {devices/lab_pin.sym} 2290 1420 0 0 {name=l905 lab=VDD}

@@ -323,3 +323,10 @@ Code latch opened too slowly for the setup and hold bench at ss_cold
    0.42 um fall of CLENB, in series with the compare. Fix: a 0.84 um stack and a 0.64 um fall
    give 645 ps at ss_cold and 369 ps at tt (in_latch bench), and the bench then measures the code
    class at both corners.
+
+A footer on the delay step slowed the step
+   Holding the delay line past the selected tap puts an nfet gated by the step's enable under the
+   first stage's pull-down. With that stage's N1 kept at 0.64 um on a 2.0 um footer, the step grew
+   from 64.4 to 70.0 ps at tt and code 15 fired 88 ps later (delay_line bench, tt). Fix: N1 0.74 um
+   on a 4.0 um footer; every code's delay is then within 2.4 ps of the unheld line at tt and 4.5 ps
+   at ss_cold, and the step within 0.2 ps (delay_line bench, tt and ss_cold).

@@ -250,3 +250,33 @@ attempt 1 draws 0.4389 mA at tt, nominal devices (`signoff sim signoff/sram.toml
 if it carried over, would leave about 0.40 mA, so neither attempt meets 0.35 mA on the core as
 signed off, and neither has been adopted: attempt 2 also misses the precharge split at ss_cold and
 both push the split at SAE over 350 mV at tt.
+
+## Third cut: the delay line held past the selected tap
+
+Each delay step gains an enable (cells/dl_tap.sch): a 4.0 um footer under its first stage's
+pull-down and a minimum keeper on its inner node. The delay line decodes the enables from the
+code (step j runs while the code is at least j; step 0 always, the dummy never), so the steps past
+the selected tap stay still. The code changes only while the line's input is low, so no enable
+changes during a read and nothing pulses. The first stage's N1 grows from 0.64 to 0.74 um so that
+the step keeps its delay through the footer. Figures from the delay_line bench (schematic, nominal
+devices), before (the circuit at d868367 with this bench) and after:
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| charge a read, code 0 (fC) | 490.3 | 85.1 | 411.0 | 72.5 |
+| charge a read, code 7 (fC) | 490.4 | 269.2 | 411.0 | 227.2 |
+| charge a read, code 15 (fC) | 490.4 | 489.2 | 411.0 | 412.5 |
+| code 0, IN to OUT (ps) | 363.5 | 361.1 | 612.2 | 609.0 |
+| code 7 (ps) | 814.8 | 814.3 | 1181.0 | 1177.5 |
+| code 15 (ps) | 1329.7 | 1330.7 | 1830.5 | 1827.8 |
+| step (ps) | 64.41 | 64.56 | 81.25 | 81.19 |
+| code 15, falling edge (ps) | 1616.8 | 1665.6 | 2371.5 | 2479.4 |
+
+Commands: `signoff sim signoff/sram.toml delay_line --corner tt --out build/h1-before-tt` and
+`--corner ss_cold`, then the same after the change with `build/h1-after-tt` and
+`build/h1-after-ss_cold`. Every code's delay moves by at most 2.4 ps at tt and 4.5 ps at ss_cold.
+Each step that runs adds 26.3 fC at tt (codes 0 and 7). At the calibrated code of the calsweep
+record at tt (5), a read would save about 0.27 pC by that slope (not run at code 5), about 17 uA at
+125 MHz with a read every other cycle. The falling edge at code 15 is 49 ps (tt) and
+108 ps (ss_cold) slower, from the footer's and keeper's junctions on the inner node; it has no row.
+Not run: the other three corners with the bench, the core, macro and supply split benches.

@@ -22,21 +22,21 @@ C {devices/opin.sym} -350 -460 0 0 {name=p12 lab=ISO}
 C {devices/opin.sym} -350 -430 0 0 {name=p13 lab=WDEN}
 C {devices/iopin.sym} -350 -400 0 0 {name=p14 lab=VDD}
 C {devices/iopin.sym} -350 -370 0 0 {name=p15 lab=VSS}
-T {clock buffer} 0 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPCB W=2.0 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {clock buffer: CLKB 1.28/0.64 um into about 4.4 um of gate (CK and the PCLK NAND); CK 0.42/0.42 um into the LEN NAND} 0 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPCB W=1.28 L=0.15 nf=1 mult=1
+ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=CLKB}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNCB W=1.0 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNCB W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l5 lab=CLKB}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=CLK}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPCK W=0.64 L=0.15 nf=1 mult=1
-ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPCK W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=CLKB}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l11 lab=CK}
@@ -110,7 +110,8 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l54 lab=PCLKB}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l56 lab=VSS}
 T {SAE: TAP arrives last, so it has the stack device nearest the output; NAND 5/5 um and a 16/8 um inverter into ~150 fF
-(16 tails of 2 um, 16 output latches); the NAND's output waits two inverters before SAE and ISO (below)} 0 480 0 0 0.2 0.2 {}
+(16 tails of 2 um, 16 output latches); the NAND's output waits two inverters before SAE and ISO (below); the NAND's
+size is part of that lag (3/3 um took about 30 ps off it at tt and SO - SOB at the calibrated code from 119 to 92 mV)} 0 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPSA W=5.0 L=0.15 nf=1 mult=1
 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l57 lab=VDD}
@@ -360,15 +361,15 @@ C {devices/lab_pin.sym} 420 2170 0 1 {name=l237 lab=PRE_B}
 C {devices/lab_pin.sym} 380 2200 0 0 {name=l238 lab=ACC_OFF}
 C {devices/lab_pin.sym} 420 2230 0 1 {name=l239 lab=VSS}
 C {devices/lab_pin.sym} 420 2200 0 1 {name=l240 lab=VSS}
-T {LEN: latches open only with CLK low and the access off} 800 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=MPXA W=1.0 L=0.15 nf=1 mult=1
-ad=0.29 as=0.21 pd=2.58 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {LEN: latches open only with CLK low and the access off; NAND pull-ups 0.64 um into the 1.28/0.64 um LENB driver} 800 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=MPXA W=0.64 L=0.15 nf=1 mult=1
+ad=0.1856 as=0.1344 pd=1.86 ps=1.70 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1870 0 1 {name=l241 lab=VDD}
 C {devices/lab_pin.sym} 780 1900 0 0 {name=l242 lab=PRE_B}
 C {devices/lab_pin.sym} 820 1930 0 1 {name=l243 lab=LXM}
 C {devices/lab_pin.sym} 820 1900 0 1 {name=l244 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MPXB W=1.0 L=0.15 nf=1 mult=1
-ad=0.21 as=0.29 pd=2.42 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=MPXB W=0.64 L=0.15 nf=1 mult=1
+ad=0.1344 as=0.1856 pd=1.70 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1970 0 1 {name=l245 lab=LXM}
 C {devices/lab_pin.sym} 780 2000 0 0 {name=l246 lab=CK}
 C {devices/lab_pin.sym} 820 2030 0 1 {name=l247 lab=LENX}

@@ -330,3 +330,10 @@ A footer on the delay step slowed the step
    from 64.4 to 70.0 ps at tt and code 15 fired 88 ps later (delay_line bench, tt). Fix: N1 0.74 um
    on a 4.0 um footer; every code's delay is then within 2.4 ps of the unheld line at tt and 4.5 ps
    at ss_cold, and the step within 0.2 ps (delay_line bench, tt and ss_cold).
+
+A smaller sense-enable NAND shortened SAE's lag
+   The SAE NAND drives only the 2/1 um inverter of the lag, so it was shrunk from 5/5 to 3/3 um.
+   TAP then carried 6 um instead of 10 um and SAE rose about 30 ps earlier behind the wordline's
+   closing tap: at tt SO - SOB at the calibrated code fell from 118.8 to 91.5 mV and the split at
+   SAE from 233.5 to 199.5 mV (resolution bench, tt, nominal). Fix: the NAND stays at 5/5 um, as
+   its size sets part of the lag.

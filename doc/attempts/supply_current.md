@@ -280,3 +280,26 @@ record at tt (5), a read would save about 0.27 pC by that slope (not run at code
 125 MHz with a read every other cycle. The falling edge at code 15 is 49 ps (tt) and
 108 ps (ss_cold) slower, from the footer's and keeper's junctions on the inner node; it has no row.
 Not run: the other three corners with the bench, the core, macro and supply split benches.
+
+## Third cut: control drivers of low fan-out shrunk
+
+In cells/timing.sch the drivers whose gate load is well under four times their own input are made
+smaller, with the nets that move every cycle in view; none is grown:
+
+| driver | before (p/n um) | after | load it drives | fan-out before, after |
+|---|---|---|---|---|
+| CLKB inverter (MPCB, MNCB) | 2.0/1.0 | 1.28/0.64 | CK inverter and the PCLK NAND, about 4.4 um | 1.5, 2.3 |
+| CK inverter (MPCK) | 0.64/0.42 | 0.42/0.42 | the LEN NAND, 1.42 um (now 1.06 um) | 1.4, 1.3 |
+| LEN NAND pull-ups (MPXA, MPXB) | 1.0 | 0.64 | the LENB driver, 1.92 um | 1.4, 1.8 |
+
+About 2 um of gate and 1.5 um of drain come off the clock, CK and PRE_B nets, which move every
+cycle: by hand about 9 fC a cycle, near 1 uA (not measured). The core bench at tt (`signoff sim
+signoff/sram.toml core --corner tt -j 1`, schematic, `build/h3-core-before` and `build/h3b-core`)
+reads the same data, with the clock to wordline 785.0 ps before and 793.3 ps after, clock to SAE
+at code 15 1791.5 and 1798.7 ps, SAE to the wordline's fall -7.1 and -6.6 ps, access at code 15
+1949 and 1958 ps. The resolution bench at tt (`--samples 0 -j 1 --out build/h3b-res-tt`) gives
+first pass 2, calibrated code 4, 233.6 mV at the calibrated code, one code 60.7 mV, SO - SOB
+119.9 mV, read swing 224.6 mV, access 1.2875 ns, against 233.5 mV, 60.3 mV, 118.8 mV, 225.2 mV and
+1.2801 ns before. The SAE NAND (5/5 um into a 2/1 um inverter) stays: 3/3 um took about 30 ps off
+SAE's lag behind the wordline's closing tap at tt (`build/h3-res-tt`: SO - SOB at the calibrated
+code 91.5 mV, the split 199.5 mV). Not run: the other corners.

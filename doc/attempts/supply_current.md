@@ -279,7 +279,17 @@ Each step that runs adds 26.3 fC at tt (codes 0 and 7). At the calibrated code o
 record at tt (5), a read would save about 0.27 pC by that slope (not run at code 5), about 17 uA at
 125 MHz with a read every other cycle. The falling edge at code 15 is 49 ps (tt) and
 108 ps (ss_cold) slower, from the footer's and keeper's junctions on the inner node; it has no row.
-Not run: the other three corners with the bench, the core, macro and supply split benches.
+At the other three corners a one-off deck (not committed) ran the line as before (the delay_line
+netlist of d868367) and as held, side by side with the bench's drivers and loads, nominal devices:
+
+| corner | code 0 (ps) before, after | code 7 | code 15 | step (ps) before, after |
+|---|---|---|---|---|
+| ff_hot | 255.5, 254.2 | 628.7, 630.1 | 1055.4, 1058.5 | 53.27, 53.59 |
+| sf_cold | 479.1, 477.1 | 966.2, 972.0 | 1520.2, 1534.7 | 69.53, 70.51 |
+| fs_hot | 473.3, 470.3 | 1080.1, 1071.8 | 1771.4, 1759.0 | 86.59, 85.82 |
+
+The step moves by +0.6 % at ff_hot, +1.4 % at sf_cold and -0.9 % at fs_hot, so one code's split at
+those corners moves by about as much. Not run: the core, macro and supply split benches.
 
 ## Third cut: control drivers of low fan-out shrunk
 

@@ -49,4 +49,9 @@ cq q 0 10f
 .meas tran q_same1 min v(q) from=7.9n to=10.9n
 .meas tran q_same0 max v(q) from=17.9n to=22n
 .meas tran q_same_read_mv param='max(vdd-q_same1,q_same0)*1e3'
+.control
+set num_threads=1
+run
+quit
+.endc
 .end

@@ -46,6 +46,7 @@ xs15 vdd sae_src so15 sob15 sae15 q15 sa_slice dv={dv15}
 + v(q12)={qinit} v(q13)={qinit} v(q14)={qinit} v(q15)={qinit}
 
 .control
+set num_threads=1
 let count = 16
 let lo = 0*vector(count) - 0.08
 let hi = 0*vector(count) + 0.08

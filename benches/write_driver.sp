@@ -81,4 +81,9 @@ cblb blb 0 30f
 .meas tran blb_start find v(blb) at=17.8n
 .meas tran blb_end find v(blb) at=21.1n
 .meas tran hiz_shift_mv param='max(abs(bl_start-bl_end),abs(blb_start-blb_end))*1e3'
+.control
+set num_threads=1
+run
+quit
+.endc
 .end

@@ -1,4 +1,4 @@
-# Supply current: design attempts 2 and 3
+# Supply current: design attempts 2 to 4
 
 The specification bounds the average supply current at 125 MHz, alternating read and write, at
 0.35 mA at the typical corner (row `supply_current`, signoff/sram.limits.toml); the project's own
@@ -313,3 +313,180 @@ first pass 2, calibrated code 4, 233.6 mV at the calibrated code, one code 60.7 
 1.2801 ns before. The SAE NAND (5/5 um into a 2/1 um inverter) stays: 3/3 um took about 30 ps off
 SAE's lag behind the wordline's closing tap at tt (`build/h3-res-tt`: SO - SOB at the calibrated
 code 91.5 mV, the split 199.5 mV). Not run: the other corners.
+
+## Third cut: array and sense groups
+
+This section records the third cut's changes to the sense amplifier, the output latch, the write
+driver and the drawn column, made on the charge budget of the architecture's section "Supply
+current, third cut" and the design review's third round (T2, T8), with the other groups as in the
+second cut. Only step 2 (the output latch) is adopted. Steps 1, 3 and 4 take capacitance off the
+bitline in a read, which breaks the code split's window at sf_cold (below, "Split a code at
+sf_cold"); they are kept as supply_current_4_column.patch (cells/sense_amp.sch,
+cells/write_driver.sch and layout/column.tcl against the commit that adopts step 2).
+
+### Changes
+
+| step | cell | devices | second cut (W/L um) | third cut | reason |
+|---|---|---|---|---|---|
+| 1 | sense_amp | MPL, MPR (pfet pair) | 2.0/0.3 | 1.68/0.15 | least area in four drawn fingers; moves the offset by 0.3 mV at tt |
+| 1 | sense_amp | MNL, MNR (nfet pair) | 4.0/0.3 | 2.4/0.3 | the least that keeps sa_offset within 30 mV at every corner |
+| 1 | sense_amp | MNT (tail, on SAE) | 2.0/0.15 | 1.68/0.15 | four fingers of the least width |
+| 1 | sense_amp | MPIL, MPIR (isolation) | 1.0/0.15 | 0.75/0.15 | with the smaller latch, SO and SOB follow the bitlines as closely as through 1.0 um before |
+| 2 | out_latch | MPA, MPB / MNA, MNB (input inverters) | 1.0 / 0.5 | 0.64 / 0.42 | lighter SO and SOB loads |
+| 2 | out_latch | MNQE, MNQD (pull-down stack) | 1.5 | 0.7 | SAE and SON load |
+| 2 | out_latch | MNNE, MNND (NAND stack) | 1.5 | 0.84 | SAE and SOBN load |
+| 2 | out_latch | MPQ (Q pull-up) | 3.0 | 2.5 | within the 150 ps typical delay |
+| 3 | write_driver | MNBW, MNBD, MNLW, MNLD | 2.0/0.15 | 1.35/0.15 | the least width that meets write_pull at fs_hot, the slowest corner for it |
+| 4 | column layout | order and wiring | write driver, sense amplifier, precharge from the foot | sense amplifier, write driver, precharge | SO and SOB end at the amplifier, which sits at the foot; the bitlines come down only to the isolation devices |
+
+In the drawn column the signal lines (bitlines, SO, SOB) are at the least metal 2 width of
+0.14 um between their via pads, the VSS lines stand at the column's edges, and VDD comes down
+between SO and SOB only as far as the amplifier's n tap. The p rows of the amplifier keep the n
+rows' pitch with 0.44 um diffusions for the shorter fingers.
+
+### Leaf rows at the five corners
+
+Each bench ran alone at one corner (`signoff sim signoff/sram.toml BENCH --corner C -j 1`),
+schematic, on the committed sizes. The sense_amp rows carry 16 samples (worst of 256 amplifiers);
+the others are nominal.
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| sa_offset (mV) | at most 30 | 27.03 | 26.09 | 26.72 | 26.09 | 25.16 |
+| sa_resolve (ps) | at most 250 | 109.8 | 133.2 | 100.5 | 107.5 | 160.4 |
+| sa_to_q (ps) | at most 700 | 200.3 | 310.9 | 161.1 | 310.7 | 301.1 |
+| out_latch_delay_typical (ps) | at most 150, tt only | 144.7 | | | | |
+| out_latch_delay (ps) | at most 400 | 144.7 | 232.4 | 110.8 | 243.9 | 195.3 |
+| out_latch_hold (mV) | at most 50 | 1.12 | 0.99 | 1.56 | 0.95 | 1.36 |
+| out_latch_same_read (mV) | at most 150 | 69.0 | 57.8 | 77.2 | 55.1 | 67.7 |
+| write_pull (ps) | at most 400 | 265.4 | 354.0 | 224.3 | 284.1 | 386.9 |
+| write_flip (ps) | at most 2000 | 292.8 | 441.6 | 234.8 | 339.9 | 432.9 |
+| write_leakage (nA) | at most 25 | 0.069 | 0.016 | 0.156 | 0.0035 | 0.068 |
+| write_hiz (mV) | at most 5 | 0.371 | 0.0024 | 3.12 | 0.032 | 0.171 |
+| precharge_restore (ps) | at most 1500 | 603.3 | 965.5 | 468.2 | 969.4 | 613.6 |
+| precharge_split (mV) | at most 10 | 0.0037 | 1.12 | 0.0001 | 1.03 | 0.0067 |
+| precharge_start_swing (mV) | at least 1550 | 1805.8 | 1621.3 | 1982.7 | 1626.2 | 1627.9 |
+
+Every row is met. The out_latch_hold figures are printed in mV but signoff reports the row as not
+measured, since they lie so far under 50 mV that it takes them for another unit (as in attempt 2);
+the sign-off configuration's out_latch bench needs `as_printed = ["q_excursion_mv"]`, which is not
+part of this change. On the second cut the same runs gave sa_offset 19.84 mV, sa_resolve 118.5 ps
+and sa_to_q 189.0 ps at tt (16 samples), and out_latch_delay 128.1 ps at tt. The write driver at
+1.2 um met write_pull at ss_cold (388.1 ps) but missed it at fs_hot (432.0 ps); 1.3 um gave
+400.7 ps there.
+
+### Charge
+
+The charge each change saves was measured on small decks of one column at tt, nominal devices,
+with the schematic leaf netlists, the kit's models and ideal control edges, outside signoff:
+
+- read: a sense amplifier and its output latch with a kit buffer and 10 fF on Q, bitlines held
+  100 mV apart through 5 kohm onto 25 fF, SAE for 2 ns and ISO 50 ps after it, two reads of
+  opposite data so that Q moves each time. The figure is the charge from the cells' supply, from
+  the bitline sources (which restore SO or SOB through isolation after SAE falls), and into the
+  SAE and ISO gates, for one read. The drawn SO and SOB wiring is lumped on them.
+- write: a precharge, write driver, isolated sense amplifier, 16 schematic bitcells and the drawn
+  bitline wiring lumped, one write each way with its precharge. The figure is the column's supply
+  charge and the charge into the WDEN gates, for one write.
+
+| state | read (fC a column) | write (fC a column) |
+|---|---|---|
+| second cut, second-cut wiring (SO 7.06 fF, bitline 12.57 fF) | 116.8 | 81.2 |
+| step 1, sense amplifier | 99.1 | 79.8 |
+| step 2, output latch | 89.9 | 79.8 |
+| step 3, write driver | 89.9 | 74.6 |
+| step 4, drawn wiring (SO 5.20 fF, bitline 9.69 fF) | 86.1 | 69.2 |
+
+Over 16 columns the four steps save 0.49 pC a read and 0.19 pC a write, 0.68 pC a pair or about
+43 uA at 125 MHz by this count. The output latch on its own bench (same deck with separate supplies
+for the latch and the SAE buffer, tt) draws 32.2 fC a read against 37.4 fC, and its SAE buffer
+15.4 fC against 18.5 fC.
+
+### Wiring of the drawn column
+
+Capacitance-only extraction (`make column-layout column-lvs column-load`, scripts/column_load.tcl),
+each net's own capacitance and its coupling capacitors summed:
+
+| net | second cut (fF) | third cut (fF) |
+|---|---|---|
+| BL / BLB | 12.57 / 12.67 | 9.69 / 9.83 |
+| SO / SOB | 7.06 / 6.60 | 5.20 / 4.77 |
+| SAE | 2.28 | 2.02 |
+| ISO | 1.34 | 1.19 |
+| WDEN | 1.41 | 1.33 |
+| D | 1.69 | 1.57 |
+| PRE_B | 1.28 | 1.26 |
+| WL0 to WL15 | 1.58 to 1.59 | 1.56 to 1.57 |
+
+`signoff run signoff/column.toml -j 1` gives SIGNOFF PASS (DRC, LVS, extraction, the layout fault,
+column_pattern 0 in every sample at the five corners). SO and SOB stay above the 3 fF aim: of SO's
+5.20 fF, 1.94 fF is coupling to SOB, 1.38 fF to VDD, 0.94 fF to VSS and 0.58 fF to the tail, mostly
+from the cross quad's crossing tracks, gate bars and the drain and source strips between them,
+which a shorter line does not remove.
+
+### Macro at tt
+
+`signoff sim signoff/sram.toml macro --corner tt --samples 0 -j 1`, nominal devices, column 15
+extracted from the drawn column and columns 0 to 14 as column_load with its wiring, the other
+blocks as in the second cut:
+
+| figure | second cut | third cut, these steps | row and limit |
+|---|---|---|---|
+| idd_ma | 0.4389 | **0.38875** | supply_current at most 0.35 |
+| errors | 0 | 0 | pattern at most 0 |
+| access_ns | 1.364 and 1.369 (2 samples) | 1.3514 | read_access at most 4.0 |
+| dv_sae_mv | 218 and 213 (2 samples) | 250.7 | bitline_split 100 to 350 |
+| read_swing_mv | 227 and 222 (2 samples) | 225.6 | read_swing at most 500 |
+| first_pass_code, final_code | 3, 5 | 3, 5 | first pass 1 to 13 |
+| cal_cycles | 25 | 25 | at most 40 |
+
+The second cut's idd_ma is the nominal run recorded above; its other figures come from the two tt
+samples of its CI run (README), which this nominal run does not repeat. The supply current falls by
+50.2 uA (11.4%), more than the 43 uA that the small decks count, and stays 38.9 uA over the locked
+0.35 mA. The split at SAE rises by about 35 mV: the bitlines now carry less capacitance (wiring,
+drains and the smaller SO and SOB behind the isolation devices) at the same delay step.
+
+### Split a code at sf_cold
+
+`signoff sim signoff/sram.toml resolution --corner sf_cold --samples 0 -j 1` (the short forced-code
+sweep, codes 0 to 5, column 15 extracted, nominal devices) gives a split of 108 mV a code near the
+calibrated code (110.5 mV the largest), against 100 mV for resolution_code_split, and 346.0 mV at
+the calibrated code 4 against 350 mV for the split bound; the read swing is 326.2 mV, the access
+1.664 ns, and no read fails. The second cut gave 93.1 mV and 281.0 mV at this point (calsweep
+record). The bitline now slews faster for the same cell current: on the small read deck above with
+a 40 uA cell current onto 30 fF, the bitline falls at 0.969 mV/ps on the second cut, 1.064 mV/ps
+with the step-1 amplifier (its SO or SOB follows the bitline through isolation) and 1.155 mV/ps
+with the drawn wiring as well, 19% faster, which matches the rise from 93.1 to 108 mV. The code
+split's window ties the cell current to the bitline capacitance and the delay step, so taking
+capacitance off the bitline asks for a weaker cell or a shorter step (the sizing rule run again on
+the new extraction), which this change does not make.
+
+The sizing rule (scripts/size.tcl on the new extraction) with a copy of the parameter file that
+carries the third-cut periphery (write driver 1.35, isolation 0.75, sense pair 2.4/0.3 and
+1.68/0.15, latch input gates 0.42 and 0.64 um) finds C_bit 25.6 fF by hand at tt (30.8 fF with
+the second-cut periphery) and puts the code split's corner spread at the window's centre with a
+pass gate 1.89 um long in place of 1.52 um, 52.8 to 85.2 mV over the corners. That cell would make
+the wordline 257.3 fF extracted in place of 215.9 fF, about 0.15 pC a pair (9 uA) more. The
+project's parameter file still holds the second-cut periphery.
+
+### Measured and not adopted
+
+A two-sided write (the undriven bitline held at VDD through a pfet while WDEN is high, from a local
+WDEN inverter; also a pfet gated by the other bitline, with and without the data in series) kept the
+undriven bitline within 238 to 358 mV of VDD instead of 788 mV, but the write deck above drew
+75.9, 70.8 and 70.4 fC a write against 69.2 fC, and the far cell flipped in 785 to 788 ps against
+795 ps. The cell draws its current from the high bitline until it flips whether or not the line
+is held, and the flip is set on the driven side. The write driver stays one-sided.
+
+An output latch in which SAE gates one nfet shared by the set and reset paths, with a separate
+inverter driving Q (review T8), lost its data in the out_latch bench's hold case (Q moved by
+1.80 V, tt), because SO and SOB both low with SAE low join the two latch nodes through the shared
+device; its fastest variant took 166 ps against the 150 ps typical row. Its latch drew 25.8 to
+27.8 fC a read on the bench above.
+
+### Not run
+
+- The macro at any corner but tt and with mismatch samples, the core bench, and the supply split
+  by block group.
+- The resolution bench at the other corners and with mismatch samples.
+- The out_latch_hold row is printed but not judged (above).

@@ -307,3 +307,59 @@ out of the product and drift_split stays listed.
 | attempt 1 (b6f7ba6) | 52.5 mV at code 4 (drift bench); 53.4 mV in the record | 2 | drift_split |
 | attempt 2 | 110.6 mV at code 5 (drift bench); 114.9 mV in the sweep | 1 | none at the two ss points; its split at sense enable cold is 273 mV and its swing 451 mV; fs_hot's code split estimated below 45 mV |
 | attempt 3 (on b6f7ba6, not yet in the product) | 196.5 mV at code 5 (drift bench); 196.7 mV in the sweep; 142.7 mV at the record's code 4 | 0 | none at ss (both extremes), tt or ff_hot, nominal; the resolution bench's ff_hot window fails until `make calsweep` runs |
+
+
+## Attempt 3 on the present timing cell, with the delay line held past its tap
+
+This port is kept as drift_split_3_ported.patch (cells/timing.sch against the commit that adds the
+patch, on which the delay line is already held past its tap) and is not yet in the product: it
+moves the first passing code, so it waits for `make calsweep` on the circuit that carries it.
+Attempt 3's head (the copy of the mux path, sizes as in drift_split_3.patch) replaces the six-step
+head in the present cells/timing.sch, in which TAPB closes the wordline and SAE and ISO follow two
+inverters later. The copy's last stage drives the wordline-enable NAND (0.84 and 2 um) and the
+0.84 um gate of the patch; TAPB now carries 8 um of that NAND, against 14 um in the patch's note.
+The delay line carries the hold past the selected tap (supply_current.md, third cut). Figures are
+nominal devices, column 15 extracted, columns 0 to 14 column_load, periphery schematic:
+
+| figure | ss 1.62 V, -40 C | ss 1.98 V, 85 C | tt | tt, record (546a256) | row and limit |
+|---|---|---|---|---|---|
+| first_pass_code | 2 | 2 | 2 | 3 | resolution_first_pass, 1 to 13 |
+| cal_code | 4 | 4 | 4 | 5 | |
+| dv_first_mv | 91.7 | 112.7 | 104.3 | 79.9 | first_pass_split (calsweep), one code plus 30 mV |
+| dv_cal_mv | 241.6 | 225.4 | 233.5 | 213.4 | resolution_guard at least 100, resolution_split_bound at most 350 |
+| code_split_mv (least, most) | 68.2, 75.2 | 52.0, 53.6 | 60.3, 61.2 | 57.7, 60.7 | resolution_code_split at most 100 |
+| dv_so_cal_mv | 115.2 | 120.3 | 118.8 | | |
+| read_swing_mv | 244.2 | 217.1 | 225.2 | 198.8 | resolution_read_swing at most 500 |
+| wl_close_ps | -15.0 | -5.0 | -6.9 | -7.9 | resolution_wl_close at most 120 (tt) |
+| sae_minus_wl_below_ps | 121.3 | 100.2 | 88.2 | 70.9 | |
+| access_ns | 1.950 | 1.371 | 1.280 | 1.352 | |
+| errors | 0 | 0 | 0 | 0 | |
+
+Commands, each with `--samples 0 -j 1`: `signoff sim signoff/sram.toml resolution --corner ss_cold
+--out build/h2-res-ss_cold`, the same with `--at vdd=1.98 --at temp=85 --out build/h2-res-ss_hot`,
+and `--corner tt --out build/h2-res-tt`. Each ran the short window of the record, which held the
+first pass at all three points. The resolution rows carry two samples, so signoff judged none of
+them here.
+
+Both ss extremes calibrate to code 4, so the cold code read hot is the hot run's own calibrated
+split. Confirmed with code 4 set by hand in the worst row of the drift record (put back after the
+run): `signoff sim signoff/sram.toml drift --corner ss_cold --at vdd=1.98 --at temp=85 --samples 0
+-j 1 --out build/h2-drift-code4` gives code 4, 0 errors, dv_mv 225.83, SO - SOB 121.2 mV, access
+1.376 ns (drift_split and drift_errors met). With the record as committed (its worst row's code 3,
+`--out build/h2-drift-rec`): 0 errors, dv_mv 171.41 (both rows met).
+
+The first pass moves from code 3 to 2 at tt and from 1 to 2 at ss 1.62 V, -40 C, so the calsweep
+records describe the circuit no longer, and the short windows of the resolution bench stand on
+them: `make calsweep` must run again. At tt and at ss 1.98 V, 85 C the split at the first pass
+exceeds one code's split plus 30 mV (104.3 against 90.3 mV, and 112.7 against 82.0 mV), which the
+first_pass_split row of the calsweep record would list; at ss 1.62 V, -40 C it is within (91.7
+against 98.2 mV).
+
+The head's own charge, from a one-off deck of the two heads on supplies of their own (tt and
+ss_cold nominal, PCLK an ideal 3.9 ns pulse every 8 ns, PD loaded by the wordline-enable NAND's
+0.84 and 2 um gates, not committed): six delay steps 115.4 fC a cycle at tt (93.3 fC at ss_cold),
+the copy 48.1 fC (42.3 fC), so 67.3 fC less a cycle, about 8.4 uA at 125 MHz as the head runs on
+every cycle. PCLK to PD: 361.5 ps for six steps, 267.9 ps for the copy at tt; 444.4 and 471.4 ps
+at ss_cold.
+
+Not run: ff_hot, sf_cold and fs_hot, mismatch samples, the macro bench and `make calsweep`.

@@ -314,6 +314,13 @@ first pass 2, calibrated code 4, 233.6 mV at the calibrated code, one code 60.7 
 SAE's lag behind the wordline's closing tap at tt (`build/h3-res-tt`: SO - SOB at the calibrated
 code 91.5 mV, the split 199.5 mV). Not run: the other corners.
 
+With the held delay line, the smaller clock drivers and the head of drift attempt 3 (drift_split.md,
+not yet adopted), the macro at tt, nominal devices, column 15 extracted (`signoff sim
+signoff/sram.toml macro --corner tt --samples 0 -j 1`): idd_ma 0.40983, 0 errors, first pass 2,
+final code 4, 25 cycles of calibration without failure, access 1.2933 ns, split at SAE 230.99 mV,
+read swing 224.49 mV, 942.6 s of CPU. Against the 0.4389 mA of the circuit before (signoff/pending,
+nominal) that is 29 uA less.
+
 ## Third cut: array and sense groups
 
 This section records the third cut's changes to the sense amplifier, the output latch, the write

@@ -5,51 +5,51 @@ V {}
 S {}
 E {}
 T {output latch: Q is pulled only while SAE is high, Q = 1 when SOB falls} -360 -460 0 0 0.3 0.3 {}
-T {input inverters 0.64/0.42: equal, light SA loads, threshold near 0.48 VDD,} -360 -320 0 0 0.2 0.2 {}
+T {input inverters 1.0/0.5: equal SA loads, threshold near 0.45 VDD,} -360 -320 0 0 0.2 0.2 {}
 T {under the winning side's dip (0.65 VDD or more)} -360 -295 0 0 0.2 0.2 {}
-T {pull-down 0.7/0.7 on SO low: SAE next to Q, so SON moving in writes cannot share charge onto Q} 60 -320 0 0 0.2 0.2 {}
-T {pull-up 2.5 on SOB low, gated by a NAND of SAE and SOBN, with SOBN nearest NS as the late input} 460 -350 0 0 0.2 0.2 {}
-T {NAND nfets 0.84 for the pull-up's gate, pfets minimum: they only restore NS} 460 -320 0 0 0.2 0.2 {}
+T {pull-down 1.5/1.5 on SO low: SAE next to Q, so SON moving in writes cannot share charge onto Q} 60 -320 0 0 0.2 0.2 {}
+T {pull-up 3.0 on SOB low, gated by a NAND of SAE and SOBN, with SOBN nearest NS as the late input} 460 -350 0 0 0.2 0.2 {}
+T {NAND nfets 1.5 for the pull-up's gate, pfets minimum: they only restore NS} 460 -320 0 0 0.2 0.2 {}
 T {keeper: minimum, feedback 0.3 long, overpowered by either path} 60 180 0 0 0.2 0.2 {}
-T {Q is the latch node: both paths sized for a buffer input + 10 fF + bridge, 144.7 ps at tt against 150} 760 -260 0 0 0.2 0.2 {}
+T {Q is the latch node: both paths sized for a buffer input + 10 fF + bridge} 760 -260 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -540 0 0 {name=p1 lab=SO}
 C {devices/ipin.sym} -400 -510 0 0 {name=p2 lab=SOB}
 C {devices/ipin.sym} -400 -480 0 0 {name=p3 lab=SAE}
 C {devices/opin.sym} -250 -540 0 0 {name=p4 lab=Q}
 C {devices/iopin.sym} -250 -510 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -250 -480 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -160 0 0 {name=MPA W=0.64 L=0.15 nf=1 mult=1
-ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -160 0 0 {name=MPA W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -190 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -320 -160 0 0 {name=l2 lab=SO}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=l3 lab=SON}
 C {devices/lab_pin.sym} -280 -160 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -40 0 0 {name=MNA W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -40 0 0 {name=MNA W=0.5 L=0.15 nf=1 mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -70 0 1 {name=l5 lab=SON}
 C {devices/lab_pin.sym} -320 -40 0 0 {name=l6 lab=SO}
 C {devices/lab_pin.sym} -280 -10 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -280 -40 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 60 0 0 {name=MPB W=0.64 L=0.15 nf=1 mult=1
-ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 60 0 0 {name=MPB W=1.0 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 30 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} -320 60 0 0 {name=l10 lab=SOB}
 C {devices/lab_pin.sym} -280 90 0 1 {name=l11 lab=SOBN}
 C {devices/lab_pin.sym} -280 60 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -300 180 0 0 {name=MNB W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 180 0 0 {name=MNB W=0.5 L=0.15 nf=1 mult=1
+ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 150 0 1 {name=l13 lab=SOBN}
 C {devices/lab_pin.sym} -320 180 0 0 {name=l14 lab=SOB}
 C {devices/lab_pin.sym} -280 210 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} -280 180 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=MNQE W=0.7 L=0.15 nf=1 mult=1
-ad=0.203 as=0.147 pd=1.98 ps=1.82 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -180 0 0 {name=MNQE W=1.5 L=0.15 nf=1 mult=1
+ad=0.435 as=0.315 pd=3.58 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -210 0 1 {name=l17 lab=Q}
 C {devices/lab_pin.sym} 80 -180 0 0 {name=l18 lab=SAE}
 C {devices/lab_pin.sym} 120 -150 0 1 {name=l19 lab=XQ}
 C {devices/lab_pin.sym} 120 -180 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=MNQD W=0.7 L=0.15 nf=1 mult=1
-ad=0.147 as=0.203 pd=1.82 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=MNQD W=1.5 L=0.15 nf=1 mult=1
+ad=0.315 as=0.435 pd=3.42 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l21 lab=XQ}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l22 lab=SON}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l23 lab=VSS}
@@ -66,20 +66,20 @@ C {devices/lab_pin.sym} 620 -210 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l30 lab=SOBN}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l31 lab=NS}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MNND W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.1764 pd=2.26 ps=2.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MNND W=1.5 L=0.15 nf=1 mult=1
+ad=0.435 as=0.315 pd=3.58 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -90 0 1 {name=l33 lab=NS}
 C {devices/lab_pin.sym} 480 -60 0 0 {name=l34 lab=SOBN}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l35 lab=XN}
 C {devices/lab_pin.sym} 520 -60 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 0 {name=MNNE W=0.84 L=0.15 nf=1 mult=1
-ad=0.1764 as=0.2436 pd=2.1 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 0 {name=MNNE W=1.5 L=0.15 nf=1 mult=1
+ad=0.315 as=0.435 pd=3.42 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 10 0 1 {name=l37 lab=XN}
 C {devices/lab_pin.sym} 480 40 0 0 {name=l38 lab=SAE}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=MPQ W=2.5 L=0.15 nf=1 mult=1
-ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=MPQ W=3 L=0.15 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -210 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 780 -180 0 0 {name=l42 lab=NS}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l43 lab=Q}

@@ -86,12 +86,12 @@ set code_split_min 0.045
 set code_split_max 0.100
 
 # delay-line tap step, ps: tap_step_ps of `signoff sim signoff/sram.toml delay_line --corner C`
-# at each corner, on the schematic (dl_tap: N1 0.64, P1 1.0, N2 0.64, lvt P2 1.5/0.35)
-tap_step tt 64.465
-tap_step ss_cold 81.188
-tap_step ff_hot 53.292
-tap_step sf_cold 69.555
-tap_step fs_hot 86.514
+# at each corner, on the schematic (dl_tap: N1 0.74, P1 1.0, N2 0.64, lvt P2 1.5/0.35, 4.0 um footer)
+tap_step tt 64.563
+tap_step ss_cold 81.194
+tap_step ff_hot 53.548
+tap_step sf_cold 70.513
+tap_step fs_hot 85.794
 
 # corner constants typed out by tclsh scripts/fit.tcl (make size-fit) from the dc sweeps of
 # benches/fit_fet.sp at each corner of signoff/sram.limits.toml: vt and body in V, the

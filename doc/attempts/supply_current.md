@@ -326,10 +326,16 @@ nominal) that is 29 uA less.
 This section records the third cut's changes to the sense amplifier, the output latch, the write
 driver and the drawn column, made on the charge budget of the architecture's section "Supply
 current, third cut" and the design review's third round (T2, T8), with the other groups as in the
-second cut. Only step 2 (the output latch) is adopted. Steps 1, 3 and 4 take capacitance off the
-bitline in a read, which breaks the code split's window at sf_cold (below, "Split a code at
-sf_cold"); they are kept as supply_current_4_column.patch (cells/sense_amp.sch,
-cells/write_driver.sch and layout/column.tcl against the commit that adopts step 2).
+second cut. None is adopted yet. Every step takes capacitance off the bitline in a read (SO and SOB
+follow it through the isolation devices, so the sense node and the output latch's input gates are
+part of C_bit), which breaks the code split's window at sf_cold (below, "Split a code at sf_cold")
+unless the cell is sized again by the rule. Step 2 alone already moves the rule's pass gate from
+1.52 to 1.53 um and its pull-up from 1.49 to 1.50 um (`make size` with the output latch's input
+gates at 0.42 and 0.64 um in params/sky130.tcl). The four steps wait for that resize and are kept as
+supply_current_4_column.patch (cells/sense_amp.sch, cells/out_latch.sch, cells/write_driver.sch and
+layout/column.tcl against the commit that adds the patch). The out_latch bench would then need
+`as_printed = ["q_excursion_mv"]`: its hold excursion falls to about 1 mV, which signoff takes for a
+figure without its prefix.
 
 ### Changes
 

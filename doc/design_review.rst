@@ -174,3 +174,118 @@ calibration, which the first cut did not answer.
        The worst pair (ss, calibrated at 1.62 V and -40 C, read at 1.98 V and 85 C) reads without
        error with 78.0 mV (CI drift bench; 52.5 mV before SAE followed the wordline's closing); the README asks for a recalibration after a rise of supply or
        temperature, and ``drift_split`` stays on ``signoff/pending``.
+
+Third round
+-----------
+
+The second cut was measured (a fresh clone's CI, a tt macro run with the read path's nodes saved,
+and the supply split), and a reviewer with no part in the plan read the specification, the plan's
+section on the supply current's third cut and the second round's table, hunting faults by reading
+and hand calculation. T10 and T11 were found while the third cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The supply current is 0.4389 and 0.4392 mA at tt, 25% over the locked 0.35 mA. The long
+       pass gate gives a 216 fF wordline, the drawn column adds its wiring, SO or SOB falls to 0 V
+       in every column on every read, the delay line runs all 16 taps on every read, and control
+       nets carry gates sized for margins the leaf benches show with room.
+     - serious
+     - A charge budget by block group from the repaired supply split (doc/charge_budget.md). Taken
+       so far: the delay line held past the selected tap, control drivers of fan-out under 4 shrunk,
+       the data latches opened only for writes and the code latches only for a new code. Measured
+       and waiting: the head built of the mux's stages (needs the calsweep record rerun) and the
+       column's smaller sense amplifier, output latch, write driver and wiring (need the cell
+       resized, T10).
+     - ``supply_current`` and ``supply_current_target`` on the macro bench, listed in
+       ``signoff/pending`` with each step; ``make supply-split`` before and after
+       (doc/charge_budget.md).
+   * - T2
+     - In a write at tt the undriven bitline falls from about 1.97 V to 1.18 V: the cell flips
+       slowly (pull-up ratio 1.020 against its bound of 1.026), and no row watches the write's
+       completion in the array at the slow corners with mismatch.
+     - serious
+     - A project row on the write's completion. A write that also holds the undriven bitline at
+       VDD was measured on the column's write deck: the far cell flipped 7 to 10 ps sooner and the
+       write drew 1.2 to 6.7 fC more a column, because the cell takes its current from the high
+       bitline until it flips whether or not the line is held. The write stays one-sided.
+     - ``write_completion`` on the ``write_time`` bench (word 15 written both ways on the core, 16
+       samples at every corner): 1109 to 1166 ps at ss_cold against 1500 ps, with a write wordline
+       of 3.82 to 3.90 ns.
+   * - T3
+     - ``make supply-split`` fails: the netlist signoff assembles carries column_load, which
+       shadows the split level's own ("Too many parameters for subcircuit type column_load").
+     - moderate
+     - The split copy renames its levels (``column_load_split``, ``sram_core_split``,
+       ``jasper_sram_split``).
+     - test split-1.7; ``make supply-split`` on both tt samples (doc/charge_budget.md).
+   * - T4
+     - ``make -s all`` fails: the check that the patched Verilator shim was used greps compile
+       lines that ``make -s`` hides.
+     - minor
+     - The check reads the compiler's dependency file, with the source on the target's line or on
+       one of its own (a long path), and the build's own make runs without the caller's flags.
+     - test ctrl-3.1; ``make -s all`` on clean clones under short and long folders.
+   * - T5
+     - A faster delay step was counted at 0.6 pC a pair; with the lvt pull-up kept it is about
+       55 ps at tt and saves about 0.08 pC.
+     - fatal (for the plan's count)
+     - Recounted in the plan; no faster step is built.
+     - ``supply_current``; the group table.
+   * - T6
+     - A standard-Vt timed device spreads the code's split over the corners beyond the 100/45
+       window.
+     - serious
+     - The lvt timed pull-up is kept; the held delay line keeps every code's delay within 2.4 ps
+       at tt and 4.5 ps at ss_cold.
+     - ``resolution_code_split`` and ``resolution_guard`` at every corner; the delay_line bench.
+   * - T7
+     - Code latches opened only with the controller's clock lose a verify failure: the edge that
+       sets code 15 and FAIL also stops the clock.
+     - serious
+     - The code latches open only when a code input differs from the latched code (a compare in
+       the latch enable cell), so any new code reaches the core whatever the controller's clock
+       does, and nothing moves while the code holds.
+     - ``verify_failure_code`` on the ``verify_fail`` bench: calibration with every verify forced
+       to fail (tests/faults/ctrl_verify_fail.patch applied to a copy of the controller), the core's
+       latched code 15 after DONE with FAIL high.
+   * - T8
+     - A smaller output latch saves about 0.16 pC a pair, not 0.3 pC.
+     - serious
+     - A latch in which SAE gates one shared device was tried on the leaf bench: it loses its data
+       in the hold case (Q moves by 1.80 V) and takes 166 ps against 150 ps, so it is not used.
+     - ``out_latch_delay_typical``, ``out_latch_hold``.
+   * - T9
+     - Counts were off (the delay line's hold, the latch gating), drivers would have grown at a
+       fan-out of 4, and a write row on two samples sees about 2 sigma.
+     - minor
+     - Measured: each running delay step costs 26.3 fC a read at tt (0.30 pC saved at code 4);
+       the latch gating saves 0.159 pC a pair on the latch charge bench; drivers are only shrunk;
+       the write row runs 16 samples of 16 cells.
+     - ``write_completion``; ``supply_current``.
+   * - T10
+     - Taking capacitance off the sense nodes, the output latch's inputs, the write driver or the
+       drawn bitlines speeds the bitline in a read (SO and SOB follow it through the isolation
+       devices), so the split a code spans rises past the window: 108 mV at sf_cold against 100
+       with the column's smaller devices and wiring (93.1 mV before). The output latch alone moves
+       the rule's pass gate from 1.52 to 1.53 um.
+     - serious
+     - The column's savings are taken only together with the cell sized again by the rule (about
+       1.89 um for all of them, a 257 fF wordline), and the calsweep record run again.
+     - ``resolution_code_split`` at every corner; the rule's check in ``make size`` (test
+       size-kit-2).
+   * - T11
+     - Inputs that change 0.5 ns after an edge reached a data latch that had not yet closed at
+       ss_cold with mismatch (568 ps hold nominal), and the core wrote the next word's data.
+     - moderate
+     - Lighter latch enables (the latches now on LEN and LENB are 6, not 26) shorten the hold at
+       ss_cold to about 274 ps; the write bench changes its inputs 1.5 ns after an edge.
+     - ``write_completion`` at ss_cold with 16 samples; the setup_hold bench (doc/records). The
+       macro's path from the controller's registers into the core is not checked against the hold.

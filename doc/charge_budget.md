@@ -16,7 +16,7 @@ the groups must match the macro bench's own current within 2%.
 | decoder | predecode, row gates and wordline drivers |
 | delay | delay line, its 16 taps and the mux |
 | timing | head and timing cell (PCLK, PRE_B, WDEN, LEN and LENB, WLENB, SAE and ISO drivers and the gates they drive) |
-| latch | the 26 input latches |
+| latch | the 26 input latches and their enable cell |
 | interface | clock gate, port muxes, read-data gates and kit buffers |
 
 ## Baseline

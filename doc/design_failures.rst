@@ -337,3 +337,14 @@ A smaller sense-enable NAND shortened SAE's lag
    closing tap: at tt SO - SOB at the calibrated code fell from 118.8 to 91.5 mV and the split at
    SAE from 233.5 to 199.5 mV (resolution bench, tt, nominal). Fix: the NAND stays at 5/5 um, as
    its size sets part of the lag.
+
+Split a code over 100 mV at sf_cold with only the sense latch shrunk
+   With the sense latch's pairs and tail shrunk (pfet 1.68/0.15, nfet 2.4/0.3, tail 1.68 um) and
+   the isolation devices kept at 1.0/0.15 um, the drawn bitline wiring stays within 0.124 fF of
+   before, and the nominal short forced-code sweep at sf_cold gives 90.6 mV a code against 84.2 mV
+   on the second cut (``signoff sim signoff/sram.toml resolution --corner sf_cold --samples 0``).
+   With the row's two mismatch samples (``--samples 2``) one sample gives 102.2 mV, against the
+   100 mV of resolution_code_split. Cause: SO and SOB follow the bitlines through the isolation
+   devices while ISO is low, so the latch's smaller gates and drains take capacitance off the
+   bitline as seen by the cell, and the bitline slews faster at the same delay step. Not fixed:
+   the cell sized again by the rule on the new extraction, or a shorter step, would bring it back.

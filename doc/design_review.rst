@@ -273,9 +273,10 @@ and hand calculation. T10 and T11 were found while the third cut was built.
    * - T10
      - Taking capacitance off the sense nodes, the output latch's inputs, the write driver or the
        drawn bitlines speeds the bitline in a read (SO and SOB follow it through the isolation
-       devices), so the split a code spans rises past the window: 108 mV at sf_cold against 100
-       with the column's smaller devices and wiring (93.1 mV before). The output latch alone moves
-       the rule's pass gate from 1.52 to 1.53 um.
+       devices), so the split a code spans rises past the window at sf_cold: 108 mV nominal with
+       the column's smaller devices and wiring, and 102.2 mV in one of two samples with the sense
+       latch alone shrunk, against 100 mV (84.2 mV nominal on the second cut). The output latch
+       alone moves the rule's pass gate from 1.52 to 1.53 um.
      - serious
      - The column's savings are taken only together with the cell sized again by the rule (about
        1.89 um for all of them, a 257 fF wordline), and the calsweep record run again.

@@ -465,11 +465,13 @@ drains and the smaller SO and SOB behind the isolation devices) at the same dela
 sweep, codes 0 to 5, column 15 extracted, nominal devices) gives a split of 108 mV a code near the
 calibrated code (110.5 mV the largest), against 100 mV for resolution_code_split, and 346.0 mV at
 the calibrated code 4 against 350 mV for the split bound; the read swing is 326.2 mV, the access
-1.664 ns, and no read fails. The second cut gave 93.1 mV and 281.0 mV at this point (calsweep
-record). The bitline now slews faster for the same cell current: on the small read deck above with
+1.664 ns, and no read fails. The second cut gives 84.2 mV a code (92.95 mV the largest) and
+281.0 mV at this point (the same bench, nominal, at 529a1d5; the calsweep record's 93.1 mV there is
+the split at the first passing code). The bitline now slews faster for the same cell current: on the small read deck above with
 a 40 uA cell current onto 30 fF, the bitline falls at 0.969 mV/ps on the second cut, 1.064 mV/ps
 with the step-1 amplifier (its SO or SOB follows the bitline through isolation) and 1.155 mV/ps
-with the drawn wiring as well, 19% faster, which matches the rise from 93.1 to 108 mV. The code
+with the drawn wiring as well, 19% faster; the split a code rises by 28% (84.2 to 108 mV), the
+rest from the smaller output latch's gates on SO and SOB, which the read deck does not hold. The code
 split's window ties the cell current to the bitline capacitance and the delay step, so taking
 capacitance off the bitline asks for a weaker cell or a shorter step (the sizing rule run again on
 the new extraction), which this change does not make.
@@ -503,3 +505,112 @@ device; its fastest variant took 166 ps against the 150 ps typical row. Its latc
   by block group.
 - The resolution bench at the other corners and with mismatch samples.
 - The out_latch_hold row is printed but not judged (above).
+
+## Third cut: the sense latch alone, isolation kept
+
+Kept as supply_current_4_sense_latch.patch (cells/sense_amp.sch and layout/column.tcl against commit
+529a1d5, on which every figure of this section was taken); not adopted.
+
+The third cut's smaller sense amplifier also narrowed the isolation devices, and with the write
+driver and the shorter bitlines it took capacitance off BL and BLB. Here only the latch shrinks:
+the pfet pair is 1.68/0.15 um in four fingers of the least width, the nfet pair 2.4/0.3 um and the
+tail 1.68/0.15 um, while the isolation devices stay at 1.0/0.15 um, in the schematic and in the
+drawn column.
+
+### Leaf cells
+
+`signoff sim signoff/sram.toml sense_amp --corner C --out build/sa-C`, schematic, worst of 16
+samples at each corner:
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| sa_offset (mV) | at most 30 | 26.09 | 25.47 | 26.09 | 25.47 | 24.53 |
+| sa_resolve (ps) | at most 250 | 117.66 | 144.24 | 104.65 | 116.67 | 172.92 |
+| sa_to_q (ps) | at most 700 | 189.72 | 284.14 | 150.19 | 269.43 | 237.17 |
+
+The output latch reads SO and SOB, so its bench ran at tt (`signoff sim signoff/sram.toml
+out_latch --corner tt --out build/sa-ol-tt`, schematic, the output latch of the second cut): delay
+128.09 ps (at most 150 typical), hold 2.66 mV, same read 95.20 mV, all met.
+
+### Drawn column
+
+`make column-layout column-lvs column-load`, then `signoff run -j 2 signoff/column.toml` gives
+SIGNOFF PASS (DRC, LVS, extraction, the layout fault, column_pattern 0 in every sample). The column
+is 60.78 um tall against 61.60 um. Wiring per net, extracted (capacitance to VSS as lumped in
+column_load), against the same flow run on the second cut:
+
+| net | second cut (fF) | latch alone (fF) | change (fF) |
+|---|---|---|---|
+| BL / BLB | 12.565 / 12.670 | 12.441 / 12.546 | -0.124 / -0.124 |
+| SO / SOB | 7.064 / 6.597 | 6.669 / 6.220 | -0.395 / -0.377 |
+| SAE | 2.276 | 2.155 | -0.121 |
+| ISO | 1.337 | 1.332 | -0.005 |
+| WDEN | 1.409 | 1.410 | +0.001 |
+| D, PRE_B, WL0 to WL15 | | | unchanged |
+
+The bitlines lose 0.124 fF of wiring each (0.085 fF to VSS and 0.034 fF to SO), where they cross
+the shorter amplifier. The isolation devices' junctions on BL and BLB are as before, but SO and
+SOB, which follow the bitlines through them while ISO is low, carry less gate and drain.
+
+### Split a code at sf_cold
+
+`signoff sim signoff/sram.toml resolution --corner sf_cold --samples 0 --out build/sa-res-sf`
+(short forced-code sweep, column 15 extracted, columns 0 to 14 as column_load, nominal devices),
+against the same command on the second cut (`build/base-res-sf`), which repeats the calsweep
+record's point to the last digit:
+
+| figure | second cut | latch alone | row and limit |
+|---|---|---|---|
+| code_split_mv | 84.21 | 90.555 | resolution_code_split, at most 100 |
+| code_split_max_mv | 92.953 | 93.549 | |
+| dv_first_mv | 93.106 | 94.364 | |
+| dv_cal_mv | 280.98 | 292.98 | resolution_split_bound, at most 350 |
+| dv_so_cal_mv | 111.4 | 132.69 | |
+| read_swing_mv | 282.26 | 282.92 | at most 500 |
+| first pass, calibrated code | 2, 4 | 2, 4 | |
+| access_ns | 1.6642 | 1.6505 | |
+| errors | 0 | 0 | |
+
+The split a code rises by 7.5% (6.3 mV) and the split at the calibrated code by 4.3%, within both
+limits at this point. The calsweep record's 93.1 mV for the second cut at this point is its split
+at the first passing code (dv_first_mv); its split a code there is 84.21 mV. The split
+between SO and SOB at the calibrated code grows by 19%, since the smaller latch follows its
+bitline more closely.
+
+### Macro at tt
+
+`signoff sim signoff/sram.toml macro --corner tt --samples 0 --out build/sa-macro`, nominal devices,
+column 15 extracted and columns 0 to 14 as column_load (no redefinition warning on `column` in the
+log):
+
+| figure | second cut | latch alone | row and limit |
+|---|---|---|---|
+| idd_ma | 0.43899 | **0.42189** | supply_current, at most 0.35 |
+| errors | 0 | 0 | pattern, at most 0 |
+| access_ns | 1.364 and 1.369 (2 samples) | 1.3514 | read_access, at most 4.0 |
+| dv_sae_mv | 218 and 213 (2 samples) | 220.26 | bitline_split, 100 to 350 |
+| read_swing_mv | 227 and 222 (2 samples) | 207.93 | read_swing, at most 500 |
+| first pass, final code | 3, 5 | 3, 5 | |
+| cal_cycles, cal_fail, unsensed_reads | 25 | 25, 0, 0 | at most 40 |
+
+The second cut's idd_ma is its nominal run at tt; its other figures come from the two tt samples
+of its CI run, which this nominal run does not repeat. The supply current falls by 17.1 uA (3.9%)
+and stays 71.9 uA over the specification's 0.35 mA.
+
+### Split a code at sf_cold with mismatch
+
+`signoff sim signoff/sram.toml resolution --corner sf_cold --samples 2 -j 1 --out
+build/sa-res-sf-s2`, the two samples on which the row is judged: split a code 102.22 and 77.76 mV,
+so resolution_code_split is **missed** (at most 100 mV) in sample 1. The split at the calibrated
+code is 318.4 and 329.3 mV (at most 350), the read swing 304.2 and 336.2 mV, first pass 2 and 3,
+no errors. The README gives 93.1 mV as the highest split a code over the five corners of the
+second cut's CI run (two samples each); the second cut was not run with samples here. The latch
+shrink alone is therefore not adopted as it stands: like the rest of the third cut's column, it
+asks for the cell sized again by the rule on the new extraction, or a shorter delay step.
+
+### Not run
+
+- The sampled resolution bench on the second cut, and at corners other than sf_cold on either.
+- The macro at corners other than tt and with mismatch samples; the supply split by block group.
+- The precharge bench, which loads its bitlines with a sense amplifier.
+- The sizing rule (`make size`) on this extraction.

@@ -64,7 +64,9 @@ forced-code sweeps of `make calsweep` read word 15 through the same extracted co
 | whole macro, every corner, 2 samples each: errors, access, split at SAE, read swing, calibration | 0; 4.0 ns; 100 to 350 mV; 500 mV; 40 cycles | 0 errors; 1.10 (ff_hot) to 1.97 ns (ss_cold); 175 (fs_hot) to 288 mV (sf_cold); 182 (fs_hot) to 322 mV (sf_cold); first pass 1 to 4, DONE in 24 to 28 cycles | CI, macro bench | column 15 extracted, 0 to 14 column_load |
 | short forced-code sweep, every corner, 2 samples each: split a code, split at the calibrated code, read swing, SAE to wordline fall | 100 mV; 100 to 350 mV; 500 mV; 120 ps at tt | 35.9 to 93.1 mV; 169.8 to 308.3 mV; 157 to 314 mV; -11.0 and -5.2 ps at tt (the wordline falls first); first pass 2 to 4 | CI, resolution bench | column 15 extracted, 0 to 14 column_load |
 | drift: ss calibrated at 1.62 V, -40 C (code 3), read at 1.98 V, 85 C | 0 errors, 100 mV | 0 errors, **78.0 mV** (SO - SOB 11.4 mV at SAE) | CI, drift bench | column 15 extracted, 0 to 14 column_load |
-| supply current at 125 MHz, tt | at most 0.35 mA (project target 0.30) | 0.4389 and 0.4392 mA, **not met** | CI, macro bench, 2 samples | column 15 extracted, 0 to 14 column_load |
+| supply current at 125 MHz, tt | at most 0.35 mA (project target 0.30) | 0.4389 and 0.4392 mA, **not met**; 0.4180 and 0.4182 mA after the third cut's first steps | CI, macro bench, 2 samples; the supply split of 75dac14 for the second figure | column 15 extracted, 0 to 14 column_load |
+| write completion: latest crossing of half supply by a written storage node after the wordline's 50% rise, word 15 written both ways on the core | at most 1500 ps (project row) | 1108.8 to 1165.8 ps at ss_cold, 1313.7 to 1373.5 ps at fs_hot (16 samples each), write wordline 3.61 to 3.90 ns | `signoff sim signoff/sram.toml write_time --corner C` at 9009eae (ss_cold) and 75dac14 (fs_hot) | column 15 extracted, 0 to 14 column_load |
+| core's code after a failed verify | 15 with FAIL high | 15 (tt) | `signoff sim signoff/sram.toml verify_fail --corner tt --samples 0`, controller built from a copy with tests/faults/ctrl_verify_fail.patch | periphery schematic |
 | read SNM, worst of 16 mismatched cells | at least 120 mV | 397.0 mV (sf_cold), 455.9 mV (fs_hot) | `signoff sim ... cell_snm --corner C`, 16 samples | schematic |
 | write margin, worst of 16 mismatched cells | at least 300 mV | 458.3 mV (fs_hot), 616.3 mV (sf_cold) | `signoff sim ... cell_write --corner C`, 16 samples | schematic |
 | sense amplifier offset, worst of 256 | at most 30 mV | 20.5 mV (ff_hot) | CI, sense_amp bench, 16 samples a corner | schematic |
@@ -95,7 +97,8 @@ cut.
 | interface | clock gate, muxes and kit buffers | 0.124 | 0.019 | 8.9 |
 | total | | 4.133 | 2.884 | 438.6 |
 
-The macro bench on one supply drew 438.9 uA in the same run. The supply current is over the locked
+The macro bench on one supply drew 438.9 uA in the same run; after the third cut's first steps the
+same split gives 417.9 uA (doc/charge_budget.md). The supply current is over the locked
 0.35 mA and the project's 0.30 mA target: the second cut's long pass gate gives a wordline of about
 216 fF, the sense and timing groups drive wide gates, the delay line runs all 16 taps on every read,
 and writes swing one bitline fully and let the other fall. Both rows are on the pending list, and

@@ -23,9 +23,9 @@ code (`signoff sim signoff/sram.toml resolution --corner tt --samples 0`, column
   |        |                                                                    |
  +v--------v--------------------------------------------------------------------+--------+
  | sram_core (transistors)                                                                |
- |  timing: PCLK, WLENB, WDEN, SAE, ISO, ACC_OFF, PRE_B      in_latch x26                 |
+ |  timing: PCLK, WLENB, WDEN, SAE, ISO, ACC_OFF, PRE_B      in_latch x26, latch_enable   |
  |  wl_decoder (predecode gated by WLENB) --WL[15:0]--> 16 x 16 bitcells                  |
- |  delay_line (head, 16 taps, 4-bit mux, reads only) --TAP--> SAE, --TAPB--> WLENB       |
+ |  delay_line (reads only; 16 taps, held past the code's) --TAP--> SAE, --TAPB--> WLENB  |
  |  16 columns (the drawn column's level): bitcells, precharge and equaliser, write driver,|
  |  sense_amp (latch, PMOS isolation); out_latch at the core level --> Q                  |
  +----------------------------------------------------------------------------------------+
@@ -37,6 +37,13 @@ inputs are held low by kit AND gates, RST_N, TM and TC do not move, and the user
 reach the core's input latches through kit mux cells selected by DONE. So no register of the
 controller would toggle in the window, and its outputs hold still; the clock gate, muxes, gates and
 buffers are transistors and are counted.
+
+The core's address, CEN and WE latches open on every precharge. The data latches open only when WE
+asks for a write, and the code latches only when a code input differs from the code they hold (the
+latch_enable cell), so a code that the controller sets at the edge that raises DONE (a failed
+verify's 15) still reaches the core after the controller's clock stops. The delay line runs only
+as far as the selected tap: the steps past it are held by enables decoded from the code, which
+changes only while the line's input is low.
 
 ## Results
 
@@ -262,7 +269,7 @@ that everything that failed is on the pending list, and the macro is not signed 
 
 | path | content |
 |---|---|
-| cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, timing, in_latch |
+| cells/ | leaf cells (xschem): bitcell, precharge, sense_amp, write_driver, out_latch, wl_decoder, delay_line, dl_tap, timing, in_latch, latch_enable |
 | spice/ | column (the drawn column's own level), sram_core and jasper_sram, hand-written SPICE |
 | layout/ | column.tcl, the Magic script that draws the critical column into build/column |
 | model/ | the read-path model, real-number SystemVerilog, one block a file |

@@ -11,9 +11,11 @@ attempt is kept as a patch of cells/*.sch against 7299bce:
 |---|---|---|
 | 2 | supply_current_2.patch | trims of the periphery, same topology |
 | 3 | supply_current_3.patch | attempt 2 plus a smaller sense amplifier (cumulative, against 7299bce) |
+| 4 | (in the product), supply_current_4_column.patch, supply_current_4_sense_latch.patch | the third cut: the delay line held past its tap, smaller clock drivers and gated input latches are in the product; the column's smaller devices and wiring, and the sense latch alone, are patches (sections "Third cut" below) |
 
-To rebuild an attempt: `git apply doc/attempts/supply_current_N.patch`, then `make netlists
-column-lvs ctrl`. The patches change the schematics only. The drawn column (layout/column.tcl) and
+Attempts 2 and 3 stand against 7299bce, attempt 4's patches against the commits that their
+sections name. To rebuild an attempt: `git apply doc/attempts/supply_current_N.patch`, then `make
+netlists column-lvs ctrl`. The patches change the schematics only. The drawn column (layout/column.tcl) and
 the parameter file (params/sky130.tcl) keep the 7299bce sizes, so `make column` would not match
 either attempt, and no extracted figure exists for them.
 

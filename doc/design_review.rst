@@ -288,5 +288,7 @@ and hand calculation. T10 and T11 were found while the third cut was built.
      - moderate
      - Lighter latch enables (the latches now on LEN and LENB are 6, not 26) shorten the hold at
        ss_cold to about 274 ps; the write bench changes its inputs 1.5 ns after an edge.
-     - ``write_completion`` at ss_cold with 16 samples; the setup_hold bench (doc/records). The
-       macro's path from the controller's registers into the core is not checked against the hold.
+     - ``write_completion`` at every corner with 16 samples. The 274 ps comes from the setup_hold
+       bench at ss_cold outside CI; doc/records/setup_hold.md predates the latch enables and has not
+       been made again. The macro's path from the controller's registers into the core is not
+       checked against the hold.

@@ -267,7 +267,8 @@ and hand calculation. T10 and T11 were found while the third cut was built.
        fan-out of 4, and a write row on two samples sees about 2 sigma.
      - minor
      - Measured: each running delay step costs 26.3 fC a read at tt (0.30 pC saved at code 4);
-       the latch gating saves 0.159 pC a pair on the latch charge bench; drivers are only shrunk;
+       the latch gating takes about 9 uA off the timing group and adds 6.8 uA in the latch and
+       interface groups (supply split, doc/charge_budget.md); drivers are only shrunk;
        the write row runs 16 samples of 16 cells.
      - ``write_completion``; ``supply_current``.
    * - T10

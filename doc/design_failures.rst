@@ -348,3 +348,55 @@ Split a code over 100 mV at sf_cold with only the sense latch shrunk
    devices while ISO is low, so the latch's smaller gates and drains take capacitance off the
    bitline as seen by the cell, and the bitline slews faster at the same delay step. Not fixed:
    the cell sized again by the rule on the new extraction, or a shorter step, would bring it back.
+
+Write driver sized at ss_cold missed its pull at fs_hot
+   With the pull-down stacks at 1.2/0.15 um the write driver pulled the bitline below 10% in
+   388.1 ps at ss_cold, within the 400 ps of ``write_pull``, but took 432.0 ps at fs_hot
+   (``signoff sim signoff/sram.toml write_driver``, one corner a run). Cause: the stacks are
+   nfets alone, so the slow-nfet corner at 85 C is slower than ss_cold for this pull, while
+   earlier sizing had been checked at ss_cold only. Fix, kept in
+   doc/attempts/supply_current_4_column.patch and not adopted: 1.35/0.15 um, the least width that meets
+   the row at every corner (386.9 ps at fs_hot, 354.0 ps at ss_cold).
+
+A two-sided write drew more charge, not less
+   Holding the undriven bitline at VDD through a pfet while the other is pulled low kept it within
+   238 to 358 mV of VDD in a write, against 788 mV of fall with the one-sided driver, but the
+   column drew 1.2 to 6.6 fC more in a write and its precharge, and the far cell flipped only
+   about 10 ps sooner (own deck at tt, nominal: one column of the schematic bitcells with the drawn
+   bitline wiring, write and precharge each way). Cause: the flip is set on the driven side, where
+   the long pass gate pulls the cell's high node toward the low bitline against its pull-up, so a
+   held high side barely shortens it; until the flip the cell draws current from the high bitline
+   either way, and a line held at VDD gives more current than a floating one that sags. Not
+   adopted: the write driver stays one-sided.
+
+Output latch with one shared SAE device lost its data
+   A latch in which SAE gates one nfet shared by the set and reset paths, with a separate inverter
+   driving Q, moved Q by 1.80 V in the out_latch bench's hold case (tt, schematic), and its
+   fastest variant took 166 ps against the 150 ps typical row. Cause: the bench drives SO and SOB
+   both low while SAE is low, so both data devices conduct and join the two latch nodes through
+   the shared node. Not adopted: the smaller latch in doc/attempts/supply_current_4_column.patch
+   keeps one SAE device in each path.
+
+Short pfet fingers broke the drawn sense amplifier's rows
+   The latch's pfet fingers at 0.15 um, drawn on the 0.29 um diffusion pitch, gave poly and local
+   interconnect notches next to the gate contacts, which had stood centred over the drains with
+   0.3 um fingers (``signoff run signoff/column.toml --only drc``: poly.2, li.3, met1.2). The
+   narrower n fingers (0.6 um) with two contacts also brought their contacts' interconnect within
+   0.16 um of the gate bars. Fix, in the column of doc/attempts/supply_current_4_column.patch: the p rows keep the n rows' pitch with 0.44 um diffusions, a gate
+   bar of short fingers is as tall as its contact's pad, the n rows' gaps are 0.30 um, and the
+   amplifier's n-well widens to the p rows.
+
+Output latch's hold figure no longer judged
+   With the smaller output latch, Q moves by only 0.95 to 1.56 mV in the hold case over the five
+   corners, and signoff reports ``out_latch_hold`` as not measured, taking a figure this far under
+   its 50 mV limit for one printed in another unit. The bench prints it in mV, as before. Not fixed
+   here, as that latch is not adopted: with it, the out_latch bench in the sign-off configuration needs ``as_printed =
+   ["q_excursion_mv"]``, as the write driver and precharge benches have for their small figures.
+
+Output latch merged, then taken out: it moved the sizing rule's cell
+   The smaller output latch (input gates 0.64/0.42 um) was merged with its leaf rows met, and the
+   rule's parameter file was brought to its sizes. ``make size`` then asked for a 1.53 um pass gate
+   and a 1.50 um pull-up against the cell's 1.52 and 1.49, and test size-kit-2 failed: the latch's
+   input gates sit on SO and SOB, which follow the bitlines through isolation in a read, so they
+   are part of C_bit. Fix: the output latch went back to the second cut's sizes, and it waits with
+   the column's other steps for the cell's resize (doc/attempts/supply_current.md).

@@ -90,26 +90,26 @@ forced-code sweeps of `make calsweep` read word 15 through the same extracted co
 Charge a cycle and mean current by block group, in phase 2 of the macro bench (a write then a read
 each two cycles), tt sample 1, from `make supply-split CORNER=tt` (a copy of the macro bench with one
 supply a group; every column as column_load, the column's level with the drawn wiring lumped) at
-d868367, the circuit of bc7869e. doc/charge_budget.md holds both samples and each step of the third
-cut.
+75dac14, the circuit as it stands. doc/charge_budget.md holds both samples, the second cut's table
+and each step of the third cut.
 
 | group | holds | read (pC) | write (pC) | mean current (uA) |
 |---|---|---|---|---|
-| array | array, precharge and write drivers | 0.823 | 1.217 | 127.5 |
-| sense | sense amplifiers and output latches | 0.804 | 0.179 | 61.5 |
-| decoder | decoder and wordline drivers | 0.445 | 0.468 | 57.1 |
-| delay | delay line | 0.514 | 0.001 | 32.2 |
-| timing | head and timing (clock, PCLK, SAE, ISO, PRE_B, WDEN, latch enables) | 1.200 | 0.952 | 134.5 |
-| latch | input latches | 0.223 | 0.048 | 16.9 |
-| interface | clock gate, muxes and kit buffers | 0.124 | 0.019 | 8.9 |
-| total | | 4.133 | 2.884 | 438.6 |
+| array | array, precharge and write drivers | 0.823 | 1.222 | 127.8 |
+| sense | sense amplifiers and output latches | 0.808 | 0.184 | 62.0 |
+| decoder | decoder and wordline drivers | 0.444 | 0.461 | 56.6 |
+| delay | delay line, held past the selected tap | 0.242 | 0.001 | 15.2 |
+| timing | head and timing (clock, PCLK, SAE, ISO, PRE_B, WDEN, latch enables) | 1.114 | 0.866 | 123.8 |
+| latch | input latches and their enable cell | 0.243 | 0.089 | 20.8 |
+| interface | clock gate, muxes and kit buffers | 0.164 | 0.025 | 11.8 |
+| total | | 3.839 | 2.847 | 417.9 |
 
-The macro bench on one supply drew 438.9 uA in the same run; after the third cut's first steps the
-same split gives 417.9 uA (doc/charge_budget.md). The supply current is over the locked
-0.35 mA and the project's 0.30 mA target: the second cut's long pass gate gives a wordline of about
-216 fF, the sense and timing groups drive wide gates, the delay line runs all 16 taps on every read,
-and writes swing one bitline fully and let the other fall. Both rows are on the pending list, and
-doc/attempts/supply_current.md records the attempts at them.
+The macro bench on one supply drew 418.2 uA in the same run (438.9 uA on the second cut). The supply
+current is over the locked 0.35 mA and the project's 0.30 mA target: the long pass gate gives a
+wordline of about 216 fF, the sense and timing groups drive wide gates, and writes swing one bitline
+fully and let the other fall. The column's smaller devices and wiring wait for the cell to be sized
+again (doc/charge_budget.md). Both rows are on the pending list, and doc/attempts/supply_current.md
+records the attempts at them.
 
 The drawn critical column (`make column`, layout/column.tcl; 5.26 x 61.60 um, bitcell 5.26 x 2.29
 um, drawn under the kit's logic rules; DRC and LVS clean through signoff):

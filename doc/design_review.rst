@@ -181,7 +181,7 @@ Third round
 The second cut was measured (a fresh clone's CI, a tt macro run with the read path's nodes saved,
 and the supply split), and a reviewer with no part in the plan read the specification, the plan's
 section on the supply current's third cut and the second round's table, hunting faults by reading
-and hand calculation. T10 and T11 were found while the third cut was built.
+and hand calculation. T10 and T11 were found while the third cut was built, T12 in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +293,9 @@ and hand calculation. T10 and T11 were found while the third cut was built.
        bench at ss_cold outside CI; doc/records/setup_hold.md predates the latch enables and has not
        been made again. The macro's path from the controller's registers into the core is not
        checked against the hold.
+   * - T12
+     - The documents gave the core's negative input setups as the macro's; at its pins CEN, WE, A
+       and D first pass a kit mux2_1.
+     - moderate
+     - The documents say where the figures hold.
+     - None: no pin figure is measured.

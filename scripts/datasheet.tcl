@@ -696,7 +696,7 @@ proc datasheet::main {argv} {
     }
     lassign [datasheet::extreme $setups max] setup_where setup
     lassign [datasheet::extreme $holds max] hold_where hold
-    lappend rows [list "input setup and hold to CLK, worst" "setup $setup ps ($setup_where), hold $hold ps ($hold_where)" "setup and hold record" "schematic, nominal devices"]
+    lappend rows [list "input setup and hold to CLK at the core's input latches, worst (not at the macro's pins: *Input setup and hold*)" "setup $setup ps ($setup_where), hold $hold ps ($hold_where)" "setup and hold record" "schematic, nominal devices"]
     lassign [datasheet::extreme $snm min] where value
     lappend rows [list "read static noise margin, worst of 256 cells" "[datasheet::shown $value] mV ($where)" "sign-off run, cell_snm bench" schematic]
     lassign [datasheet::extreme $margin min] where value
@@ -773,7 +773,7 @@ proc datasheet::main {argv} {
         }
         lappend rows $row
     }
-    dict set fills setup_hold "Setup and hold are measured against the rise of CLK at the core's pins, inputs and clock through kit buffers, on the timing cell, the delay line and the decoder with every input latch of the core, nominal devices, schematic (the record *Input latch setup and hold*, made by `make setup-hold`). Setup is the latest data edge at which the latch still takes the new level with its output delayed by at most 10% more than with the latch open. Hold is the earliest data edge after which its output moves by at most 10% of the supply. Each is the worse of a 1 and a 0. A negative setup means that the data may change after the clock's rise. The code's latches take the controller's outputs, not pins.\n\n[datasheet::table $header $rows]"
+    dict set fills setup_hold "These figures are taken at the core's input latches, not at the macro's pins. Setup and hold are measured against the rise of CLK at the core's pins, inputs and clock through kit buffers, on the timing cell, the delay line and the decoder with every input latch of the core, nominal devices, schematic (the record *Input latch setup and hold*, made by `make setup-hold`). Setup is the latest data edge at which the latch still takes the new level with its output delayed by at most 10% more than with the latch open. Hold is the earliest data edge after which its output moves by at most 10% of the supply. Each is the worse of a 1 and a 0. A negative setup means that the data may change after the clock's rise at the core's pins. The code's latches take the controller's outputs, not pins.\n\nAt the macro's pins CEN, WE, A and D first pass a kit mux2_1 (the port multiplexer that DONE switches from the controller to the pins) before they reach the core, while CLK goes to the core directly. So at the macro's pins setup is later and hold earlier by that cell's delay; the negative setups hold only at the core and do not allow data at the macro's pins to change after the clock's rise. This datasheet gives no setup or hold measured at the macro's pins.\n\n[datasheet::table $header $rows]"
 
     # supply current
     lassign [datasheet::worst $values supply_current max] found count

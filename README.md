@@ -83,7 +83,7 @@ forced-code sweeps of `make calsweep` read word 15 through the same extracted co
 | read-path model against the transistors at the calibrated code: access error, split error, first passing code | 10%; 20%; one code | access 0.32 (ff_hot) to 2.32% (ss_cold); split 9.6 (ss_cold) to 15.7% (fs_hot), the model always low; first pass equal at tt, ff_hot and fs_hot, one code above the record's at ss_cold and sf_cold | CI, model bench at each corner | model against column 15 extracted |
 | the same at the 12 points of the calsweep record | as above | access 0.3 to 2.3%, split 1.9 to 16.9%, first pass within one code (one above at 3 points) | `make model` at ea398e8 (doc/records/model.md) | model against column 15 extracted |
 | controller bench around the read-path model, and the reset test | 0 failures; 0 unknown outputs | 0 failures in 51 cases (8116 checks); 0 unknown output bits in 446 samples | CI, logic bench | RTL in Icarus, model |
-| input setup and hold against CLK, worst class | none (datasheet) | setup -104.7 ps (A, D, code) at tt and -121.0 ps at ss_cold, data may change up to that after CLK; hold 390.0 ps (WE) at tt, 567.8 ps at ss_cold | `make setup-hold` (doc/records/setup_hold.md), nominal devices | schematic |
+| input setup and hold against CLK at the core's input latches, worst class; at the macro's pins CEN, WE, A and D first pass a kit mux2_1, so setup there is later and hold earlier by that cell's delay, and the negative setups hold only at the core (no figure at the pins) | none (datasheet) | at the core's pins: setup -104.7 ps (A, D, code) at tt and -121.0 ps at ss_cold; hold 390.0 ps (WE) at tt, 567.8 ps at ss_cold | `make setup-hold` (doc/records/setup_hold.md), nominal devices | schematic |
 | bit errors, drawn column alone at 125 MHz, every cell written and read both ways, each read decided on SO - SOB at SAE + 600 ps | 0, every corner | 0 in all 10 runs; SO - SOB at the strobe at least 1505 mV (ss_cold), 1784 mV at tt; split at SAE 115 mV (fs_hot) to 275 mV (ff_hot) with SAE 250 to 259 ps after the wordline, which the bench closes 35 ps earlier at the sources | CI, signoff run on signoff/column.toml, column bench, 2 samples a corner | extracted column |
 | SO - SOB at SAE + 300 ps, the architecture's budget for SAE to SO/SOB resolved at ss | half the supply (budget, no row) | 847 mV (fs_hot), 959 mV (ss_cold), 1162 mV (sf_cold), 1518 mV (tt), 1839 mV (ff_hot), least of 2 samples | CI, signoff run on signoff/column.toml, column bench (sep_budget_min_mv) | extracted column |
 
